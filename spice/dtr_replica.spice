@@ -1,0 +1,31 @@
+* dtr_replica
+.subckt dtr_replica vdd vss gate vout ibias ntail en
+* ENABLE
+xinvp enb en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinvn enb en vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Shorts the bias node while en is low, so every mirror from ibias turns off and the bench's 1 uA goes to vss.
+xkill ibias enb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* BIAS DIODE
+* 1 uA at W/L = 2/4 keeps it in moderate inversion with a long L for matching
+xbias ibias ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* STANDING TAIL
+* 1.5 uA copy of ibias sourced into ntail (I0)
+xi0n pb0 ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xi0d pb0 pb0 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xi0o ntail pb0 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* SENSE COPY OF THE DRIVER
+* One 10 um finger beside the driver's 60 x 20 um: 1/120 of the load current.
+* Deep n-well with the body on vout, as the driver.
+xsense psense gate vout vout sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* Wide diode keeps Vsg low, so the sense device stays saturated at 3.135 V and 10 mA.
+xsd psense psense vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 m=5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* 8:5 up, so the tail gains Iload/75: enough gate slew for the 1 to 10 mA step
+xso ntail psense vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 m=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* TAIL DIODE
+* Same unit as the tail and the trim cells (1 x 2 um), 160 units as the tail
+xtd ntail ntail vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 m=160 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends dtr_replica
