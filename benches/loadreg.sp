@@ -5,6 +5,7 @@ dtr loadreg: static load regulation at three trim codes
 vdd vdd 0 {vdd}
 vss vss 0 0
 .include benches/inc/loop.sp
+vensrc ens 0 {vdd}
 vfb fb vout 0
 iload vout vss 1m
 

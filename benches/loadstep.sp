@@ -5,6 +5,7 @@ dtr loadstep: 1 to 10 mA and back in 100 ns
 vdd vdd 0 {vdd}
 vss vss 0 0
 .include benches/inc/loop.sp
+vensrc ens 0 {vdd}
 vfb fb vout 0
 
 * LOAD STEP

@@ -5,6 +5,7 @@ dtr stability: loop gain and phase margin at a load current
 vdd vdd 0 {vdd}
 vss vss 0 0
 .include benches/inc/loop.sp
+vensrc ens 0 {vdd}
 iload vout vss {iload}
 
 * LOOP BREAK

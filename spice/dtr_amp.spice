@@ -7,17 +7,17 @@ xinvn enb en vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2
 xoff out enb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * INPUT PAIR
-* Four 30 x 1 um fingers per side for a common-centroid layout. W/L = 120 keeps the pair in weak
-* inversion up to 26 uA of tail, so the trim step in volts does not move with the load.
+* Eight 30 x 1 um fingers per side (m=2 each) for a common-centroid layout. W/L = 240 keeps the
+* pair near weak inversion up to 135 uA of tail, so the trim step in volts moves little with load.
 * inn (feedback) drives the output side, so the follower closes a negative loop.
-xinn1 out inn tail vss sky130_fd_pr__nfet_g5v0d10v5 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xinn2 out inn tail vss sky130_fd_pr__nfet_g5v0d10v5 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xinn3 out inn tail vss sky130_fd_pr__nfet_g5v0d10v5 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xinn4 out inn tail vss sky130_fd_pr__nfet_g5v0d10v5 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xinp1 dref inp tail vss sky130_fd_pr__nfet_g5v0d10v5 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xinp2 dref inp tail vss sky130_fd_pr__nfet_g5v0d10v5 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xinp3 dref inp tail vss sky130_fd_pr__nfet_g5v0d10v5 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xinp4 dref inp tail vss sky130_fd_pr__nfet_g5v0d10v5 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xinn1 out inn tail vss sky130_fd_pr__nfet_g5v0d10v5 w=30 l=1 m=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xinn2 out inn tail vss sky130_fd_pr__nfet_g5v0d10v5 w=30 l=1 m=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xinn3 out inn tail vss sky130_fd_pr__nfet_g5v0d10v5 w=30 l=1 m=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xinn4 out inn tail vss sky130_fd_pr__nfet_g5v0d10v5 w=30 l=1 m=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xinp1 dref inp tail vss sky130_fd_pr__nfet_g5v0d10v5 w=30 l=1 m=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xinp2 dref inp tail vss sky130_fd_pr__nfet_g5v0d10v5 w=30 l=1 m=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xinp3 dref inp tail vss sky130_fd_pr__nfet_g5v0d10v5 w=30 l=1 m=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xinp4 dref inp tail vss sky130_fd_pr__nfet_g5v0d10v5 w=30 l=1 m=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
 * TAIL
 * 160 units of 1 x 2 um, equal to the tail diode

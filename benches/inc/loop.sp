@@ -1,8 +1,8 @@
 * REFERENCE, BIAS AND ENABLE
+* The enable source vensrc comes from the bench
 vrefsrc vrefs 0 {vref}
 xrref vrefs vref vss sky130_fd_pr__res_high_po w=1.41 l=3.13
 iib vdd ibias 1u
-vensrc ens 0 {vdd}
 xren ens en vss sky130_fd_pr__res_high_po w=1.41 l=3.13
 
 * STATIC CODE

@@ -1,0 +1,35 @@
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER ?= tt
+
+.PHONY: all logic wake unit signoff test clean
+
+all: logic
+
+# LOGIC
+build/logic/dtr_trim.vvp: rtl/dtr_trim.sv
+	mkdir -p build/logic
+	iverilog -g2012 -o $@ $<
+
+logic: build/logic/dtr_trim.vvp
+
+# MAIN JOB
+wake: logic
+	signoff sim signoff/diptrimrail.toml wake --corner $(CORNER)
+
+# TESTS
+unit:
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests
+
+signoff: logic
+	@echo "=== signoff/pending"
+	@cat signoff/pending
+	@for config in $(CONFIGS); do \
+		echo "=== signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done
+
+test: unit signoff
+
+clean:
+	rm -rf build
