@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all logic wake unit signoff test clean
+.PHONY: all logic wake unit signoff test plots clean
 
 all: logic
 
@@ -33,3 +33,11 @@ test: unit signoff
 
 clean:
 	rm -rf build
+
+# PLOTS
+# Runs the two benches at tt into their own folders and draws doc/wake.png and doc/loadstep.png.
+plots: logic
+	signoff sim signoff/diptrimrail.toml wake --corner tt --samples 0 --out build/plots/wake
+	signoff sim signoff/diptrimrail.toml loadstep --corner tt --out build/plots/loadstep
+	$(PYTHON) scripts/plot_curves.py --wake build/plots/wake/spec/wake/tt/wake.dat \
+		--loadstep build/plots/loadstep/spec/loadstep/tt/loadstep.dat

@@ -33,5 +33,6 @@ let rec_up = vecmax(away_up * (t - 5u))
 let rec_down = vecmax(away_down * (t - 20u))
 let recovery_us = max(rec_up, rec_down) * 1e6
 print undershoot_mv overshoot_mv recovery_us
+wrdata loadstep.dat v(vout) v(gate)
 .endc
 .end

@@ -21,3 +21,15 @@ Each note gives the case that failed, its cause and the fix. Figures are from th
 ## Load regulation of 11.7 mV at code 0 (loadreg, fast)
 - With the larger tail gain the tail reaches 135 uA at 10 mA, and the 120/1 pair entered moderate inversion. The trim correction, a fixed current over gm, then grew with the load.
 - Fixed by a pair of W/L = 240/1. Fast gives 5.9 mV. The pair's larger gm leaves 55.3 degrees of phase margin at 10 mA in the fast corner, so any later change to the pair must recheck stability.
+
+## Wake bench voided by a time reversal in the Icarus shim (wake, tt)
+- The logic was compiled with a 1 ps time precision. When ngspice rejected a time step after the co-simulation had already advanced, the shim went back 4 ps, more than one tick, and printed an error that voids the run.
+- Fixed by a time scale of 1 ns / 1 ns in dtr_trim.sv. The logic has no delays of its own, and a step back shorter than one tick is absorbed silently.
+
+## Residual at the strobe read as "not settling" (wake, tt)
+- scripts/wake_measure.py sampled the rail at the strobe's own edge, where the comparator's kick moves it by about 0.3 mV, and it divided two differences of a few microvolts on a settled rail.
+- Fixed by sampling a tenth of a clock before each strobe and by treating differences under 20 uV as settled ripple. The tests cover both records.
+
+## Two converters in one deck (powerdown, fast)
+- The first power-down bench held three converters in one deck. ngspice loads one Icarus co-simulation per process, so the second and third logic blocks had no ports.
+- Fixed by one converter per deck. The shifter latches start half high and half low in powerdown, and the cut-short search has its own bench, powercut.

@@ -1,0 +1,102 @@
+# diptrimrail
+
+diptrimrail is an on-chip converter from the 3.3 V supply to the 1.8 V core rail of a microcontroller, on SKY130 with 5 V devices only. An NMOS source follower drives the rail into 200 pF of MIM, so the output stage has no Miller capacitor and its phase margin holds from 0.1 to 10 mA. A single-stage error amplifier in weak inversion sets the follower's gate, and a sense copy of the driver adds a current proportional to load to the amplifier's tail. At every wake-up, logic running on the new rail trims the amplifier's offset with a 6-bit successive-approximation search, judged by a StrongARM comparator behind a preamplifier.
+
+The technique that sets it apart is the trim DAC. Its cells are mirrored from the same tail diode as the input pair, so each LSB is a fixed share of the tail. With the pair in weak inversion the correction in volts is 2 n UT times that share, which holds while the adaptive tail moves with load.
+
+## Block diagram
+
+```
+ vdd ─────┬────────────────────────────┬──────────────────────────┐
+          │                            │                          │ drain
+ vref ─┬─►│ dtr_amp     out ───── gate ┼── dtr_sink ──────────────► dtr_driver ──┬── vout ──► core domain
+       │  │  tail ◄── ntail ◄──────────┤   dtr_replica (sense NMOS on gate)      │    200 pF MIM + load
+       │  │  dref, out ◄────────────── dtr_trimdac ◄── c[5:0], cb[5:0]           │
+       │  └─ dtr_core (amplifier, replica, trim DAC) ─┘                           │
+       └──► dtr_comparator ◄──────────────────────────────────────────────────────┤
+              │ dec_hv       ▲ cmpclk_hv, search_hv                               │ supply
+              ▼              │                                                    ▼
+          dtr_lsdown     dtr_lsup x 8 ◄── code, cmp_clk, search ── dtr_trim (SystemVerilog, d_cosim)
+              └──────────────────────────────► cmp ─────────────────►  ▲ clk_lv, rst_n
+ en, clk (3.3 V) ──► dtr_lsdown (clk), dtr_railgood (en, vout, gate) ───┘
+```
+
+| port | direction | level | function |
+|---|---|---|---|
+| vdd | supply | 3.135 to 3.6 V | analog blocks and the 3.3 V side of the shifters |
+| vss | ground | 0 V | |
+| vout | output | 1.8 V | regulated rail; also supplies dtr_trim and the low side of the shifters |
+| vref | input | 1.8 V | reference, gates only |
+| ibias | input | 1 uA | bias current into a diode-connected NMOS |
+| en | input | 3.3 V | high to run, low for power-down |
+| clk | input | 3.3 V | 4 MHz |
+| ready | output | vout | high once the trim search has ended |
+
+## Results
+
+Every figure below is from the schematic (no layout is drawn yet), simulated by `signoff run signoff/diptrimrail.toml` on this revision, and names the bench and the point where the worst value occurred. Mismatch rows use the kit's mismatch models with signoff's fixed seeds.
+
+| row | limit | worst figure | bench and point |
+|---|---|---|---|
+| trimmed output, tt | within 15 mV | -0.86 mV | wake, tt |
+| trimmed output, every corner | within 15 mV | -0.86 mV | wake, tt (slow -0.79, fast 0.02) |
+| trimmed output, corners with mismatch | within 15 mV | -5.31 mV | wake, slow sample 6 (10 samples a corner) |
+| trimmed output, stretch | within 8 mV | -5.31 mV | wake, slow sample 6 |
+| untrimmed output, reported | | -17.2 to 9.7 mV | wake, 30 mismatch samples |
+| wake-up time | at most 30 us | 25.25 us | wake, slow |
+| trim range up / down | at least 31 mV | 32.1 / 34.6 mV | trimdac, slow |
+| trim step, reported | | 1.06 to 1.62 mV | trimdac, slow to fast |
+| load regulation, 0.1 to 10 mA | at most 10 mV | 5.94 mV | loadreg, fast |
+| phase margin, 0.1 to 10 mA | at least 55 degrees | 55.3 degrees | stability, fast, 10 mA |
+| load-step undershoot | at most 150 mV | 131.9 mV | loadstep, fast |
+| load-step overshoot | at most 150 mV | 109.6 mV | loadstep, fast |
+| load-step recovery | at most 5 us | 0.33 us | loadstep, slow |
+| supply rejection at 100 kHz, 5 mA (stretch) | at least 30 dB | 41.2 dB | psrr, slow |
+| replica start-up, code held | at most 30 us | 4.85 us | startup, slow, 0.1 mA |
+| quiescent current at 0.1 mA | at most 60 uA | 14.5 uA | quiescent, tt |
+| power-down current | at most 2 uA | 1.09 uA | powerdown, fast (1 uA of it is the bench's bias current) |
+| amplifier reach | at most 150 mV | 104.5 mV | amp, fast |
+| driver headroom | at least 0 mV | 88.5 mV | driver, slow |
+| comparator offset sigma | at most 2.5 mV | 1.13 mV | comparator, fast, 30 samples |
+
+Rows of our own, from the design review:
+
+| row | limit | worst figure | bench and point |
+|---|---|---|---|
+| strobes per search | exactly 6 | 6 | wake, every corner |
+| rail residual at each strobe | at most 0.25 LSB | 0.003 LSB | wake, tt |
+| comparator mean offset | within 1 mV | 0.089 mV | comparator, fast |
+| trimmed output after a supply ramp with en high | within 15 mV | -0.86 mV | powerup, tt |
+| power-down current after a search cut short at 10 mA | at most 2 uA | 1.13 uA | powercut, fast |
+| rst_n release, supply minus gate | 100 to 220 mV | 111.7 to 160.9 mV | railgood, slow to fast |
+
+The model, the logic bench and reset test, the flow and the drawn core are not built yet. Their rows are not measured and stand in signoff/pending, so a whole run ends in SIGNOFF OPEN, not SIGNOFF PASS.
+
+The gate node carries 7.5 pF of MIM. At tt and 0.1 mA the driver's Cgs plus Cgb is 0.97 pF (ngspice operating point of the stability bench); it is bootstrapped by vout and does not integrate the amplifier's current. The driver's Cgd overlap was not read separately.
+
+Plots from `make plots` (schematic, tt): doc/wake.png shows the wake-up and the six trials, doc/loadstep.png the 1 to 10 mA step and its release.
+
+## Use
+
+Two commands do all the set-up on a fresh machine of this kind:
+
+```
+python3 -m pip install -r requirements.txt && make wake    # the main job: wake-up and trim at tt
+bash .ci/run                                               # the tests and the whole sign-off
+```
+
+`make wake` compiles dtr_trim for Icarus and runs the wake bench at tt, which prints the trimmed error (error_mv) and the search figures. `make test` runs the unit tests, prints signoff/pending and runs `signoff run` on every configuration in signoff/. `make plots` redraws the two plots.
+
+The project needs these tools on the machine: `signoff` (the sign-off command), ngspice 45 with d_cosim and Icarus's ivlng shim, Icarus Verilog, and Python 3 with numpy and pytest (matplotlib for the plots). The SKY130 kit is read from `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is signed off.
+
+## Files
+
+| folder | contents |
+|---|---|
+| spice/ | one subcircuit a file; dtr_core and dtr_top compose them, dtr_logic wraps the co-simulated logic |
+| benches/ | one ngspice deck for each bench; benches/inc holds the shared stimulus |
+| rtl/ | dtr_trim.sv, the trim search |
+| scripts/ | wake_measure.py (figures from the wake record), plot_curves.py |
+| signoff/ | diptrimrail.toml, the locked limits copy, pending |
+| doc/ | design review table, design failure notes, plots |
+| tests/ | pytest for wake_measure.py, with hand-written cases in tests/cases |
