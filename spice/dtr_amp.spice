@@ -1,9 +1,10 @@
 * dtr_amp
 .subckt dtr_amp vdd vss inp inn out dref ntail en
 * ENABLE
+* Minimum inverter: it drives one switch gate
 xinvp enb en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xinvn enb en vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* Holds the driver off in power-down.
+* Holds the driver off in power-down; 2/0.5 um discharges 7.5 pF in well under 1 us.
 xoff out enb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * INPUT PAIR

@@ -1,9 +1,11 @@
 * dtr_replica
 .subckt dtr_replica vdd vss gate vout ibias ntail en
 * ENABLE
+* Minimum inverter: it drives one switch gate
 xinvp enb en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xinvn enb en vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * Shorts the bias node while en is low, so every mirror from ibias turns off and the bench's 1 uA goes to vss.
+* 2/0.5 um holds the node under 10 mV with 1 uA.
 xkill ibias enb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * BIAS DIODE

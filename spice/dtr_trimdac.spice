@@ -4,6 +4,8 @@
 * Unit 1 x 2 um as the tail, two units per LSB: an LSB of 1/80 of the tail, about 1.4 mV at 27 C
 * with the pair's measured gm/Id of 17.5 per volt (n of about 2.2 in these thick-oxide devices).
 * Each cell is steered to up (the mirror diode, raising vout) or dumped to vdd, so it never stops.
+* Switches of 1/0.5 um (2 um for the 32-LSB cell) drop a few mV at 3.3 V gate drive and add little
+* drain capacitance to the mirror diode.
 xi5 n5 ntail vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 m=64 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xs5 up c5 n5 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xd5 vdd c5b n5 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
