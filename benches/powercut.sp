@@ -14,9 +14,16 @@ xren ens en vss sky130_fd_pr__res_high_po w=1.41 l=3.13
 .control
 set num_threads=1
 tran 5n 30u 0 10n
-meas tran searching max v(xtop.search) from=11u to=12u
+* The figure stands only if search was high just before enable fell.
+let searching = -1
+meas tran searching min v(xtop.search) from=11.5u to=12u
 meas tran supply avg i(vdd) from=25u to=30u
-let ipd_ua = -supply * 1e6
-print searching ipd_ua
+print searching
+if searching > 0.9
+  let ipd_ua = -supply * 1e6
+  print ipd_ua
+else
+  echo "ipd_ua = failed"
+end
 .endc
 .end

@@ -11,8 +11,9 @@ vensrc ens 0 0
 xren ens en vss sky130_fd_pr__res_high_po w=1.41 l=3.13
 
 * INITIAL LATCH STATES
-* The supply comes up with the rail at 0 V, so nothing but the enable decides the shifters.
-* Half of them start with the output high, half low; search and the strobe start high.
+* The run starts with the supply at its full value and the rail at 0 V, so nothing but the enable
+* decides the shifters. Half of them start with the output high, half low; search and the strobe
+* start high, the state that would turn the preamplifier on.
 .ic v(xtop.xup5.na)=0 v(xtop.xup5.nb)={vdd}
 .ic v(xtop.xup4.na)={vdd} v(xtop.xup4.nb)=0
 .ic v(xtop.xup3.na)=0 v(xtop.xup3.nb)={vdd}

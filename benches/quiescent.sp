@@ -13,10 +13,16 @@ xren ens en vss sky130_fd_pr__res_high_po w=1.41 l=3.13
 .control
 set num_threads=1
 tran 2n 34u 0 5n
-meas tran ready_at when v(ready)=0.9 rise=1
+* The figure stands only if the search has ended, so the preamplifier is off in the window.
+let ready_low = -1
+meas tran ready_low min v(ready) from=32u to=34u
 meas tran supply avg i(vdd) from=32u to=34u
 meas tran load avg i(vmeter) from=32u to=34u
-let iq_ua = (-supply - load) * 1e6
-print iq_ua
+if ready_low > 0.9
+  let iq_ua = (-supply - load) * 1e6
+  print iq_ua
+else
+  echo "iq_ua = failed"
+end
 .endc
 .end
