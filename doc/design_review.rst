@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reviewers who had only the specification and the plan, and the plan was fixed before design began. A second reading of the plan added cases S1 and S2. Each case below is covered by a row of the sign-off configuration or by a named run. Results are from the schematic with ``signoff sim signoff/diptrimrail.toml BENCH --corner CORNER`` on the sources of this revision, and the whole set is rerun by ``make test``.
+The plan was reviewed before any circuit existed, by reviewers who had only the specification and the plan, and the plan was fixed before design began. A second reading of the plan added cases S1 and S2. Each case below is covered by a row of the sign-off configuration or by a named run. Results are from the schematic, in the clean-clone run of ``.ci/run`` (``signoff run signoff/diptrimrail.toml``) on 24 December 2026, and the whole set is rerun by ``make test``.
 
 .. list-table::
    :header-rows: 1
@@ -16,11 +16,11 @@ The plan was reviewed before any circuit existed, by reviewers who had only the 
      - With the body on vout, Cgs and Cgb of the driver are bootstrapped, so only Cgd and wiring integrate the amplifier's current. At 0.1 mA, 85 C and high capacitance the margin falls to 20 to 33 degrees.
      - blocker
      - 7.5 pF of MIM from the gate to vss in dtr_driver (three 25 x 50 um plates).
-     - Row phase_margin at 0.1, 1 and 10 mA at every corner. Measured 54.7 to 61.5 degrees at 0.1 mA and 54.4 to 61.6 at 10 mA during sizing; the current figures are in the README.
+     - Row phase_margin at 0.1, 1 and 10 mA at every corner. Over the three corners: 61.1 to 66.3 degrees at 0.1 mA, 67.8 to 74.0 at 1 mA and 55.3 to 56.6 at 10 mA.
    * - R2
      - A follower cannot sink. After a 10 to 1 mA release the gate winds down and the rail comes back at 1 mA / 200 pF.
      - blocker
-     - dtr_sink: a PMOS follower on vout driven through a translinear level shift from the gate. Its current times the driver's is constant, 0.4 uA at 0.1 mA, and it takes over as the driver turns off, so the gate cannot wind up.
+     - dtr_sink: a PMOS follower on vout driven through a translinear level shift from the gate. Its current times the driver's is constant (40 times the square of the 1 uA shift current), so by hand calculation it stands at 0.4 uA at 0.1 mA, and it takes over as the driver turns off, so the gate cannot wind up.
      - Rows load_step_overshoot and load_step_recovery; doc/loadstep.png shows both edges with no second excursion.
    * - R3
      - Kickback of the StrongARM through the 1 kohm of vref biases every decision toward "vout high".
@@ -56,7 +56,7 @@ The plan was reviewed before any circuit existed, by reviewers who had only the 
      - At slow, -40 C, 3.135 V and 10 mA the regulated gate sits 0.235 V below vdd, so a 0.3 V gate condition never releases rst_n, and a detector that follows the condition resets the search on a later load step.
      - serious
      - Gate threshold about 0.1 V below vdd, above the amplifier's reach at every corner. After the first release only en low or a low rail asserts rst_n again.
-     - Rows railgood_gate (100 to 220 mV) and railgood_holds. The amplifier's reach (row amp_reach) is 28 to 106 mV, so the suggested 50 mV is not reached at tt and fast; the threshold sits above the reach at every corner, which is the condition that matters.
+     - Rows railgood_gate (100 to 220 mV) and railgood_holds. The amplifier's reach (row amp_reach) is 28.6, 61.7 and 104.5 mV at slow, tt and fast, so the suggested 50 mV is not reached at tt and fast; the release threshold is 111.7, 138.6 and 160.9 mV at the same corners, above the reach at each (clean-clone run of ``.ci/run``, 24 December 2026), which is the condition that matters. A one-off wake at slow and 10 mA (``signoff sim signoff/diptrimrail.toml wake --corner slow --samples 0 --at iload=10m``, schematic) released rst_n, gave six strobes and ended 0.53 mV below vref after 23.75 us; no row runs the wake at 10 mA.
    * - S2
      - With en low the rail is at 0 V, so a plain cross-coupled up-shifter can settle with search_hv high and leave the preamplifier on through power-down. The same can happen when en falls during a search at 10 mA.
      - serious

@@ -34,7 +34,7 @@ The technique that sets it apart is the trim DAC. Its cells are mirrored from th
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), simulated by `signoff run signoff/diptrimrail.toml` on this revision, and names the bench and the point where the worst value occurred. Mismatch rows use the kit's mismatch models with signoff's fixed seeds.
+Every figure below is from the schematic (no layout is drawn yet), simulated by `signoff run signoff/diptrimrail.toml` in the clean-clone run of `.ci/run` on 24 December 2026, and names the bench and the point where the worst value occurred. Mismatch rows use the kit's mismatch models with signoff's fixed seeds.
 
 | row | limit | worst figure | bench and point |
 |---|---|---|---|
@@ -69,6 +69,8 @@ Rows of our own, from the design review:
 | trimmed output after a supply ramp with en high | within 15 mV | -0.86 mV | powerup, tt |
 | power-down current after a search cut short at 10 mA | at most 2 uA | 1.13 uA | powercut, fast |
 | rst_n release, supply minus gate | 100 to 220 mV | 111.7 to 160.9 mV | railgood, slow to fast |
+
+Against the plan's budgets, which are design targets and not limits, the same run misses four: the load-step overshoot is 109.6 mV against a target of 60 mV, the undershoot 131.9 mV against 120 mV, the power-down current 1.09 uA against 1 uA (the bench's 1 uA bias is counted in it), and the gate carries 7.5 pF of MIM where the plan had 5 pF. Each still meets its limit.
 
 The model, the logic bench and reset test, the flow and the drawn core are not built yet. Their rows are not measured and stand in signoff/pending, so a whole run ends in SIGNOFF OPEN, not SIGNOFF PASS.
 
