@@ -14,7 +14,9 @@ xbias ibias ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 p
 
 * STANDING TAIL
 * 1.5 uA copy of ibias sourced into ntail (I0)
+* 3/4 um is 1.5 times the bias diode's 2/4 um
 xi0n pb0 ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* 4/2 um PMOS pair copies it 1:1; a 1.5 uA share of the tail needs no better matching than this
 xi0d pb0 pb0 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xi0o ntail pb0 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 

@@ -70,9 +70,9 @@ Rows of our own, from the design review:
 | power-down current after a search cut short at 10 mA | at most 2 uA | 1.13 uA | powercut, fast |
 | rst_n release, supply minus gate | 100 to 220 mV | 111.7 to 160.9 mV | railgood, slow to fast |
 
-Against the plan's budgets, which are design targets and not limits, the same run misses four: the load-step overshoot is 109.6 mV against a target of 60 mV, the undershoot 131.9 mV against 120 mV, the power-down current 1.09 uA against 1 uA (the bench's 1 uA bias is counted in it), and the gate carries 7.5 pF of MIM where the plan had 5 pF. Each still meets its limit.
+Against the plan's budgets, which are design targets and not limits, the same run misses six. The loop's DC gain is 37.7 to 44.6 dB against at least 46 dB (dc_gain_db printed by the stability bench, lowest at slow and 10 mA; no row holds it), and with it the load regulation is 5.94 mV at fast (3.37 at tt, 2.96 at slow) against 3 mV. The load-step overshoot is 109.6 mV against 60 mV and the undershoot 131.9 mV against 120 mV, both at fast. The power-down current is 1.09 uA against 1 uA, with the bench's 1 uA bias counted in it. The gate carries 7.5 pF of MIM where the plan had 5 pF. The four of these figures that have a limit of the specification meet it.
 
-The model, the logic bench and reset test, the flow and the drawn core are not built yet. Their rows are not measured and stand in signoff/pending, so a whole run ends in SIGNOFF OPEN, not SIGNOFF PASS.
+The model, the logic bench and reset test, the flow, the drawn core and the datasheet are not built yet. Their rows are not measured and stand in signoff/pending, so a whole run ends in SIGNOFF OPEN, not SIGNOFF PASS.
 
 The gate node carries 7.5 pF of MIM. At tt and 0.1 mA the driver's Cgs plus Cgb is 0.97 pF (ngspice operating point of the stability bench); it is bootstrapped by vout and does not integrate the amplifier's current. The driver's Cgd overlap was not read separately.
 
