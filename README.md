@@ -87,7 +87,7 @@ python3 -m pip install -r requirements.txt && make wake    # the main job: wake-
 bash .ci/run                                               # the tests and the whole sign-off
 ```
 
-On a clean clone with HOME unset, `bash .ci/run` took 5 min 48 s of wall time (32 min of CPU time) on this 8-core machine, in the run of 24 December 2026; it ended in SIGNOFF OPEN with 33 of 39 rows met and the other six in signoff/pending.
+On a clean clone with HOME unset, `bash .ci/run` took 6 min 7 s of wall time on this 8-core machine, in the last run of 24 December 2026; it ended in SIGNOFF OPEN with 33 of 39 rows met and the other six in signoff/pending.
 
 `make wake` compiles dtr_trim for Icarus and runs the wake bench at tt, which prints the trimmed error (error_mv) and the search figures. `make test` runs the unit tests, prints signoff/pending and runs `signoff run` on every configuration in signoff/. `make plots` redraws the two plots.
 
