@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all logic wake unit signoff test plots clean
+.PHONY: all logic wake mismatch unit signoff test plots clean
 
 all: logic
 
@@ -15,7 +15,14 @@ logic: build/logic/dtr_trim.vvp
 
 # MAIN JOB
 wake: logic
-	signoff sim signoff/diptrimrail.toml wake --corner $(CORNER)
+	@echo "wake: nominal wake-up and trim search at $(CORNER), no mismatch samples"
+	signoff sim signoff/diptrimrail.toml wake --corner $(CORNER) --samples 0 --out build/wake
+
+# MISMATCH
+# Every bench that carries a row with samples, with the configuration's fixed seeds.
+mismatch: logic
+	@echo "mismatch: wake and comparator with the configuration's mismatch samples at every corner"
+	signoff sim signoff/diptrimrail.toml wake comparator -j 3 --out build/mismatch
 
 # TESTS
 unit:

@@ -11,23 +11,23 @@ xoff out enb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4
 * Eight 30 x 1 um fingers per side (m=2 each) for a common-centroid layout. W/L = 240 keeps the
 * pair near weak inversion up to 135 uA of tail, so the trim step in volts moves little with load.
 * inn (feedback) drives the output side, so the follower closes a negative loop.
-xinn1 out inn tail vss sky130_fd_pr__nfet_g5v0d10v5 w=30 l=1 m=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xinn2 out inn tail vss sky130_fd_pr__nfet_g5v0d10v5 w=30 l=1 m=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xinn3 out inn tail vss sky130_fd_pr__nfet_g5v0d10v5 w=30 l=1 m=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xinn4 out inn tail vss sky130_fd_pr__nfet_g5v0d10v5 w=30 l=1 m=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xinp1 dref inp tail vss sky130_fd_pr__nfet_g5v0d10v5 w=30 l=1 m=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xinp2 dref inp tail vss sky130_fd_pr__nfet_g5v0d10v5 w=30 l=1 m=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xinp3 dref inp tail vss sky130_fd_pr__nfet_g5v0d10v5 w=30 l=1 m=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xinp4 dref inp tail vss sky130_fd_pr__nfet_g5v0d10v5 w=30 l=1 m=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xinn1 out inn tail vss sky130_fd_pr__nfet_g5v0d10v5 w=30 l=1 m=2 mult=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xinn2 out inn tail vss sky130_fd_pr__nfet_g5v0d10v5 w=30 l=1 m=2 mult=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xinn3 out inn tail vss sky130_fd_pr__nfet_g5v0d10v5 w=30 l=1 m=2 mult=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xinn4 out inn tail vss sky130_fd_pr__nfet_g5v0d10v5 w=30 l=1 m=2 mult=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xinp1 dref inp tail vss sky130_fd_pr__nfet_g5v0d10v5 w=30 l=1 m=2 mult=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xinp2 dref inp tail vss sky130_fd_pr__nfet_g5v0d10v5 w=30 l=1 m=2 mult=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xinp3 dref inp tail vss sky130_fd_pr__nfet_g5v0d10v5 w=30 l=1 m=2 mult=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xinp4 dref inp tail vss sky130_fd_pr__nfet_g5v0d10v5 w=30 l=1 m=2 mult=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
 * TAIL
 * 160 units of 1 x 2 um, equal to the tail diode
-xtail tail ntail vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 m=160 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail tail ntail vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 m=160 mult=160 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * MIRROR LOAD
 * W/L = 240/4 holds Vsg to 1.35 V (0.17 V over threshold) with 50 uA a side at 10 mA in ss at
 * -40 C, so the output device stays saturated with the gate 0.25 V below a 3.135 V supply
 * (operating point of the stability bench, slow, 10 mA, schematic).
-xld dref dref vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 m=12 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xlo out dref vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 m=12 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xld dref dref vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 m=12 mult=12 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xlo out dref vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 m=12 mult=12 ad=5.8 as=5.8 pd=40.58 ps=40.58
 .ends dtr_amp

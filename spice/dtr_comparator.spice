@@ -25,7 +25,7 @@ xpwrnb pwrm en vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd
 * header, 2/0.5 um: under 10 mV of drop at 2 uA
 xhead top pwrb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * tail, two copies of the 2/4 um bias diode: 2 uA
-xtail tail ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtail tail ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * input pair, 60/4 um: 240 um2 a device, 0.75 mV sigma for the pair, moderate inversion at 1 uA
 xinp outn inp tail vss sky130_fd_pr__nfet_g5v0d10v5 w=60 l=4 ad=17.4 as=17.4 pd=120.58 ps=120.58
 xinn outp inn tail vss sky130_fd_pr__nfet_g5v0d10v5 w=60 l=4 ad=17.4 as=17.4 pd=120.58 ps=120.58
@@ -79,4 +79,26 @@ xqbnb qb q vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.5
 * output inverter, PMOS 2 um and NMOS 1 um: drives the 5 V inverter pair on vout
 xdecp dec qb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdecn dec qb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* WIRE LOADS
+* Minimum-width met1 over field is 0.085 fF/um by the extraction rules of the SKY130 Magic
+* technology file (25.8 aF/um2 of area, 40.6 aF/um of fringe an edge), taken as 0.1 fF/um with vias.
+cw_en en vss 4f $ 40 um of met1
+cw_clkb clkb vss 1.5f $ 15 um of met1
+cw_clki clki vss 5f $ 50 um of met1
+cw_enb enb vss 5f $ 50 um of met1
+cw_pwrb pwrb vss 3f $ 30 um of met1
+cw_top top vss 3f $ 30 um of met1
+cw_tail tail vss 4f $ 40 um of met1
+cw_outn outn vss 6f $ 60 um of met1
+cw_outp outp vss 6f $ 60 um of met1
+cw_sat sat vss 2f $ 20 um of met1
+cw_midp midp vss 2f $ 20 um of met1
+cw_midn midn vss 2f $ 20 um of met1
+cw_latp latp vss 2.5f $ 25 um of met1
+cw_latn latn vss 2.5f $ 25 um of met1
+cw_setp setp vss 2f $ 20 um of met1
+cw_setn setn vss 2f $ 20 um of met1
+cw_q q vss 2f $ 20 um of met1
+cw_qb qb vss 2.5f $ 25 um of met1
 .ends dtr_comparator

@@ -3,12 +3,22 @@
 * PASS DEVICE
 * 60 x 20 um: 10 mA at Vgs 1.09 V in ss at -40 C, so the gate stays below vdd - 0.15 V at 3.135 V.
 * The body is tied to vout inside its deep n-well, so Cgs and Cgb are bootstrapped by the output.
-xpass vdd gate vout vout sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 m=60 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xpass vdd gate vout vout sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 m=60 mult=60 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * GATE CAPACITOR
 * Three 25 x 50 um plates, 7.5 pF. Cgs and Cgb are bootstrapped by vout, so only this and Cgd
 * integrate the amplifier's current; it holds the crossover below the output pole at 0.1 and 10 mA.
-xcg0 gate vss sky130_fd_pr__cap_mim_m3_1 w=25 l=50
-xcg1 gate vss sky130_fd_pr__cap_mim_m3_1 w=25 l=50
-xcg2 gate vss sky130_fd_pr__cap_mim_m3_1 w=25 l=50
+xcg0 gc vss sky130_fd_pr__cap_mim_m3_1 w=25 l=50
+xcg1 gc vss sky130_fd_pr__cap_mim_m3_1 w=25 l=50
+xcg2 gc vss sky130_fd_pr__cap_mim_m3_1 w=25 l=50
+
+* LEAD ZERO
+* 600 ohm in series with the plates puts a zero near 35 MHz, which lifts the phase at the crossing
+* when the output pole moves in at 10 mA. One square, so the end contacts set most of the value.
+xrz gate gc vss sky130_fd_pr__res_high_po_1p41 l=1
+
+* WIRE LOADS
+* Minimum-width met1 over field is 0.085 fF/um by the extraction rules of the SKY130 Magic
+* technology file (25.8 aF/um2 of area, 40.6 aF/um of fringe an edge), taken as 0.1 fF/um with vias.
+cw_gate gate vss 20f $ 200 um of met1
 .ends dtr_driver

@@ -12,7 +12,7 @@ xbias_p pb pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.
 xbias_off pb eni vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small, shuts the PMOS mirrors while en is low
 
 * TAIL BOOST
-xboost_src bs pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 x the unit: 4 uA into ntail
+xboost_src bs pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 x the unit: 4 uA into ntail
 xboost_sw ntail seekb bs vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um: a few mV across it at 4 uA
 
 * RAIL DETECTOR
@@ -35,7 +35,7 @@ xvok_n vok dv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1 ad=0.145 as=0.145 p
 * load would starve the pair. A starved pair, as at low vdd while vdd ramps, then reads as dropout.
 xgtail ct ibias cs vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the bias diode's size, 1 uA tail
 xgtail_sw cs seek vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small switch in a 1 uA path
-xgin_a vdd gate ct vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 x xgin_b: sets the threshold, 20 um2 of gate on the driver gate
+xgin_a vdd gate ct vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 m=10 mult=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 x xgin_b: sets the threshold, 20 um2 of gate on the driver gate
 xgin_b cb vdd ct vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2/1 um: sigma about 6 mV at 2 um2
 xgld cb pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the unit: 0.5 uA, half the tail
 xgdet_off cb seek vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small, holds cb high once released or while en is low
@@ -74,4 +74,24 @@ xsk_n seek seekb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 
 * qb swings to vdd, which cuts the PMOS off hard and drives the NMOS with the full supply.
 xrst_p rst_n qb vout vout sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um: pulls a logic input to vout with about 1.4 V of drive
 xrst_n rst_n qb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um: hard pull-down with vdd on its gate
+
+* WIRE LOADS
+* Minimum-width met1 over field is 0.085 fF/um by the extraction rules of the SKY130 Magic
+* technology file (25.8 aF/um2 of area, 40.6 aF/um of fringe an edge), taken as 0.1 fF/um with vias.
+cw_ibias ibias vss 5f $ 50 um of met1
+cw_enb enb vss 1.5f $ 15 um of met1
+cw_eni eni vss 6f $ 60 um of met1
+cw_pb pb vss 6f $ 60 um of met1
+cw_bs bs vss 1.5f $ 15 um of met1
+cw_dv dv vss 3f $ 30 um of met1
+cw_vok vok vss 2f $ 20 um of met1
+cw_ct ct vss 3f $ 30 um of met1
+cw_cb cb vss 2f $ 20 um of met1
+cw_go go vss 2f $ 20 um of met1
+cw_gokb gokb vss 1f $ 10 um of met1
+cw_gok gok vss 2f $ 20 um of met1
+cw_q q vss 4f $ 40 um of met1
+cw_qb qb vss 3f $ 30 um of met1
+cw_seekb seekb vss 5f $ 50 um of met1
+cw_seek seek vss 4f $ 40 um of met1
 .ends dtr_railgood

@@ -23,13 +23,18 @@ xi0o ntail pb0 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8
 * SENSE COPY OF THE DRIVER
 * One 10 um finger beside the driver's 60 x 20 um: 1/120 of the load current.
 * Deep n-well with the body on vout, as the driver.
-xsense psense gate vout vout sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsense psense sg vout vout sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* SENSE GATE FILTER
+* The tail follows the load's average over four clock periods, not each pulse, so the amplifier's
+* pull-down does not collapse when a clock-rate load pulse ends. 1 Mohm and 1 pF give 1 us.
+xrf gate sg vss sky130_fd_pr__res_xhigh_po_0p35 l=175 $ 500 squares of 2 kohm
+xcf sg vout sky130_fd_pr__cap_mim_m3_1 w=25 l=20 $ 1 pF, bottom plate on vout
 * Wide diode keeps Vsg low, so the sense device stays saturated at 3.135 V and 10 mA.
-xsd psense psense vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 m=5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xsd psense psense vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 m=5 mult=5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * 8:5 up, so the tail gains Iload/75: enough gate slew for the 1 to 10 mA step
-xso ntail psense vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 m=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xso ntail psense vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 m=8 mult=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * TAIL DIODE
 * Same unit as the tail and the trim cells (1 x 2 um), 160 units as the tail
-xtd ntail ntail vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 m=160 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtd ntail ntail vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 m=160 mult=160 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends dtr_replica

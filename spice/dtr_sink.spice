@@ -4,12 +4,18 @@
 * NMOS follower at 1/10 of the driver's density and a PMOS diode at 1/4 of the sink's form a
 * translinear loop with the driver and the sink: Id x Isink = 40 x Ishift^2, so the sink stands at
 * 0.4 uA with 0.1 mA of load and takes over as the driver turns off, with no integrator of its own.
-xfol vdd gate sh1 sh1 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 m=6 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xfol vdd gate sh1 sh1 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 m=6 mult=6 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xdio sgate sgate sh1 sh1 sky130_fd_pr__pfet_g5v0d10v5 w=25 l=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
 * 1 uA from ibias; it also pulls the sink's gate down when the driver turns off
 xshi sgate ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * SINK
 * PMOS follower on vout, body on vout in its own well: 100 um gives several mA with 1.4 V of Vsg
-xsink vss sgate vout vout sky130_fd_pr__pfet_g5v0d10v5 w=25 l=0.5 m=4 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xsink vss sgate vout vout sky130_fd_pr__pfet_g5v0d10v5 w=25 l=0.5 m=4 mult=4 ad=7.25 as=7.25 pd=50.58 ps=50.58
+
+* WIRE LOADS
+* Minimum-width met1 over field is 0.085 fF/um by the extraction rules of the SKY130 Magic
+* technology file (25.8 aF/um2 of area, 40.6 aF/um of fringe an edge), taken as 0.1 fF/um with vias.
+cw_sh1 sh1 vss 4f $ 40 um of met1
+cw_sgate sgate vss 6f $ 60 um of met1
 .ends dtr_sink

@@ -27,4 +27,4 @@ xsink vdd vss gate vout ibias dtr_sink
 
 * OUTPUT CAPACITOR
 * 200 pF of MIM, ten plates of 100 x 100 um
-xcl vout vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100 m=10
+xcl vout vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100 m=10 mult=10

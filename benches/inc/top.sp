@@ -13,7 +13,7 @@ xtop vdd vss vout vref ibias en clk ready dtr_top
 
 * OUTPUT CAPACITOR
 * 200 pF of MIM, ten plates of 100 x 100 um
-xcl vout vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100 m=10
+xcl vout vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100 m=10 mult=10
 
 * LOAD
 * 18 kohm poly units, 0.1 mA each at 1.8 V
