@@ -1,8 +1,9 @@
 PYTHON ?= python3
+PYTHON_EXE ?= $(PYTHON)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all logic wake mismatch unit signoff test plots clean
+.PHONY: all logic wake mismatch unit signoff test plots clean crossings layout
 
 all: logic
 
@@ -24,11 +25,19 @@ mismatch: logic
 	@echo "mismatch: wake and comparator with the configuration's mismatch samples at every corner"
 	signoff sim signoff/diptrimrail.toml wake comparator -j 3 --out build/mismatch
 
+# LAYOUT
+# Magic draws the core with the kit's device generators. A script that stops early writes no GDS,
+# so the old one is removed first and the new one must exist.
+layout:
+	rm -f build/layout/dtr_core.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/dtr_core.tcl </dev/null
+	test -s build/layout/dtr_core.gds
+
 # TESTS
 unit:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-signoff: logic
+signoff: logic layout
 	@echo "=== signoff/pending"
 	@cat signoff/pending
 	@for config in $(CONFIGS); do \
@@ -42,9 +51,16 @@ clean:
 	rm -rf build
 
 # PLOTS
-# Runs the two benches at tt into their own folders and draws doc/wake.png and doc/loadstep.png.
-plots: logic
+# Runs the two benches at tt into their own folders and draws doc/wake.png and doc/loadstep.png,
+# then draws doc/dtr_core.png from the built layout with the Python that carries the klayout module.
+plots: logic layout
 	signoff sim signoff/diptrimrail.toml wake --corner tt --samples 0 --out build/plots/wake
 	signoff sim signoff/diptrimrail.toml loadstep --corner tt --out build/plots/loadstep
 	$(PYTHON) scripts/plot_curves.py --wake build/plots/wake/spec/wake/tt/wake.dat \
 		--loadstep build/plots/loadstep/spec/loadstep/tt/loadstep.dat
+	$(PYTHON_EXE) scripts/plot_layout.py build/layout/dtr_core.gds doc/dtr_core.png
+
+# CROSSING POINTS
+# Every bench once at each point of crossings/crossings.toml, then doc/crossings.md.
+crossings: logic
+	$(PYTHON) scripts/crossings.py

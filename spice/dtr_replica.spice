@@ -21,9 +21,9 @@ xi0d pb0 pb0 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.5
 xi0o ntail pb0 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * SENSE COPY OF THE DRIVER
-* One 10 um finger beside the driver's 60 x 20 um: 1/120 of the load current.
+* One 14 um finger beside the driver's 84 x 20 um: 1/120 of the load current.
 * Deep n-well with the body on vout, as the driver.
-xsense psense sg vout vout sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsense psense sg vout vout sky130_fd_pr__nfet_g5v0d10v5 w=14 l=0.5 ad=4.06 as=4.06 pd=28.58 ps=28.58
 * SENSE GATE FILTER
 * The tail follows the load's average over four clock periods, not each pulse, so the amplifier's
 * pull-down does not collapse when a clock-rate load pulse ends. 1 Mohm and 1 pF give 1 us.

@@ -6,7 +6,7 @@ The technique that sets it apart is the trim DAC. Its cells are mirrored from th
 
 ## Adaptive bias
 
-The amplifier's tail is a standing 1.5 uA plus a share of the load current. A sense copy of the driver, one 10 um finger beside the driver's 60 fingers of 20 um with its body on vout in deep n-well as the driver's, carries 1/120 of the load, and a PMOS mirror of 5 to 8 feeds it into the tail diode, so the tail gains Iload/75 (133 uA at 10 mA). The trim DAC's cells mirror the same tail diode, so each trim step stays a fixed share of the tail at every load.
+The amplifier's tail is a standing 1.5 uA plus a share of the load current. A sense copy of the driver, one 14 um finger beside the driver's 84 fingers of 20 um with its body on vout in deep n-well as the driver's, carries 1/120 of the load, and a PMOS mirror of 5 to 8 feeds it into the tail diode, so the tail gains Iload/75 (133 uA at 10 mA). The trim DAC's cells mirror the same tail diode, so each trim step stays a fixed share of the tail at every load.
 
 The sense copy's gate is not tied to the driver's gate. It is fed through 1 Mohm of high-resistance poly (500 squares of 0.35 um xhigh_po) and held to vout by 1 pF of MIM, so the sense device sees the driver's gate-to-source voltage low-passed with a 1 us time constant, four periods of the 4 MHz clock. The tail therefore follows the load's average, not its instantaneous value. With the gate tied directly, as first built, each release of a clock-rate load pulse took the tail away just when the amplifier had to pull the gate down, so the gate rose faster than it fell and the rail's average under 1 to 10 mA pulses sat 73 to 99 mV above vref (benches/activity.sp, schematic, tt, slow and fast). With the filter the rail's average under the same pulses sits 9.6 to 12.0 mV below vref (same bench, schematic with the kit's resistor and capacitor, `signoff sim signoff/diptrimrail.toml activity --corner C --samples 0` at tt, slow and fast). The rest of that error comes from the input pair's tanh limit on the 200 mV dip of each pulse.
 

@@ -33,3 +33,23 @@ Each note gives the case that failed, its cause and the fix. Figures are from th
 ## Two converters in one deck (powerdown, fast)
 - The first power-down bench held three converters in one deck. ngspice loads one Icarus co-simulation per process, so the second and third logic blocks had no ports.
 - Fixed by one converter per deck. The shifter latches start half high and half low in powerdown, and the cut-short search has its own bench, powercut.
+
+## Mismatch shared by every copy of a multiplied device (comparator and wake, samples)
+- Kit devices were written with m=N alone. The kit's mismatch then drew one sample for a unit and gave it to all N copies, so the sigma of a 16-finger pair was that of one finger. The comparator's offset came out at a sigma of 1.13 mV and the trimmed wake error spanned -5.31 to +1.54 mV over 30 samples (untrimmed -17.2 to +9.7 mV).
+- Fixed by writing mult=N beside every m=N on a kit device, so each copy draws its own sample. The comparator's sigma is now 0.87 mV at slow to 1.10 mV at fast over 30 samples a corner, with a mean of 0.02 to 0.08 mV at the nominal point (`signoff sim signoff/diptrimrail.toml wake comparator -j 3 --out build/mm`, schematic).
+
+## Rail 73 to 99 mV above vref under clock-rate load pulses (activity, tt, slow and fast)
+- The sense copy's gate was tied to the driver's gate. At the end of each 9 mA pulse the sense current, and with it the tail's Iload/75, fell at once, just as the amplifier had to pull the gate down, so the gate rose faster than it fell and the rail's average drifted up. The activity bench gave +85, +99 and +73 mV at tt, slow and fast.
+- Fixed by feeding the sense gate through 1 Mohm and holding it to vout with 1 pF, a 1 us filter. With the kit's xhigh_po resistor and MIM the averages are -12.0, -9.6 and -10.3 mV. The cost is a larger undershoot on a load step at the fast corner, 143 mV against 132 mV, while the filter catches up.
+
+## Phase margin of 54.8 degrees at 10 mA (stability, fast) and 51.7 degrees at ss, -40 C, passives low
+- The output pole moves in at 10 mA and the mirror pole of the amplifier sits close behind the 16 MHz crossing, so the gate's 7.5 pF alone left too little phase with the filtered tail.
+- Three ideal series resistors were tried between the gate and the plates with the 60-finger driver, each at tt, slow, fast and the crossing point. 300 ohm gave 64.6 to 67.1 degrees at 10 mA and 60.3 at the crossing; 600 ohm gave 73.4 to 76.5 and 68.3; 1 kohm gave 82 to 85 and 76.7, with a larger high-frequency gain step at the gate. 600 ohm was kept, drawn as one square of 1.41 um high_po (599 ohm at tt). With the 84-finger driver of the next note the margins are 66.0, 75.2 and 75.6 degrees at tt for 0.1, 1 and 10 mA, and no lower than 63.6 degrees at slow and fast (stability, schematic).
+
+## Load regulation of 10.9 mV at ss, 3.135 V, 85 C and 10.5 mV at fs, 3.135 V, -40 C (loadreg, code 63)
+- With 60 fingers of 20 um the driver needed its gate within 0.19 V of vdd at fs, -40 C and 10 mA. The amplifier's PMOS output then left saturation, and the loop gain at 10 mA fell to 23 dB at fs. Code 63 raises the rail, and the gate with it, by another 30 to 50 mV, so that code was the worst.
+- Three driver widths were tried, each with the sense copy kept at 1/120 of it (`signoff sim crossings/crossings.toml loadreg stability driver --corner POINT --samples 0`, schematic):
+  - 72 fingers: 7.5 mV at fs with 27 dB of loop gain, and at ss and 85 C the DC sweep ended in an ngspice overflow;
+  - 84 fingers: 5.7 mV at fs with 30 dB, 7.5 mV at ss and 85 C;
+  - 96 fingers: 4.7 and 6.8 mV, but the DC sweep at ss, -40 C with passives low jumped at 6.55 mA to a false solution with the rail at -1.1 V, under the ngspice compatibility mode that signoff sets. The same deck converges without it.
+- 84 fingers were kept, with a 14 um sense finger. Both crossings are now rows of their own: fs, 3.135 V, -40 C is a corner of the configuration, and ss, 3.135 V, 85 C is the row load_regulation_hot at the slow corner.
