@@ -6,7 +6,7 @@ set rmir_w 20; set rmir_l 1              ;# replica mirror, xsd and xso
 set sd_m 5;    set so_m 8
 set sense_w 14; set sense_l 0.5
 set rf_l 175                             ;# xhigh_po, 0.35 um wide
-set cf_w 25;   set cf_l 20               ;# MIM, um
+set cf_w 25;   set cf_l 14               ;# MIM, um
 
 # UNIT ARRAY
 # Units by drain net, the fixed cell's being gate. The array holds rows x columns fingers less the

@@ -8,9 +8,9 @@ The technique that sets it apart is the trim DAC. Its cells are mirrored from th
 
 The amplifier's tail is a standing 1.5 uA plus a share of the load current. A sense copy of the driver, one 14 um finger beside the driver's 84 fingers of 20 um with its body on vout in deep n-well as the driver's, carries 1/120 of the load, and a PMOS mirror of 5 to 8 feeds it into the tail diode, so the tail gains Iload/75 (133 uA at 10 mA). The trim DAC's cells mirror the same tail diode, so each trim step stays a fixed share of the tail at every load.
 
-The sense copy's gate is not tied to the driver's gate. It is fed through 1 Mohm of high-resistance poly (500 squares of 0.35 um xhigh_po) and held to vout by 1 pF of MIM, so the sense device sees the driver's gate-to-source voltage low-passed with a 1 us time constant, four periods of the 4 MHz clock. The tail therefore follows the load's average, not its instantaneous value. With the gate tied directly, as first built, each release of a clock-rate load pulse took the tail away just when the amplifier had to pull the gate down, so the gate rose faster than it fell and the rail's average under 1 to 10 mA pulses sat 73 to 99 mV above vref (benches/activity.sp, schematic, tt, slow and fast). With the filter the rail's average under the same pulses sits 9.6 to 12.0 mV below vref (same bench, schematic with the kit's resistor and capacitor, `signoff sim signoff/diptrimrail.toml activity --corner C --samples 0` at tt, slow and fast). The rest of that error comes from the input pair's tanh limit on the 200 mV dip of each pulse.
+The sense copy's gate is not tied to the driver's gate. It is fed through 1 Mohm of high-resistance poly (500 squares of 0.35 um xhigh_po) and held to vout by 0.7 pF of MIM, so the sense device sees the driver's gate-to-source voltage low-passed with a 0.7 us time constant, about three periods of the 4 MHz clock. The tail therefore follows the load's average, not its instantaneous value. With the gate tied directly, as first built, each release of a clock-rate load pulse took the tail away just when the amplifier had to pull the gate down, so the gate rose faster than it fell and the rail's average under 1 to 10 mA pulses sat 73 to 99 mV above vref (benches/activity.sp, schematic, tt, slow and fast). With the filter the rail's average under the same pulses sits 9.6 to 12.0 mV below vref (same bench, schematic with the kit's resistor and capacitor, `signoff sim signoff/diptrimrail.toml activity --corner C --samples 0` at tt, slow and fast). The rest of that error comes from the input pair's tanh limit on the 200 mV dip of each pulse.
 
-What it costs: after a step up in load the tail's boost arrives over about 1 us, so the start of the undershoot is met by the tail as it stood before the step, and the 1 to 10 mA undershoot grows from 132 to 143 mV at the fast corner (loadstep bench, schematic). At DC the filter carries no current, so the tail, the trim step and the trimmed output are as before. The search runs at a held load, long after the filter has settled.
+What it costs: after a step up in load the tail's boost arrives over about 0.7 us, so the start of the undershoot is met by the tail as it stood before the step, and the 1 to 10 mA undershoot grows from 132 to 143 mV at the fast corner (loadstep bench, schematic). At DC the filter carries no current, so the tail, the trim step and the trimmed output are as before. The search runs at a held load, long after the filter has settled.
 
 ## Gate compensation
 

@@ -40,7 +40,7 @@ Each note gives the case that failed, its cause and the fix. Figures are from th
 
 ## Rail 73 to 99 mV above vref under clock-rate load pulses (activity, tt, slow and fast)
 - The sense copy's gate was tied to the driver's gate. At the end of each 9 mA pulse the sense current, and with it the tail's Iload/75, fell at once, just as the amplifier had to pull the gate down, so the gate rose faster than it fell and the rail's average drifted up. The activity bench gave +85, +99 and +73 mV at tt, slow and fast.
-- Fixed by feeding the sense gate through 1 Mohm and holding it to vout with 1 pF, a 1 us filter. With the kit's xhigh_po resistor and MIM the averages are -12.0, -9.6 and -10.3 mV. The cost is a larger undershoot on a load step at the fast corner, 143 mV against 132 mV, while the filter catches up.
+- Fixed by feeding the sense gate through 1 Mohm and holding it to vout with 1 pF, a 1 us filter. With the kit's xhigh_po resistor and 1 pF of MIM the averages were -12.0, -9.6 and -10.3 mV; the capacitor was later cut to 0.7 pF (see the note on the first trial after start-up). The cost is a larger undershoot on a load step at the fast corner, 143 mV against 132 mV, while the filter catches up.
 
 ## Phase margin of 54.8 degrees at 10 mA (stability, fast) and 51.7 degrees at ss, -40 C, passives low
 - The output pole moves in at 10 mA and the mirror pole of the amplifier sits close behind the 16 MHz crossing, so the gate's 7.5 pF alone left too little phase with the filtered tail.
@@ -53,3 +53,7 @@ Each note gives the case that failed, its cause and the fix. Figures are from th
   - 84 fingers: 5.7 mV at fs with 30 dB, 7.5 mV at ss and 85 C;
   - 96 fingers: 4.7 and 6.8 mV, but the DC sweep at ss, -40 C with passives low jumped at 6.55 mA to a false solution with the rail at -1.1 V, under the ngspice compatibility mode that signoff sets. The same deck converges without it.
 - 84 fingers were kept, with a 14 um sense finger. Both crossings are now rows of their own: fs, 3.135 V, -40 C is a corner of the configuration, and ss, 3.135 V, 85 C is the row load_regulation_hot at the slow corner.
+
+## Rail still settling at the first trial after start-up (wake, fs, 3.135 V, -40 C)
+- With a 1 us filter on the sense gate, the tail was still rising when the first trial was judged, 2 us after rst_n, and scripts/wake_measure.py put the rail 0.278 LSB from its settled value against 0.25. The rail's ramp at this corner is slow (0.36 V/us), so the sense gate lags the most when the ramp ends. The same bench with the filter's resistor shorted gave 0.002 LSB.
+- Two smaller capacitors were tried (`signoff sim crossings/crossings.toml wake --corner fs_3v135_m40c --samples 0`, and the activity bench at tt, slow and fast, schematic): 0.5 pF gave 0.0017 LSB and activity averages of -11.9, -9.1 and -13.4 mV; 0.7 pF gave 0.0089 LSB and -12.8 mV at fast. 0.7 pF was kept, the larger margin on the activity row at fast.
