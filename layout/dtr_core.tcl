@@ -1,12 +1,12 @@
 # SIZES
 set unit_w 1;  set unit_l 2              ;# tail, tail diode and trim cells
 set pair_w 15; set pair_l 1; set pair_m 8 ;# input pair, units of two fingers a row
-set load_w 20; set load_l 4; set load_m 12
+set load_w 20; set load_l 4; set load_m 14
 set rmir_w 20; set rmir_l 1              ;# replica mirror, xsd and xso
-set sd_m 5;    set so_m 8
+set sd_m 5;    set so_m 12
 set sense_w 14; set sense_l 0.5
 set rf_l 175                             ;# xhigh_po, 0.35 um wide
-set cf_w 25;   set cf_l 14               ;# MIM, um
+set cf_w 25;   set cf_l 10               ;# MIM, um
 
 # UNIT ARRAY
 # Units by drain net, the fixed cell's being gate. The array holds rows x columns fingers less the

@@ -25,9 +25,10 @@ xinp4 dref inp tail vss sky130_fd_pr__nfet_g5v0d10v5 w=30 l=1 m=2 mult=2 ad=8.7 
 xtail tail ntail vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 m=160 mult=160 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * MIRROR LOAD
-* W/L = 240/4 holds Vsg to 1.35 V (0.17 V over threshold) with 50 uA a side at 10 mA in ss at
-* -40 C, so the output device stays saturated with the gate 0.25 V below a 3.135 V supply
-* (operating point of the stability bench, slow, 10 mA, schematic).
-xld dref dref vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 m=12 mult=12 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xlo out dref vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 m=12 mult=12 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* W/L = 280/4 keeps the output device saturated with the gate 0.25 V below a 3.135 V supply at
+* 10 mA and code 63, where the trim cells add most of a tail to the diode side (loadreg at ss,
+* 3.135 V, 85 C and fs, 3.135 V, -40 C, schematic). Wider still slows the mirror pole and the
+* rail's recovery from clock-rate load pulses.
+xld dref dref vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 m=14 mult=14 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xlo out dref vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 m=14 mult=14 ad=5.8 as=5.8 pd=40.58 ps=40.58
 .ends dtr_amp
