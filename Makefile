@@ -3,7 +3,7 @@ PYTHON_EXE ?= $(PYTHON)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all logic wake mismatch unit signoff test plots clean crossings layout
+.PHONY: all logic wake mismatch unit signoff test plots clean crossings layout extracted
 
 all: logic
 
@@ -33,11 +33,19 @@ layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/dtr_core.tcl </dev/null
 	test -s build/layout/dtr_core.gds
 
+# EXTRACTION
+# Magic's flat extraction holds every unit and finger as its own transistor, which makes the
+# transient benches several times slower. Parallel equal transistors are merged into one instance
+# with m and mult, which keeps each unit's mismatch, and every wiring capacitor is kept.
+extracted: layout
+	signoff extract signoff/dtr_core.toml
+	$(PYTHON) scripts/merge_extracted.py build/extracted/dtr_core.spice build/extracted/dtr_core_merged.spice
+
 # TESTS
 unit:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-signoff: logic layout
+signoff: logic extracted
 	@echo "=== signoff/pending"
 	@cat signoff/pending
 	@for config in $(CONFIGS); do \
@@ -61,6 +69,7 @@ plots: logic layout
 	$(PYTHON_EXE) scripts/plot_layout.py build/layout/dtr_core.gds doc/dtr_core.png
 
 # CROSSING POINTS
-# Every bench once at each point of crossings/crossings.toml, then doc/crossings.md.
-crossings: logic
+# Every bench once at each point of crossings/crossings.toml, then doc/crossings.md. The benches
+# that hold dtr_core simulate its extraction, so the layout is drawn again first.
+crossings: logic layout
 	$(PYTHON) scripts/crossings.py

@@ -6,11 +6,11 @@ The technique that sets it apart is the trim DAC. Its cells are mirrored from th
 
 ## Adaptive bias
 
-The amplifier's tail is a standing 1.5 uA plus a share of the load current. A sense copy of the driver, one 14 um finger beside the driver's 84 fingers of 20 um with its body on vout in deep n-well as the driver's, carries 1/120 of the load, and a PMOS mirror of 5 to 8 feeds it into the tail diode, so the tail gains Iload/75 (133 uA at 10 mA). The trim DAC's cells mirror the same tail diode, so each trim step stays a fixed share of the tail at every load.
+The amplifier's tail is a standing 1.5 uA plus a share of the load current. A sense copy of the driver, one 14 um finger beside the driver's 84 fingers of 20 um with its body on vout in deep n-well as the driver's, carries 1/120 of the load, and a PMOS mirror of 5 to 12 feeds it into the tail diode, so the tail gains Iload/50 (200 uA at 10 mA) when the sense device has the driver's Vds. Its drain sits a PMOS Vsg below vdd, so at 3.135 V it has less Vds than the driver and carries less than its share; the mirror ratio was chosen for the hot, low-supply crossings, where that loss costs the most. The trim DAC's cells mirror the same tail diode, so each trim step stays a fixed share of the tail at every load.
 
-The sense copy's gate is not tied to the driver's gate. It is fed through 1 Mohm of high-resistance poly (500 squares of 0.35 um xhigh_po) and held to vout by 0.7 pF of MIM, so the sense device sees the driver's gate-to-source voltage low-passed with a 0.7 us time constant, about three periods of the 4 MHz clock. The tail therefore follows the load's average, not its instantaneous value. With the gate tied directly, as first built, each release of a clock-rate load pulse took the tail away just when the amplifier had to pull the gate down, so the gate rose faster than it fell and the rail's average under 1 to 10 mA pulses sat 73 to 99 mV above vref (benches/activity.sp, schematic, tt, slow and fast). With the filter the rail's average under the same pulses sits 9.6 to 12.0 mV below vref (same bench, schematic with the kit's resistor and capacitor, `signoff sim signoff/diptrimrail.toml activity --corner C --samples 0` at tt, slow and fast). The rest of that error comes from the input pair's tanh limit on the 200 mV dip of each pulse.
+The sense copy's gate is not tied to the driver's gate. It is fed through 1 Mohm of high-resistance poly (500 squares of 0.35 um xhigh_po) and held to vout by 0.5 pF of MIM, so the sense device sees the driver's gate-to-source voltage low-passed with a 0.5 us time constant, two periods of the 4 MHz clock. The tail therefore follows the load's average, not its instantaneous value. With the gate tied directly, as first built, each release of a clock-rate load pulse took the tail away just when the amplifier had to pull the gate down, so the gate rose faster than it fell and the rail's average under 1 to 10 mA pulses sat 73 to 99 mV above vref (benches/activity.sp, schematic, tt, slow and fast). With the filter the rail's average under the same pulses sits 9.6 to 12.0 mV below vref (same bench, schematic with the kit's resistor and capacitor, `signoff sim signoff/diptrimrail.toml activity --corner C --samples 0` at tt, slow and fast). The rest of that error comes from the input pair's tanh limit on the 200 mV dip of each pulse.
 
-What it costs: after a step up in load the tail's boost arrives over about 0.7 us, so the start of the undershoot is met by the tail as it stood before the step, and the 1 to 10 mA undershoot grows from 132 to 143 mV at the fast corner (loadstep bench, schematic). At DC the filter carries no current, so the tail, the trim step and the trimmed output are as before. The search runs at a held load, long after the filter has settled.
+What it costs: after a step up in load the tail's boost arrives over about 0.5 us, so the start of the undershoot is met by the tail as it stood before the step, and the 1 to 10 mA undershoot grows from 132 to 143 mV at the fast corner (loadstep bench, schematic). At DC the filter carries no current, so the tail, the trim step and the trimmed output are as before. The search runs at a held load, long after the filter has settled.
 
 ## Gate compensation
 
@@ -43,6 +43,17 @@ The driver's gate is loaded by 7.5 pF of MIM, which sets the loop's dominant pol
 | en | input | 3.3 V | high to run, low for power-down |
 | clk | input | 3.3 V | 4 MHz |
 | ready | output | vout | high once the trim search has ended |
+
+## Layout
+
+dtr_core (the amplifier, the replica loop and the trim DAC) is drawn by layout/dtr_core.tcl with the kit's Magic device generators, and `make layout` writes build/layout/dtr_core.gds. The drawing follows the core's matching needs:
+
+- The input pair is common-centroid (ABBA over BAAB) with dummies at the row ends. Each 30 um finger is drawn as two of 15 um, so no point of the diffusion lies more than 15 um from a tap.
+- The tail, the tail diode and the trim cells form one array of 509 units of 1 x 2 um in 15 rows. Each cell is point-symmetric about the array's centre, the odd fixed cell of 63 included, and dummies surround the array.
+- The PMOS mirror is interleaved (ABBAAB over BAABBA) with dummies.
+- The sense copy of the driver sits in its own deep n-well with its p-well on vout. The filter's xhigh_po resistor is one straight device of 175 um.
+
+The core measures 154.2 x 261.0 um (40410 um2). doc/dtr_core.png shows it. `signoff run signoff/dtr_core.toml` checks DRC, LVS and the phase margin with the extracted core in its loop, and ends in SIGNOFF PASS. In signoff/diptrimrail.toml dtr_core is listed with its layout, so every row whose bench includes the core simulates its extraction (parasitics "c"), while the driver, the sink, the comparator, the shifters and the rail-good detector stay schematic with estimated wire loads.
 
 ## Results
 

@@ -57,3 +57,13 @@ Each note gives the case that failed, its cause and the fix. Figures are from th
 ## Rail still settling at the first trial after start-up (wake, fs, 3.135 V, -40 C)
 - With a 1 us filter on the sense gate, the tail was still rising when the first trial was judged, 2 us after rst_n, and scripts/wake_measure.py put the rail 0.278 LSB from its settled value against 0.25. The rail's ramp at this corner is slow (0.36 V/us), so the sense gate lags the most when the ramp ends. The same bench with the filter's resistor shorted gave 0.002 LSB.
 - Two smaller capacitors were tried (`signoff sim crossings/crossings.toml wake --corner fs_3v135_m40c --samples 0`, and the activity bench at tt, slow and fast, schematic): 0.5 pF gave 0.0017 LSB and activity averages of -11.9, -9.1 and -13.4 mV; 0.7 pF gave 0.0089 LSB and -12.8 mV at fast. 0.7 pF was kept, the larger margin on the activity row at fast.
+
+## Undershoot, activity and first-trial residual at the hot and skewed crossings (crossings run)
+- The first `make crossings` run after the filter, the 84-finger driver and the drawn core gave three misses: a 1 to 10 mA undershoot of 165 mV at ss, 3.135 V, 85 C (151 mV at ff, 3.135 V, 85 C), an activity average of -16.6 mV at ss, 3.135 V, 85 C, and a first-trial residual of 0.63, 0.67 and 4.66 LSB at ss, 3.135 V, 85 C, sf, 3.6 V, -40 C and ff, 3.6 V, 85 C with passives high (0.7 pF filter, extracted core).
+- The residual was the filter again: the same wake bench with the filter's resistor shorted gave 0.004, 0.001 and 0.003 LSB. The undershoot and the activity average were not: with 0.3 pF and 0.2 pF the undershoot at ss, 3.135 V, 85 C stayed at 163 mV and the activity average went to -17.5 and -17.9 mV. Both come from a tail too small for the gate's slew at the hot, low-supply corner, where the sense device has the least Vds and carries well under its share of the load.
+- Attempts, each with a 0.5 pF filter, judged with `signoff sim` on the schematic at ss, 3.135 V, 85 C, fs, 3.135 V, -40 C, ff, 3.6 V, 85 C with passives high, fast, and ss, -40 C with passives low:
+  - tail gain Iload/50 (mirror 5 to 12): undershoot 137.6 mV and activity -12.6 mV at ss, 85 C, but load regulation 10.2 mV there at code 63, since the larger tail takes the amplifier's PMOS output out of saturation;
+  - the same with a 320/4 amplifier mirror: load regulation 6.9 mV, but the slower mirror pole left the activity average at -14.9 mV at ss, 85 C and -14.3 mV at ff, 3.6 V, 85 C;
+  - tail gain Iload/55 with a 280/4 mirror: activity -15.4 mV at ss, 85 C;
+  - tail gain Iload/50 with a 280/4 mirror, kept: undershoot 138.9 mV, activity -14.8 mV and load regulation 8.2 mV at ss, 85 C; activity -14.2 mV at ff, 3.6 V, 85 C; phase margin 59.5 degrees at ss, -40 C, passives low, 10 mA. With the 0.5 pF filter and Iload/50 on the 240/4 mirror the residual was 0.003 LSB at ff, 3.6 V, 85 C and 0.005 LSB at ss, 3.135 V, 85 C.
+- The activity row has under 1 mV of margin at the two hot crossings. It is the figure to watch in any later change.
