@@ -2,7 +2,7 @@
 `timescale 1ns / 1ns
 
 module dtr_trim #(
-    parameter int START  = 8,   // clocks at code 32 before the bit-5 strobe
+    parameter int START  = 12,  // clocks at code 32 before the bit-5 strobe
     parameter int SETTLE = 12   // clocks from a trial code to its strobe
 ) (
     input  logic       clk,
