@@ -62,3 +62,131 @@ The plan was reviewed before any circuit existed, by reviewers who had only the 
      - serious
      - Every dtr_lsup is forced to out low and outb high by devices on vdd while en is low, and the preamplifier's enable is gated with en on the vdd side.
      - Row power_down, run with half of the shifter latches starting high and half low, and row power_down_cut (our own), en falling during a search at 10 mA. Row shifter_forced.
+
+
+Review of the first landing
+---------------------------
+
+A later review of the first whole-circuit landing read the subcircuits and benches and ran the shortest benches at the crossings of the specification's ranges and under load activity. Its cases R9 to R14 are below. Results name their run and whether the core was simulated from its schematic or its extraction. "Sign-off run" is ``signoff run signoff/diptrimrail.toml`` in the working tree on 25 December 2026, in which every bench that includes dtr_core simulates its extraction (parallel transistors merged) and the other blocks are schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by, and result
+   * - R9
+     - Kit MOS written with m=N alone draw one unit's mismatch for all N copies, so the 160-unit tail, the DAC cells and the pair's fingers spread like a single finger.
+     - serious
+     - mult=N beside every m=N on a kit device. The pair's sides, the DAC's cells, the tail and the tail diode stay separate instances. The merged extraction keeps m and mult on every merged transistor.
+     - Every row with samples, rerun in the sign-off run: trimmed output -3.55 to +1.03 mV over 30 samples (was -5.31 to +1.54 mV), untrimmed -6.38 to +3.48 mV (was -17.2 to +9.7 mV), comparator sigma 0.87 to 1.10 mV (was 1.13 mV). The trimmed and untrimmed figures also include the later changes to the core. Before and after are in the design failure notes.
+   * - R10
+     - After a wake at 1 mA, 1 to 10 mA load pulses at the clock rate pumped the rail's average 73 to 99 mV above vref (schematic, tt, slow and fast), because the tail boost vanished on each release.
+     - blocker
+     - The sense copy's gate is fed through 1 Mohm and held to vout by 0.5 pF, so the tail follows the driver's Vgs averaged over two clock periods. The tail gain was raised to Iload/50 and the amplifier's mirror to 280/4 for the hot, low-supply crossings. The change was given to a fresh reviewer first (A1 to A5 below).
+     - Rows activity_mean at all five corners, -7.56 mV worst at fast, and activity_mean_hot at ss, 3.135 V, 85 C, -13.85 mV (sign-off run, extracted core).
+   * - R11
+     - Load regulation of 10.9 mV at ss, 3.135 V, 85 C and 10.5 mV at fs, 3.135 V, -40 C, both at code 63; loop gain 23 dB and driver headroom 36 mV at fs, -40 C, 10 mA.
+     - serious
+     - Driver widened from 60 to 84 fingers of 20 um, with the sense finger kept at 1/120 (14 um). Three widths were tried (72, 84, 96 fingers).
+     - fs, 3.135 V, -40 C is a corner of the configuration: load regulation 5.7 mV there, driver headroom 66.3 mV. Row load_regulation_hot at ss, 3.135 V, 85 C: 8.12 mV. Stretch row loop_gain: 26.4 to 44.6 dB (sign-off run, extracted core).
+   * - R12
+     - Phase margin of 51.95 degrees at ss, 3.135 V, -40 C with passives low and 10 mA.
+     - serious
+     - 600 ohm of high_po in series with the gate plates (a lead zero near 35 MHz). 300 ohm, 600 ohm and 1 kohm were tried.
+     - ss, 3.135 V, -40 C with passives low is a corner of the configuration. Row phase_margin there at 10 mA: 56.2 degrees, the lowest of 15 points (sign-off run, extracted core; 65.9 degrees on the schematic with the 84-finger driver before the tail gain was raised, ``signoff sim signoff/diptrimrail.toml --corner ss_3v135_m40c_rclow --samples 0``).
+   * - R13
+     - No schematic block carried an estimate of its wiring.
+     - moderate
+     - Each block that stays schematic carries a capacitor on every net between devices, with the assumed length in its comment. dtr_core lost its estimates when it was drawn; its extraction carries Magic's wiring capacitance (3.7 pF in all).
+     - Every row, rerun in the sign-off run.
+   * - R14
+     - requirements.txt lacked matplotlib, and the main job ran eleven simulations before it printed the trimmed figure.
+     - minor
+     - requirements.txt lists numpy, pytest and matplotlib. ``make wake`` runs the nominal wake alone and says so, and ``make mismatch`` runs the samples.
+     - The two README commands on a clean clone (``.ci/run``).
+
+The crossings run is recorded in doc/crossings.md. Its first run after these fixes found three more misses at ss, 3.135 V, 85 C (undershoot 165 mV, activity average -16.6 mV, first-trial residual 0.63 LSB), an undershoot of 151 mV at ff, 3.135 V, 85 C and first-trial residuals at sf, 3.6 V, -40 C and ff, 3.6 V, 85 C with passives high. They were mended by the tail gain and mirror above and by the search's longer start (B1 to B5 below), and are kept as rows at the slow corner taken to 85 C and the fast corner at 3.135 V: load_step_undershoot_hot 144.3 mV, load_step_undershoot_low_supply 132.1 mV, activity_mean_hot -13.85 mV and trim_residual_hot 0.059 LSB (sign-off run, extracted core).
+
+Review of the adaptive-bias change
+----------------------------------
+
+A fresh reviewer got the specification and the README's description of the filtered sense gate (then 1 Mohm and 1 pF, tail gain Iload/75) and of the gate's lead resistor. It worked the cases on a reduced model of its own (the kit's driver, sense device, filter and gate network, with a behavioural amplifier), not on our circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by, and result
+   * - A1
+     - At ss, 3.135 V, 85 C the filter lets the 1 to 10 mA undershoot reach 145 to 165 mV in the reviewer's model, against 80 to 89 mV without it.
+     - major
+     - In our circuit the undershoot there did not move with the filter (163 mV at 0.3 pF, 165 mV at 1 pF, schematic); it was the tail's size. Tail gain raised to Iload/50 with a 280/4 mirror.
+     - Row load_step_undershoot_hot: 144.3 mV (sign-off run, extracted core).
+   * - A2
+     - The sense device's Vds is a PMOS Vsg below the driver's, so it carries 0.36 to 0.81 of its nominal share across corners, and at ss, -40 C, 3.135 V, 10 mA it is in triode.
+     - major
+     - Not equalised. The mirror ratio was raised from 8:5 to 12:5 and sized at the hot, low-supply corners, where the loss costs the most. No row holds the tail current against load; the rows that the tail serves (undershoot, activity, load regulation) hold at every corner and crossing row.
+     - Rows load_step_undershoot_hot, activity_mean_hot, load_regulation_hot (sign-off run, extracted core).
+   * - A3
+     - The filter averages Vgs, and the sense current is convex in Vgs, so under 50 % pulses the tail matches a 3.9 mA load, not the 5.5 mA average.
+     - minor
+     - The README says the tail follows the averaged Vgs. The model of the converter must filter Vgs, not the load.
+     - Open for the model, which is not built yet.
+   * - A4
+     - The wake-up is slower because the sense gate lags during the start-up ramp, by 3.3 us at ss, -40 C in the reviewer's model.
+     - minor
+     - Confirmed: at slow the first trial came before the rail had settled (1.46 LSB, sign-off run on the extracted core). Filter cut to 0.5 pF and the search's start delay raised from 8 to 12 clocks.
+     - Row wake_time: 28.25 us at slow. Row trim_residual: 0.074 LSB worst (sign-off run, extracted core).
+   * - A5
+     - The lead resistor is 674 ohm at l = 1.41 um and spans 510 to 867 ohm over passives and temperature, so the zero moves from 22 to 47 MHz, and the gain at 100 MHz rises to 0.62 in the reviewer's model.
+     - minor
+     - The resistor is drawn at l = 1 um (599 ohm at tt). The sign-off corners do set the passives (slow high, fast low, and a crossing corner low), so the zero moves with them. The stability bench prints the phase margin only; gain margin is not a row.
+     - Row phase_margin at five corners, 56.2 degrees worst (sign-off run, extracted core). Gain margin was read once on the schematic of an earlier state (at least 23 dB at tt, slow, fast and the passives-low crossing) and was not rerun.
+
+Review of the search's start delay
+----------------------------------
+
+A second fresh reviewer got the specification and a description of the change of START from 8 to 12 clocks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by, and result
+   * - B1
+     - rst_n comes from an analog detector with no synchronizer, so a release near a clock edge can leave some flops in reset for one clock more than others.
+     - major
+     - None. In dtr_trim only the counter's lowest bit changes on the first clock after release, so such a release shifts the start by at most one clock. A swept release phase was not simulated.
+     - Rows trim_strobes and logic_code at every corner.
+   * - B2
+     - A load step after ready that pushes the gate above the release threshold would pull rst_n low and rerun the search.
+     - major, if the release were not latched
+     - dtr_railgood latches the release; only en low or a low rail assert rst_n again (case S1).
+     - Row railgood_holds.
+   * - B3
+     - The 1.75 us margin on the wake-up time was shown only at 1 mA; a wake at 10 mA needs a longer ramp.
+     - major until run
+     - Run once: ``signoff sim signoff/diptrimrail.toml wake --corner slow --samples 0 --at iload=10m`` gave 27.75 us and 0.008 LSB at -40 C, and 26.75 us and 0.063 LSB at 85 C (extracted core). No row runs the wake at 10 mA.
+     - The one-off run above.
+   * - B4
+     - The description's figures did not add up (1.4 mV over 1.05 mV is 1.33 LSB, and a 0.5 us pole predicts 0.20 LSB at START = 12).
+     - minor
+     - The residual is an extrapolation by scripts/wake_measure.py from three samples 1 and 2 us apart, not the distance read at one instant, so it does not scale with a single pole. The row's figures are the measure of record.
+     - Row trim_residual.
+   * - B5
+     - With en high during a 1 ms supply ramp, rst_n can release below 3.135 V and the search can end before the supply is in range.
+     - minor
+     - None. The specification states the supply-ramp case at tt with the row powerup_trim, run with a 100 us ramp. A 1 ms ramp was not simulated.
+     - Row powerup_trim: -0.72 mV (sign-off run, extracted core).

@@ -32,7 +32,7 @@ def wake(record, out):
     bottom.set_xlabel("time (us)")
     bottom.legend(loc="upper left", ncol=3, fontsize=8)
     bottom.grid(alpha=0.3)
-    top.set_title("Wake-up and trim search, 1 mA, tt (schematic)")
+    top.set_title("Wake-up and trim search, 1 mA, tt (extracted core)")
     figure.tight_layout()
     figure.savefig(out, dpi=80)
 
@@ -45,7 +45,7 @@ def loadstep(record, out):
     axis.set_ylabel("vout (V)")
     axis.set_xlabel("time (us)")
     axis.grid(alpha=0.3)
-    axis.set_title("Load step 1 to 10 mA at 5 us and back at 20 us, tt (schematic)")
+    axis.set_title("Load step 1 to 10 mA at 5 us and back at 20 us, tt (extracted core)")
     figure.tight_layout()
     figure.savefig(out, dpi=80)
 
