@@ -67,3 +67,8 @@ Each note gives the case that failed, its cause and the fix. Figures are from th
   - tail gain Iload/55 with a 280/4 mirror: activity -15.4 mV at ss, 85 C;
   - tail gain Iload/50 with a 280/4 mirror, kept: undershoot 138.9 mV, activity -14.8 mV and load regulation 8.2 mV at ss, 85 C; activity -14.2 mV at ff, 3.6 V, 85 C; phase margin 59.5 degrees at ss, -40 C, passives low, 10 mA. With the 0.5 pF filter and Iload/50 on the 240/4 mirror the residual was 0.003 LSB at ff, 3.6 V, 85 C and 0.005 LSB at ss, 3.135 V, 85 C.
 - The activity row has under 1 mV of margin at the two hot crossings. It is the figure to watch in any later change.
+
+## Load regulation of 16.0 mV at fs, 3.135 V, 85 C (loadreg, code 63), open
+- The crossings run judged the row load_regulation_hot at every point, and at the fs point taken to 85 C it gave 7.7, 7.5 and 16.0 mV at codes 0, 32 and 63 (`make crossings`, 25 December 2026, extracted core). This point is not among the seven crossings, and it is not yet understood why code 63 loses twice as much here as at ss, 3.135 V, 85 C (8.1 mV).
+- The same point was printed in the runs of the attempts of the previous note (schematic): 19.6 mV with Iload/50 on a 240/4 mirror, 14.6 mV with Iload/55 on 280/4, 16.0 mV with Iload/50 on 280/4 (kept), 13.4 mV with Iload/50 on 320/4 and 11.1 mV with Iload/60 on 320/4. The last left the undershoot at ss, 3.135 V, 85 C at 152.9 mV and the activity average there at -16.2 mV, so no attempt met all three rows.
+- The case is kept as the row load_regulation_fs_hot at the fs crossing corner taken to 85 C and listed in signoff/pending with its figures. A fix needs more headroom on the amplifier's output at code 63 without a slower mirror pole, for example a folded output or a trim DAC that steers current away from the diode side at high codes.
