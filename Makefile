@@ -70,6 +70,6 @@ plots: logic layout
 
 # CROSSING POINTS
 # Every bench once at each point of crossings/crossings.toml, then doc/crossings.md. The benches
-# that hold dtr_core simulate its extraction, so the layout is drawn again first.
-crossings: logic layout
+# that hold dtr_core simulate its merged extraction, so the layout is drawn and extracted first.
+crossings: logic extracted
 	$(PYTHON) scripts/crossings.py

@@ -1,0 +1,4 @@
+* The cells of bench driver
+.subckt dtr_driver vdd vss gate vout
+xpass vdd gate vout vout sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 m=84 mult=84
+.ends

@@ -55,6 +55,12 @@ dtr_core (the amplifier, the replica loop and the trim DAC) is drawn by layout/d
 
 The core measures 154.2 x 261.0 um (40410 um2). doc/dtr_core.png shows it. `signoff run signoff/dtr_core.toml` checks DRC, LVS and the phase margin with the extracted core in its loop, and ends in SIGNOFF PASS. In signoff/diptrimrail.toml dtr_core is listed with its layout, so every row whose bench includes the core simulates its extraction (parasitics "c"), while the driver, the sink, the comparator, the shifters and the rail-good detector stay schematic with estimated wire loads.
 
+## Crossing points
+
+The sign-off corners leave most crossings of the supply, temperature and process ranges untried. `make crossings` runs every bench but powerup once, nominal, at seven more points: ss at 3.135 V and 85 C, ff at 3.6 V and -40 C, ff at 3.135 V and 85 C, ss at -40 C with passives low, ff at 85 C with passives high, sf at 3.6 V and -40 C, and fs at 3.135 V and -40 C. Two of them are corners of the sign-off configuration as well. It writes doc/crossings.md, where every figure names its run and says whether its bench simulated the extracted core. The target fails while a row is not met.
+
+In the run of 25 December 2026 (extracted dtr_core, 25 minutes on three cores) every row was met except load_regulation_hot judged at fs, 3.135 V and 85 C: 15.98 mV against 10 mV. That case is now the row load_regulation_fs_hot and stands in signoff/pending as unmet, with its attempts in the design failure notes.
+
 ## Results
 
 The figures below come from one `signoff run signoff/diptrimrail.toml` in the working tree on 25 December 2026, on the code of the commit that added this table. Every bench that includes dtr_core simulates its extraction, with parallel transistors merged (`make extracted`); the driver, sink, comparator, shifters and rail-good detector are schematic with estimated wire loads. The run covers five corners: tt, slow and fast of the specification, and two crossings of our own, fs at 3.135 V and -40 C and ss at 3.135 V and -40 C with passives low. Mismatch rows use the kit's mismatch models with signoff's fixed seeds.
@@ -102,9 +108,7 @@ Rows of our own, from the design reviews and the crossings:
 
 The thinnest margins are the activity average at ss, 3.135 V and 85 C (1.1 mV), the phase margin at ss, -40 C with passives low and 10 mA (1.2 degrees) and the trim range up at slow (1.05 mV). Against the plan's budgets, which are design targets and not limits, the loop gain falls to 26.4 dB against at least 46 dB, and the load regulation is 8.12 mV at fast against 3 mV. The power-down current is 1.16 uA against 1 uA, with the bench's 1 uA bias counted in it.
 
-The model, the logic bench and reset test, the flow and the datasheet are not built yet. Their rows are not measured and stand in signoff/pending, so a whole run ends in SIGNOFF OPEN, not SIGNOFF PASS. `signoff run signoff/dtr_core.toml` ends in SIGNOFF PASS.
-
-doc/crossings.md records every bench once at seven crossing points of the specification's ranges (`make crossings`, outside CI).
+The model, the logic bench and reset test, the flow and the datasheet are not built yet. Their rows are not measured and stand in signoff/pending, so a whole run ends in SIGNOFF OPEN, not SIGNOFF PASS. The row load_regulation_fs_hot, added after the run above, is unmet (16.0 mV at fs, 3.135 V, 85 C) and also stands in signoff/pending. `signoff run signoff/dtr_core.toml` ends in SIGNOFF PASS.
 
 Plots from `make plots` (tt, extracted core, 25 December 2026): doc/wake.png shows the wake-up and the six trials, doc/loadstep.png the 1 to 10 mA step and its release. doc/dtr_core.png shows the drawn core from the same build.
 
