@@ -109,7 +109,7 @@ A later review of the first whole-circuit landing read the subcircuits and bench
      - requirements.txt lists numpy, pytest and matplotlib. ``make wake`` runs the nominal wake alone and says so, and ``make mismatch`` runs the samples.
      - The two README commands on a clean clone (``.ci/run``).
 
-The crossings run is recorded in doc/crossings.md. Its first run after these fixes found three more misses at ss, 3.135 V, 85 C (undershoot 165 mV, activity average -16.6 mV, first-trial residual 0.63 LSB), an undershoot of 151 mV at ff, 3.135 V, 85 C and first-trial residuals at sf, 3.6 V, -40 C and ff, 3.6 V, 85 C with passives high. They were mended by the tail gain and mirror above and by the search's longer start (B1 to B5 below), and are kept as rows at the slow corner taken to 85 C and the fast corner at 3.135 V: load_step_undershoot_hot 144.3 mV, load_step_undershoot_low_supply 132.1 mV, activity_mean_hot -13.85 mV and trim_residual_hot 0.059 LSB (sign-off run, extracted core).
+The crossings run is recorded in doc/crossings.md. Its first run after these fixes found three more misses at ss, 3.135 V, 85 C (undershoot 165 mV, activity average -16.6 mV, first-trial residual 0.63 LSB), an undershoot of 151 mV at ff, 3.135 V, 85 C and first-trial residuals at sf, 3.6 V, -40 C and ff, 3.6 V, 85 C with passives high. They were mended by the tail gain and mirror above and by the search's longer start (B1 to B5 below), and are kept as rows at the slow corner taken to 85 C and the fast corner at 3.135 V: load_step_undershoot_hot 144.3 mV, load_step_undershoot_low_supply 132.1 mV, activity_mean_hot -13.85 mV and trim_residual_hot 0.059 LSB (sign-off run, extracted core). The last crossings run (``make crossings``, 25 December 2026, extracted core) met every row at the seven points, but the row load_regulation_hot judged at fs, 3.135 V, 85 C gave 16.0 mV at code 63. That case is the row load_regulation_fs_hot and stands in signoff/pending as unmet after seven recorded attempts; the design failure notes give each.
 
 Review of the adaptive-bias change
 ----------------------------------

@@ -70,5 +70,6 @@ Each note gives the case that failed, its cause and the fix. Figures are from th
 
 ## Load regulation of 16.0 mV at fs, 3.135 V, 85 C (loadreg, code 63), open
 - The crossings run judged the row load_regulation_hot at every point, and at the fs point taken to 85 C it gave 7.7, 7.5 and 16.0 mV at codes 0, 32 and 63 (`make crossings`, 25 December 2026, extracted core). This point is not among the seven crossings, and it is not yet understood why code 63 loses twice as much here as at ss, 3.135 V, 85 C (8.1 mV).
-- The same point was printed in the runs of the attempts of the previous note (schematic): 19.6 mV with Iload/50 on a 240/4 mirror, 14.6 mV with Iload/55 on 280/4, 16.0 mV with Iload/50 on 280/4 (kept), 13.4 mV with Iload/50 on 320/4 and 11.1 mV with Iload/60 on 320/4. The last left the undershoot at ss, 3.135 V, 85 C at 152.9 mV and the activity average there at -16.2 mV, so no attempt met all three rows.
+- The same point was printed in the runs of the attempts of the previous note (schematic): 19.6 mV with Iload/50 on a 240/4 mirror, 14.6 mV with Iload/55 on 280/4, 16.0 mV with Iload/50 on 280/4 (kept), 13.4 mV with Iload/50 on 320/4 and 11.1 mV with Iload/60 on 320/4. The last left the undershoot at ss, 3.135 V, 85 C at 152.9 mV and the activity average there at -16.2 mV, so none of these met all three rows.
+- Two shorter amplifier mirrors were tried after the crossings run, at 280 um wide (`signoff sim signoff/diptrimrail.toml loadreg activity loadstep stability --schematic --corner C --samples 0`). 280/2 met this point with 9.1 mV and lifted the phase margin at ss, -40 C, passives low and 10 mA to 78 degrees, but halved the mirror's output resistance, so the loop gain fell by about 6 dB and the load regulation at fast rose to 12.1 mV. 280/3 gave 10.9 mV here and 9.4 mV at fast. The point and the fast corner pull the mirror's length in opposite directions.
 - The case is kept as the row load_regulation_fs_hot at the fs crossing corner taken to 85 C and listed in signoff/pending with its figures. A fix needs more headroom on the amplifier's output at code 63 without a slower mirror pole, for example a folded output or a trim DAC that steers current away from the diode side at high codes.
