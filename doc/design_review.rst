@@ -133,7 +133,7 @@ A fresh reviewer got the specification and the README's description of the filte
    * - A2
      - The sense device's Vds is a PMOS Vsg below the driver's, so it carries 0.36 to 0.81 of its nominal share across corners, and at ss, -40 C, 3.135 V, 10 mA it is in triode.
      - major
-     - Not equalised. The mirror ratio was raised from 8:5 to 12:5 and sized at the hot, low-supply corners, where the loss costs the most. No row holds the tail current against load; the rows that the tail serves (undershoot, activity, load regulation) hold at every corner and crossing row.
+     - Confirmed in our circuit: at slow, 10 mA and code 32 the sense device has 75 mV of Vds with 1.06 V of Vgs, in triode (operating point of the loadreg deck of the sign-off run, extracted core). Not equalised. The mirror ratio was raised from 8:5 to 12:5 and sized at the hot, low-supply corners, where the loss costs the most. No row holds the tail current against load; the rows that the tail serves (undershoot, activity, load regulation) hold at every corner and crossing row.
      - Rows load_step_undershoot_hot, activity_mean_hot, load_regulation_hot (sign-off run, extracted core).
    * - A3
      - The filter averages Vgs, and the sense current is convex in Vgs, so under 50 % pulses the tail matches a 3.9 mA load, not the 5.5 mA average.

@@ -9,6 +9,7 @@ MOS = re.compile(r"^sky130_fd_pr__[np]fet_")
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkgt])?$", re.IGNORECASE)
 SUMMED = ("ad", "as", "pd", "ps")
+KNOWN = set(SUMMED) | {"w", "l", "m"}
 
 
 class Failed(Exception):
@@ -77,6 +78,9 @@ def merge(text):
             continue
         if "w" not in parameters or "l" not in parameters:
             raise Failed(f"a transistor without w and l: {line}")
+        unknown = sorted(set(parameters) - KNOWN)
+        if unknown:
+            raise Failed(f"a transistor parameter that merging would drop ({', '.join(unknown)}): {line}")
         count = value(parameters.get("m", "1"))
         if count != int(count) or count < 1:
             raise Failed(f"a transistor with m={parameters['m']}: {line}")

@@ -81,8 +81,7 @@ xdecp dec qb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4
 xdecn dec qb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * WIRE LOADS
-* Minimum-width met1 over field is 0.085 fF/um by the extraction rules of the SKY130 Magic
-* technology file (25.8 aF/um2 of area, 40.6 aF/um of fringe an edge), taken as 0.1 fF/um with vias.
+* 0.1 fF/um of minimum met1 with vias, as derived in dtr_top
 cw_en en vss 4f $ 40 um of met1
 cw_clkb clkb vss 1.5f $ 15 um of met1
 cw_clki clki vss 5f $ 50 um of met1

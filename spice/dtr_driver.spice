@@ -15,11 +15,11 @@ xcg2 gc vss sky130_fd_pr__cap_mim_m3_1 w=25 l=50
 
 * LEAD ZERO
 * 600 ohm in series with the plates puts a zero near 35 MHz, which lifts the phase at the crossing
-* when the output pole moves in at 10 mA. One square, so the end contacts set most of the value.
+* when the output pole moves in at 10 mA. The body is 1 um long on 1.41 um, under one square, so
+* the end contacts set most of the value (599 ohm at tt).
 xrz gate gc vss sky130_fd_pr__res_high_po_1p41 l=1
 
 * WIRE LOADS
-* Minimum-width met1 over field is 0.085 fF/um by the extraction rules of the SKY130 Magic
-* technology file (25.8 aF/um2 of area, 40.6 aF/um of fringe an edge), taken as 0.1 fF/um with vias.
+* 0.1 fF/um of minimum met1 with vias, as derived in dtr_top
 cw_gate gate vss 20f $ 200 um of met1
 .ends dtr_driver

@@ -8,7 +8,6 @@ xinv2_p out mid vlo vlo sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 p
 xinv2_n out mid vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the PMOS width
 
 * WIRE LOADS
-* Minimum-width met1 over field is 0.085 fF/um by the extraction rules of the SKY130 Magic
-* technology file (25.8 aF/um2 of area, 40.6 aF/um of fringe an edge), taken as 0.1 fF/um with vias.
+* 0.1 fF/um of minimum met1 with vias, as derived in dtr_top
 cw_mid mid vss 1f $ 10 um of met1
 .ends dtr_lsdown

@@ -36,8 +36,7 @@ xoutb_p outb nb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 p
 xoutb_n outb nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3 um: a trim DAC switch and its wiring
 
 * WIRE LOADS
-* Minimum-width met1 over field is 0.085 fF/um by the extraction rules of the SKY130 Magic
-* technology file (25.8 aF/um2 of area, 40.6 aF/um of fringe an edge), taken as 0.1 fF/um with vias.
+* 0.1 fF/um of minimum met1 with vias, as derived in dtr_top
 cw_enb enb vss 2f $ 20 um of met1
 cw_eni eni vss 2.5f $ 25 um of met1
 cw_inb inb vss 2f $ 20 um of met1

@@ -76,8 +76,7 @@ xrst_p rst_n qb vout vout sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58
 xrst_n rst_n qb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um: hard pull-down with vdd on its gate
 
 * WIRE LOADS
-* Minimum-width met1 over field is 0.085 fF/um by the extraction rules of the SKY130 Magic
-* technology file (25.8 aF/um2 of area, 40.6 aF/um of fringe an edge), taken as 0.1 fF/um with vias.
+* 0.1 fF/um of minimum met1 with vias, as derived in dtr_top
 cw_ibias ibias vss 5f $ 50 um of met1
 cw_enb enb vss 1.5f $ 15 um of met1
 cw_eni eni vss 6f $ 60 um of met1

@@ -14,8 +14,7 @@ xshi sgate ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd
 xsink vss sgate vout vout sky130_fd_pr__pfet_g5v0d10v5 w=25 l=0.5 m=4 mult=4 ad=7.25 as=7.25 pd=50.58 ps=50.58
 
 * WIRE LOADS
-* Minimum-width met1 over field is 0.085 fF/um by the extraction rules of the SKY130 Magic
-* technology file (25.8 aF/um2 of area, 40.6 aF/um of fringe an edge), taken as 0.1 fF/um with vias.
+* 0.1 fF/um of minimum met1 with vias, as derived in dtr_top
 cw_sh1 sh1 vss 4f $ 40 um of met1
 cw_sgate sgate vss 6f $ 60 um of met1
 .ends dtr_sink

@@ -65,3 +65,9 @@ def test_missing_file_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(sys, "argv", ["merge_extracted.py", str(tmp_path / "none.spice"), str(tmp_path / "out")])
     assert merge_extracted.main() == 1
     assert not (tmp_path / "out").exists()
+
+
+def test_unknown_transistor_parameter_fails():
+    text = ".subckt cell a b vss\nX1 a b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 nf=2\n.ends cell\n"
+    with pytest.raises(merge_extracted.Failed):
+        merge_extracted.merge(text)

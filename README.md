@@ -6,7 +6,7 @@ The technique that sets it apart is the trim DAC. Its cells are mirrored from th
 
 ## Adaptive bias
 
-The amplifier's tail is a standing 1.5 uA plus a share of the load current. A sense copy of the driver, one 14 um finger beside the driver's 84 fingers of 20 um with its body on vout in deep n-well as the driver's, carries 1/120 of the load, and a PMOS mirror of 5 to 12 feeds it into the tail diode, so the tail gains Iload/50 (200 uA at 10 mA) when the sense device has the driver's Vds. Its drain sits a PMOS Vsg below vdd, so at 3.135 V it has less Vds than the driver and carries less than its share; the mirror ratio was chosen for the hot, low-supply crossings, where that loss costs the most. The trim DAC's cells mirror the same tail diode, so each trim step stays a fixed share of the tail at every load.
+The amplifier's tail is a standing 1.5 uA plus a share of the load current. A sense copy of the driver, one 14 um finger beside the driver's 84 fingers of 20 um with its body on vout in deep n-well as the driver's, carries 1/120 of the load, and a PMOS mirror of 5 to 12 feeds it into the tail diode, so the tail gains Iload/50 (200 uA at 10 mA) when the sense device has the driver's Vds. Its drain sits a PMOS Vsg below vdd, so at 3.135 V it has less Vds than the driver and carries less than its share (at slow and 10 mA it is left with 75 mV and works in triode, operating point of the loadreg deck in the sign-off run of 25 December 2026, extracted core); the mirror ratio was chosen for the hot, low-supply crossings, where that loss costs the most. The trim DAC's cells mirror the same tail diode, so each trim step stays a fixed share of the tail at every load.
 
 The sense copy's gate is not tied to the driver's gate. It is fed through 1 Mohm of high-resistance poly (500 squares of 0.35 um xhigh_po) and held to vout by 0.5 pF of MIM, so the sense device sees the driver's gate-to-source voltage low-passed with a 0.5 us time constant, two periods of the 4 MHz clock. The tail therefore follows the driver's Vgs averaged over a few clock periods, not each pulse. Since the sense current is convex in Vgs, under 1 to 10 mA pulses the tail stands at the level of a load below the average load. With the gate tied directly, as first built, each release of a clock-rate load pulse took the tail away just when the amplifier had to pull the gate down, so the gate rose faster than it fell and the rail's average under 1 to 10 mA pulses sat 73 to 99 mV above vref (benches/activity.sp, schematic, tt, slow and fast). With the filter and the present tail gain the average sits 0.9 to 7.6 mV below vref at the five sign-off corners and 13.9 mV below at ss, 3.135 V, 85 C (sign-off run of 25 December 2026, extracted core). The rest of that error comes from the gate's slew during the dip of each pulse, when the input pair is driven past its linear range.
 

@@ -73,3 +73,11 @@ Each note gives the case that failed, its cause and the fix. Figures are from th
 - The same point was printed in the runs of the attempts of the previous note (schematic): 19.6 mV with Iload/50 on a 240/4 mirror, 14.6 mV with Iload/55 on 280/4, 16.0 mV with Iload/50 on 280/4 (kept), 13.4 mV with Iload/50 on 320/4 and 11.1 mV with Iload/60 on 320/4. The last left the undershoot at ss, 3.135 V, 85 C at 152.9 mV and the activity average there at -16.2 mV, so none of these met all three rows.
 - Two shorter amplifier mirrors were tried after the crossings run, at 280 um wide (`signoff sim signoff/diptrimrail.toml loadreg activity loadstep stability --schematic --corner C --samples 0`). 280/2 met this point with 9.1 mV and lifted the phase margin at ss, -40 C, passives low and 10 mA to 78 degrees, but halved the mirror's output resistance, so the loop gain fell by about 6 dB and the load regulation at fast rose to 12.1 mV. 280/3 gave 10.9 mV here and 9.4 mV at fast. The point and the fast corner pull the mirror's length in opposite directions.
 - The case is kept as the row load_regulation_fs_hot at the fs crossing corner taken to 85 C and listed in signoff/pending with its figures. A fix needs more headroom on the amplifier's output at code 63 without a slower mirror pole, for example a folded output or a trim DAC that steers current away from the diode side at high codes.
+
+## First trial before the rail settled at slow (wake, slow, extracted core)
+- With the 0.5 pF filter, the tail gain of Iload/50 and the extracted core, the sign-off run put the rail 1.46 LSB from its settled value at the first trial at slow, against 0.25. The sense gate lags the driver's gate during the start-up ramp, so the tail stays small, the rail ramps at about 0.3 V/us, and rst_n is released near 1.4 V while the ramp still has 1 us to go. Only the first trial was affected (0.03 LSB at the second).
+- A smaller filter capacitor fixed it (0.3 pF: 0.003 LSB at slow, schematic) but took the activity average at ss, 3.135 V, 85 C to -15.5 mV. The search now holds code 32 for 12 clocks instead of 8 before its first trial: 0.024 LSB at slow, 0.065 at tt and 0.023 at fast (`signoff sim signoff/diptrimrail.toml wake --corner C --samples 0`, extracted core), at a cost of 1 us of wake-up time (28.25 us at slow). 16 clocks gave 0.10 LSB at slow and 29.25 us.
+
+## Transient benches eight times slower on the extracted core (sign-off run)
+- Magic's flat extraction writes each unit and finger as its own transistor, 760 of them against some 40 instances in the schematic, and a wake run took over 8 minutes on the shared machine instead of about one. The whole sign-off would have passed 30 minutes.
+- Fixed by scripts/merge_extracted.py, which merges parallel transistors of equal size and nets into one instance with m and mult, drops shorted dummies and keeps every wiring capacitor. The benches simulate that netlist through the configuration's extracted key, which signoff matches against the schematic. The wake run takes about a minute again.
