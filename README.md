@@ -22,7 +22,7 @@ The driver's gate is loaded by 7.5 pF of MIM, which sets the loop's dominant pol
  vdd ─────┬────────────────────────────┬──────────────────────────┐
           │                            │                          │ drain
  vref ─┬─►│ dtr_amp     out ───── gate ┼── dtr_sink ──────────────► dtr_driver ──┬── vout ──► core domain
-       │  │  tail ◄── ntail ◄──────────┤   dtr_replica (sense NMOS on gate)      │    200 pF MIM + load
+       │  │  tail ◄── ntail ◄──────────┤   dtr_replica (sense, filtered gate)    │    200 pF MIM + load
        │  │  dref, out ◄────────────── dtr_trimdac ◄── c[5:0], cb[5:0]           │
        │  └─ dtr_core (amplifier, replica, trim DAC) ─┘                           │
        └──► dtr_comparator ◄──────────────────────────────────────────────────────┤
@@ -50,10 +50,10 @@ dtr_core (the amplifier, the replica loop and the trim DAC) is drawn by layout/d
 
 - The input pair is common-centroid (ABBA over BAAB) with dummies at the row ends. Each 30 um finger is drawn as two of 15 um, so no point of the diffusion lies more than 15 um from a tap.
 - The tail, the tail diode and the trim cells form one array of 509 units of 1 x 2 um in 15 rows. Each cell is point-symmetric about the array's centre, the odd fixed cell of 63 included, and dummies surround the array.
-- The PMOS mirror is interleaved (ABBAAB over BAABBA) with dummies.
+- The PMOS mirror is interleaved (ABBA over BAAB) in two rows with dummies.
 - The sense copy of the driver sits in its own deep n-well with its p-well on vout. The filter's xhigh_po resistor is one straight device of 175 um.
 
-The core measures 154.2 x 261.0 um (40410 um2). doc/dtr_core.png shows it. `signoff run signoff/dtr_core.toml` checks DRC, LVS and the phase margin with the extracted core in its loop, and ends in SIGNOFF PASS. In signoff/diptrimrail.toml dtr_core is listed with its layout, so every row whose bench includes the core simulates its extraction (parasitics "c"), while the driver, the sink, the comparator, the shifters and the rail-good detector stay schematic with estimated wire loads.
+The core measures 154.2 x 261.0 um (40410 um2) and carries 3.8 pF of extracted wiring capacitance. doc/dtr_core.png shows it. `signoff run signoff/dtr_core.toml` checks DRC, LVS and the phase margin with the extracted core in its loop, and ends in SIGNOFF PASS. Its lowest phase margin is 61.9 degrees, at fast and 0.1 mA (clean-clone run of `.ci/run`, 25 December 2026, extracted core with Magic's flat netlist). In signoff/diptrimrail.toml dtr_core is listed with its layout, so every row whose bench includes the core simulates its extraction (parasitics "c"), while the driver, the sink, the comparator, the shifters and the rail-good detector stay schematic with estimated wire loads.
 
 ## Crossing points
 

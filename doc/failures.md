@@ -1,6 +1,6 @@
 # Design failures
 
-Each note gives the case that failed, its cause and the fix. Figures are from the schematic, run with `signoff sim signoff/diptrimrail.toml BENCH --corner CORNER` on the files of that moment.
+Each note gives the case that failed, its cause and the fix. Figures are from the schematic, run with `signoff sim signoff/diptrimrail.toml BENCH --corner CORNER` on the files of that moment, unless the note names another run or says that the core was extracted.
 
 ## Load regulation of 75 mV at code 0 (loadreg, tt)
 - The first amplifier had a 10 x 2 um pair and an LSB of 1/50 of the tail. The thick-oxide pair shows gm/Id of only 17.5 per volt (n of about 2.2), so one LSB was 2.5 mV and the extreme codes unbalanced the pair so far that the correction moved with the tail.
