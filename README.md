@@ -121,7 +121,7 @@ python3 -m pip install -r requirements.txt && make wake    # the main job: wake-
 bash .ci/run                                               # the tests and the whole sign-off
 ```
 
-On a clean clone with HOME unset, `bash .ci/run` took 11 min 3 s of wall time on this 8-core machine, in the last run of 25 December 2026 (9 min 21 s in the run before it). signoff/dtr_core.toml ended in SIGNOFF PASS, and signoff/diptrimrail.toml in SIGNOFF OPEN with 39 of 46 rows met and the other seven in signoff/pending.
+On a clean clone with HOME unset, `bash .ci/run` took 10 min 46 s of wall time on this 8-core machine, in the last run of 25 December 2026 (11 min 3 s and 9 min 21 s in the two runs before it). signoff/dtr_core.toml ended in SIGNOFF PASS, and signoff/diptrimrail.toml in SIGNOFF OPEN with 39 of 46 rows met and the other seven in signoff/pending.
 
 `make wake` compiles dtr_trim for Icarus and runs the nominal wake bench at tt alone, with no mismatch samples, and says so before it starts; it prints the trimmed error (error_mv) and the search figures. `make mismatch` runs the wake and comparator benches with the configuration's mismatch samples at every corner. `make layout` draws dtr_core into build/layout/, and `make extracted` extracts it and merges its parallel transistors for the benches. `make test` runs the unit tests, prints signoff/pending and runs `signoff run` on every configuration in signoff/. `make crossings` runs every bench once at the crossing points and rewrites doc/crossings.md; it is not part of CI. `make plots` redraws the plots.
 
