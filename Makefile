@@ -3,9 +3,9 @@ PYTHON_EXE ?= $(PYTHON)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all logic wake mismatch unit signoff test plots clean crossings layout extracted
+.PHONY: all logic model wake mismatch unit signoff test plots clean crossings layout extracted
 
-all: logic
+all: logic model
 
 # LOGIC
 build/logic/dtr_trim.vvp: rtl/dtr_trim.sv
@@ -14,14 +14,21 @@ build/logic/dtr_trim.vvp: rtl/dtr_trim.sv
 
 logic: build/logic/dtr_trim.vvp
 
+# MODEL
+build/model/dtr_model.osdi: model/dtr_model.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
+model: build/model/dtr_model.osdi
+
 # MAIN JOB
-wake: logic
+wake: logic model
 	@echo "wake: nominal wake-up and trim search at $(CORNER), no mismatch samples"
 	signoff sim signoff/diptrimrail.toml wake --corner $(CORNER) --samples 0 --out build/wake
 
 # MISMATCH
 # Every bench that carries a row with samples, with the configuration's fixed seeds.
-mismatch: logic
+mismatch: logic model
 	@echo "mismatch: wake and comparator with the configuration's mismatch samples at every corner"
 	signoff sim signoff/diptrimrail.toml wake comparator -j 3 --out build/mismatch
 
@@ -45,7 +52,7 @@ extracted: layout
 unit:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-signoff: logic extracted
+signoff: logic model extracted
 	@echo "=== signoff/pending"
 	@cat signoff/pending
 	@for config in $(CONFIGS); do \
@@ -61,7 +68,7 @@ clean:
 # PLOTS
 # Runs the two benches at tt into their own folders and draws doc/wake.png and doc/loadstep.png,
 # then draws doc/dtr_core.png from the built layout with the Python that carries the klayout module.
-plots: logic layout
+plots: logic model layout
 	signoff sim signoff/diptrimrail.toml wake --corner tt --samples 0 --out build/plots/wake
 	signoff sim signoff/diptrimrail.toml loadstep --corner tt --out build/plots/loadstep
 	$(PYTHON) scripts/plot_curves.py --wake build/plots/wake/spec/wake/tt/wake.dat \
@@ -71,5 +78,5 @@ plots: logic layout
 # CROSSING POINTS
 # Every bench once at each point of crossings/crossings.toml, then doc/crossings.md. The benches
 # that hold dtr_core simulate its merged extraction, so the layout is drawn and extracted first.
-crossings: logic extracted
+crossings: logic model extracted
 	$(PYTHON) scripts/crossings.py

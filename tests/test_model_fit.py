@@ -1,0 +1,272 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+
+import fit  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+# READING
+
+def test_columns_reads_sweep_and_vectors(tmp_path):
+    path = tmp_path / "load.txt"
+    path.write_text("1e-4 1.80 1e-4 2.60\n2e-4 1.79 2e-4 2.65\n")
+    sweep, (vout, gate) = fit.columns(path, 2)
+    assert sweep.tolist() == [1e-4, 2e-4]
+    assert vout.tolist() == [1.80, 1.79]
+    assert gate.tolist() == [2.60, 2.65]
+
+
+def test_columns_fails_on_missing_garbled_or_short(tmp_path):
+    with pytest.raises(fit.FitError):
+        fit.columns(tmp_path / "absent.txt", 2)
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("1e-4 1.80 1e-4 nonsense\n2e-4 1.79 2e-4 2.65\n")
+    with pytest.raises(fit.FitError):
+        fit.columns(garbled, 2)
+    narrow = tmp_path / "narrow.txt"
+    narrow.write_text("1e-4 1.80\n2e-4 1.79\n")
+    with pytest.raises(fit.FitError):
+        fit.columns(narrow, 2)
+    undefined = tmp_path / "undefined.txt"
+    undefined.write_text("1e-4 nan 1e-4 2.6\n2e-4 1.79 2e-4 2.65\n")
+    with pytest.raises(fit.FitError):
+        fit.columns(undefined, 2)
+
+
+def test_trim_points_needs_all_64_codes():
+    log = "".join(f"trim {code}\npoint = {1.75 + code * 1e-3:.6f}\ngatepoint = 2.6\n" for code in range(64))
+    vout, gate = fit.trim_points(log)
+    assert vout[0] == pytest.approx(1.75) and vout[63] == pytest.approx(1.813)
+    assert gate.shape == (64,)
+    with pytest.raises(fit.FitError):
+        fit.trim_points(log.replace("trim 17\n", "trim 71\n"))
+    with pytest.raises(fit.FitError):
+        fit.trim_points(log.split("trim 40")[0])
+
+
+def test_a_jump_in_a_sweep_fails():
+    fit.check_smooth("smooth", np.linspace(1.80, 1.79, 50))
+    with pytest.raises(fit.FitError):
+        fit.check_smooth("jump", np.r_[np.full(10, 1.8), -0.13, np.full(10, 1.8)])
+
+
+# FIGURES
+
+def loop_gain(gain, poles, frequency):
+    response = gain * np.ones_like(frequency, dtype=complex)
+    for pole in poles:
+        response /= 1 + 1j * frequency / pole
+    return -response  # the bench's injection is inverted by the loop
+
+
+def test_crossing_of_one_and_two_pole_loops():
+    frequency = np.logspace(2, 9, 2801)
+    one = loop_gain(100, [1e4], frequency)
+    found = fit.crossing(frequency, 20 * np.log10(abs(one)), np.degrees(np.angle(one)))
+    assert found["dc_db"] == pytest.approx(40, abs=0.01)
+    assert found["ugf_hz"] == pytest.approx(1e6, rel=0.01)
+    assert found["pm_deg"] == pytest.approx(90.6, abs=0.5)
+    two = loop_gain(100, [1e4, 1e6], frequency)
+    found = fit.crossing(frequency, 20 * np.log10(abs(two)), np.degrees(np.angle(two)))
+    assert found["ugf_hz"] == pytest.approx(7.86e5, rel=0.02)
+    assert found["pm_deg"] == pytest.approx(52.4, abs=1)
+
+
+def test_crossing_fails_without_a_crossing():
+    frequency = np.logspace(2, 4, 50)
+    with pytest.raises(fit.FitError):
+        fit.crossing(frequency, np.full(50, 10.0), np.full(50, 180.0))
+
+
+def test_dnl_picks_the_worst_step_with_its_sign_in_either_order():
+    steps = np.ones(63)
+    steps[10] = 1.6
+    steps[40] = 0.7
+    levels = np.r_[0, np.cumsum(steps)]
+    lsb = levels[-1] / 63
+    assert fit.dnl(levels) == pytest.approx(1.6 / lsb - 1)
+    steps[10], steps[40] = 1.2, 0.3
+    levels = np.r_[0, np.cumsum(steps)]
+    lsb = levels[-1] / 63
+    assert fit.dnl(levels) == pytest.approx(0.3 / lsb - 1)
+    assert fit.dnl(np.arange(64) * 1.3e-3) == pytest.approx(0, abs=1e-9)
+
+
+def test_dnl_fails_on_falling_or_short_levels():
+    with pytest.raises(fit.FitError):
+        fit.dnl(np.arange(64)[::-1] * 1e-3)
+    with pytest.raises(fit.FitError):
+        fit.dnl([1.0, 1.1])
+
+
+def test_worst_difference_in_either_order():
+    assert fit.worst_difference([1, 1, 1], [1.002, 0.997, 1]) == pytest.approx(-0.003)
+    assert fit.worst_difference([1, 1, 1], [1.004, 0.997, 1]) == pytest.approx(0.004)
+    with pytest.raises(fit.FitError):
+        fit.worst_difference([1, 1], [1, 1, 1])
+
+
+def burst_record(low, high, duty):
+    """Rail at 1.8 V before the burst; during it, low for duty of each period and high for the rest."""
+    time = np.arange(0, 16e-6, 1e-9)
+    vout = np.full(time.size, 1.8)
+    during = time >= 2e-6
+    phase = ((time - 2e-6) % 0.25e-6) / 0.25e-6
+    vout[during] = np.where(phase[during] < duty, low, high)
+    return time, vout
+
+
+def test_burst_shift_is_the_time_average():
+    time, vout = burst_record(1.7, 1.8, 0.25)
+    assert fit.burst_shift(time, vout) == pytest.approx(-0.025, abs=5e-4)
+    time, vout = burst_record(1.8, 1.82, 0.5)
+    assert fit.burst_shift(time, vout) == pytest.approx(0.010, abs=5e-4)
+
+
+def test_burst_shift_fails_on_a_short_record():
+    time = np.arange(0, 3e-6, 1e-9)
+    with pytest.raises(fit.FitError):
+        fit.burst_shift(time, np.full(time.size, 1.8))
+
+
+def test_step_extremes_keep_edge_and_sign():
+    time = np.arange(0, 40e-6, 5e-9)
+    vout = np.full(time.size, 1.8)
+    vout[(time > 5.2e-6) & (time < 5.5e-6)] = 1.68   # 120 mV down after the step up
+    vout[(time > 20.2e-6) & (time < 20.5e-6)] = 1.83  # 30 mV up after the step down
+    under, over = fit.step_extremes(time, vout)
+    assert under == pytest.approx(0.12) and over == pytest.approx(0.03)
+
+
+# STATIC MODEL
+
+def typical_params():
+    params = fit.base_params()
+    params.update({"ispec": 5e-4, "early": 20.0, "vmid": 1.05, "vreach": 0.3, "kreach": 0.1, "vsat": 0.1,
+                   "ileak": 1e-7, "kleak": -2e-6, "iknee": 2e-5, "ktail": 0.012})
+    return params
+
+
+def test_static_offset_inverts_static_vout():
+    params = typical_params()
+    params["vos"] = np.array([-0.04, 0.0, 0.04])
+    code = np.array([0.0, 32.0, 63.0])
+    vout = fit.static_vout(params, code, 1e-3, 2.6, 3.3, 1.8, 27)
+    found = fit.static_offset(params, code, 1e-3, 2.6, 3.3, 1.8, vout, 27)
+    assert found == pytest.approx(params["vos"], abs=1e-9)
+    # a higher offset raises the rail, by about itself
+    assert 0.06 < vout[2] - vout[0] < 0.12
+
+
+def synthetic_runs(params, temp=27, vdd=3.3):
+    runs = {"curves": {}}
+    load = np.arange(1e-4, 10.001e-3, 5e-5)
+    for code, offset in zip(fit.CODES, (-0.042, 0.0005, 0.041)):
+        gate = 1.8 + 0.65 + 0.1 * np.log10(load / 1e-4)
+        trial = dict(params, vos=offset)
+        runs["curves"][code] = (load, fit.static_vout(trial, code, load, gate, vdd, 1.8, temp), gate)
+    sweep = np.arange(3.0, 3.66, 0.025)
+    gate = np.full(sweep.size, 2.6)
+    trial = dict(params, vos=0.0005)
+    runs["supply"] = (sweep, [fit.static_vout(trial, 32, 1e-3, gate, sweep, 1.8, temp), gate])
+    codes = np.arange(64)
+    errors = 0.1 * np.sin(codes)
+    trial = dict(params, vos=1e-3 + 1.3e-3 * (codes - 31.5 + errors))
+    runs["trim"] = (fit.static_vout(trial, codes, 1e-3, 2.6, vdd, 1.8, temp), np.full(64, 2.6))
+    return runs, errors
+
+
+def fitted_trim_levels(params, runs, temp):
+    codes = np.arange(64)
+    errors = np.array([params[f"e{code}"] for code in codes])
+    lsb = params["lsb300"] * (temp + 273.15) / 300.15
+    trial = dict(params, vos=params["vos0"] + lsb * (codes - 31.5 + errors))
+    return fit.static_vout(trial, codes, 1e-3, runs["trim"][1], 3.3, 1.8, temp)
+
+
+def test_static_fit_reproduces_known_curves_and_codes():
+    truth = typical_params()
+    runs, errors = synthetic_runs(truth)
+    params, worst = fit.fit_static_all(runs, fit.base_params() | {"ktail": truth["ktail"]}, 3.3, 1.8, 27)
+    assert worst < 1e-4
+    assert fitted_trim_levels(params, runs, 27) == pytest.approx(runs["trim"][0], abs=1e-7)
+    assert params["lsb300"] == pytest.approx(1.3e-3, rel=0.1)
+    found = np.array([params[f"e{code}"] for code in range(64)])
+    assert np.corrcoef(found, errors)[0, 1] > 0.9
+
+
+def test_lsb_is_referred_to_300_kelvin():
+    truth = typical_params()
+    runs, _ = synthetic_runs(truth, temp=85)
+    params, _ = fit.fit_static_all(runs, fit.base_params() | {"ktail": truth["ktail"]}, 3.3, 1.8, 85)
+    assert params["lsb300"] == pytest.approx(1.3e-3 * 300.15 / 358.15, rel=0.1)
+    assert fitted_trim_levels(params, runs, 85) == pytest.approx(runs["trim"][0], abs=1e-7)
+
+
+# DRIVER AND SINK
+
+def test_driver_fit_recovers_ekv_parameters():
+    ut = fit.thermal_voltage(27)
+    gate = np.arange(1.4, 3.3, 0.005)
+    sweeps = []
+    for drain in (3.3, 3.6):
+        drive = fit.ekv(gate - 1.8, 0.01, 0.75, 1.5, ut) * (1 + 0.05 * (drain - 1.8 - 1.5))
+        sink = np.minimum(8e-11 / np.maximum(drive, 1e-30), 2e-3)
+        sweeps.append((gate, [drive, drive - sink]))
+    found, worst = fit.fit_driver({"driver": sweeps}, 3.3, 1.8, 27)
+    assert worst < 1e-3
+    assert found["vth"] == pytest.approx(0.75, abs=5e-3)
+    assert found["nd"] == pytest.approx(1.5, rel=0.01)
+    assert found["lambda"] == pytest.approx(0.05, rel=0.05)
+    assert found["ksink"] == pytest.approx(8e-11, rel=0.01)
+    assert found["isinkmax"] == pytest.approx(2e-3, rel=0.01)
+
+
+def test_model_params_fail_when_one_is_missing():
+    params = typical_params()
+    with pytest.raises(fit.FitError):
+        fit.model_params(params)
+
+
+# LOAD RECORD
+
+def test_record_is_read_and_expanded():
+    periods = fit.read_record(CASES / "mcu_activity.csv")
+    assert len(periods) == 1600
+    assert periods[0] == (0.0, 0.1, 0.0)
+    points = fit.record_points([(0.0, 1.0, 9.0), (0.25, 1.0, 0.0), (0.5, 6.0, 0.0)])
+    times = [time for time, _ in points]
+    assert times == sorted(times)
+    assert (2e-9, 1e-3) in points
+    assert points[points.index((2e-9, 1e-3)) + 1] == pytest.approx((4e-9, 10e-3))
+    assert max(current for _, current in points) == pytest.approx(10e-3)
+    assert points[-1] == pytest.approx((0.75e-6, 6e-3))
+
+
+def test_record_fails_when_missing_or_garbled(tmp_path):
+    with pytest.raises(fit.FitError):
+        fit.read_record(tmp_path / "absent.csv")
+    garbled = tmp_path / "garbled.csv"
+    garbled.write_text("start_us,base_ma,pulse_ma,phase\n0.00,1.0,0.5,wake\n0.25,one,0.5,wake\n")
+    with pytest.raises(fit.FitError):
+        fit.read_record(garbled)
+    backwards = tmp_path / "backwards.csv"
+    backwards.write_text("0.25,1.0,0.5,wake\n0.00,1.0,0.5,wake\n")
+    with pytest.raises(fit.FitError):
+        fit.read_record(backwards)
+
+
+def test_worst_deviation_in_either_order():
+    time = np.linspace(0, 1e-5, 11)
+    assert fit.worst_deviation(time, 1.8 + np.array([0, 0, -0.1, 0, 0, 0.05, 0, 0, 0, 0, 0]), 1.8) == \
+        pytest.approx(-0.1)
+    assert fit.worst_deviation(time, 1.8 + np.array([0, 0, -0.05, 0, 0, 0.1, 0, 0, 0, 0, 0]), 1.8) == \
+        pytest.approx(0.1)
+    assert fit.worst_deviation(time, 1.8 + np.array([-0.3, 0, 0, 0, 0, 0.1, 0, 0, 0, 0, 0]), 1.8,
+                               settle_s=1e-6) == pytest.approx(0.1)
