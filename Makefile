@@ -3,7 +3,7 @@ PYTHON_EXE ?= $(PYTHON)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all logic model wake mismatch unit signoff test plots clean crossings layout extracted
+.PHONY: all logic model wake mismatch unit signoff test plots clean crossings layout extracted flow datasheet
 
 all: logic model
 
@@ -80,3 +80,38 @@ plots: logic model layout
 # that hold dtr_core simulate its merged extraction, so the layout is drawn and extracted first.
 crossings: logic model extracted
 	$(PYTHON) scripts/crossings.py
+
+# STOCK FLOW
+flow:
+	$(PYTHON) flow/run.py
+
+# DATASHEET
+# Curves from runs at tt in build/datasheet, and tables from the last whole sign-off run, which the
+# datasheet names by the date of its values file.
+SIGNOFF_VALUES := build/signoff/diptrimrail/spec/values.csv
+SHEET_RUN ?= sign-off run of $(shell date -r $(SIGNOFF_VALUES) '+%-d %B %Y' 2>/dev/null)
+CURVES_RUN ?= datasheet runs at tt of $(shell date '+%-d %B %Y')
+SHEET_OUT ?= build/datasheet
+DOC ?= doc
+
+datasheet: logic model extracted
+	test -s $(SIGNOFF_VALUES)
+	signoff sim signoff/diptrimrail.toml wake --corner tt --samples 0 -j 2 --out $(SHEET_OUT)/wake
+	signoff sim signoff/diptrimrail.toml loadstep --corner tt -j 2 --out $(SHEET_OUT)/loadstep
+	signoff sim signoff/diptrimrail.toml activity --corner tt -j 2 --out $(SHEET_OUT)/activity
+	signoff sim signoff/diptrimrail.toml psrr --corner tt -j 2 --out $(SHEET_OUT)/psrr
+	signoff sim signoff/diptrimrail.toml model --corner tt -j 2 --out $(SHEET_OUT)/model
+	signoff sim signoff/diptrimrail.toml stability --corner tt --at iload=0.1m,0.2m,0.5m,1m,2m,5m,10m \
+		-j 2 --out $(SHEET_OUT)/stability
+	$(PYTHON) scripts/plot_curves.py --out $(DOC) \
+		--wake $(SHEET_OUT)/wake/spec/wake/tt/wake.dat \
+		--loadstep $(SHEET_OUT)/loadstep/spec/loadstep/tt/loadstep.dat
+	$(PYTHON) scripts/plot_datasheet.py --out $(DOC) \
+		--activity $(SHEET_OUT)/activity/spec/activity/tt/activity.dat \
+		--psrr $(SHEET_OUT)/psrr/spec/psrr/tt/psrr.dat \
+		--stability $(SHEET_OUT)/stability/spec \
+		--loadreg $(SHEET_OUT)/model/spec/model/tt/loadreg.csv \
+		--trim $(SHEET_OUT)/model/spec/model/tt/trim.csv \
+		--burst $(SHEET_OUT)/model/spec/model/tt/burst.csv
+	$(PYTHON) scripts/datasheet.py $(SIGNOFF_VALUES) --out $(DOC)/datasheet.md \
+		--run-name "$(SHEET_RUN)" --curves-run "$(CURVES_RUN)"

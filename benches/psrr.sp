@@ -16,5 +16,6 @@ let rejection = -db(v(vout))
 meas ac psrr_db find rejection at=100k
 meas ac psrr_low_db find rejection at=1k
 print psrr_db psrr_low_db
+wrdata psrr.dat rejection
 .endc
 .end

@@ -24,5 +24,6 @@ meas ac pm_raw find phase_deg when mag_db=0 fall=1
 let pm_deg = pm_raw - 360 * floor((pm_raw + 180) / 360)
 let ugf_mhz = ugf_hz / 1e6
 print dc_gain_db ugf_mhz pm_deg
+wrdata stability.dat mag_db phase_deg
 .endc
 .end

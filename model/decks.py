@@ -45,12 +45,17 @@ vensrc ens 0 {{vdd}}
 
 
 def static_transistors(header, netlist, root, vdd):
-    """Load curves at three codes, every code at 1 mA and a vdd sweep, on the loop."""
+    """Load curves at three codes, every code at 1 mA and a vdd sweep, on the loop. Each curve is
+    swept both ways: a point where the sweep's continuation fails restarts from zero and can land on
+    the converter's off state, which a current-source load allows, and the other sweep stands in there."""
     curves = []
     for code in CURVE_CODES:
-        curves.append(f"""{alter_code(code, vdd)}
+        curves.append(f"""alterparam code={code}
+reset
 dc iload 0.1m 10.001m 0.05m
-wrdata load_{code}.txt v(vout) v(gate)""")
+wrdata load_{code}.txt v(vout) v(gate)
+dc iload 10m 0.0999m -0.05m
+wrdata load_{code}_down.txt v(vout) v(gate)""")
     codes = []
     for code in range(64):
         codes.append(f"""{alter_code(code, vdd)}
@@ -62,8 +67,7 @@ print point gatepoint""")
     start, stop, step = VDD_SWEEP
     return transistor_head("dtr model bench: static loop on transistors", header, netlist, root) + f"""vfb fb vout 0
 iload vout vss 1m
-* More iterations a sweep point, so that no point restarts from zero and lands on the off state
-.options itl2=400
+.options itl2=500 gmin=1e-15
 
 .control
 set num_threads=1
@@ -71,7 +75,8 @@ set numdgt=12
 {chr(10).join(curves)}
 alter iload dc = 1m
 {chr(10).join(codes)}
-{alter_code(32, vdd)}
+alterparam code=32
+reset
 dc vdd {start} {stop + step / 2} {step}
 wrdata supply.txt v(vout) v(gate)
 .endc

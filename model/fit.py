@@ -61,8 +61,11 @@ def read_runs(folder, prefix, log):
     runs = {"curves": {}, "loops": []}
     for code in CODES:
         load, (vout, gate) = columns(folder / f"{prefix}load_{code}.txt", 2)
-        runs["curves"][code] = (load, vout, gate)
+        if not prefix:
+            down, (down_vout, down_gate) = columns(folder / f"load_{code}_down.txt", 2)
+            vout, gate = merge_sweeps(load, vout, gate, down, down_vout, down_gate)
         check_smooth(f"{prefix}load_{code}.txt", vout)
+        runs["curves"][code] = (load, vout, gate)
     runs["trim"] = trim_points(log)
     runs["supply"] = columns(folder / f"{prefix}supply.txt", 2)
     for index in range(len(LOADS)):
@@ -73,6 +76,16 @@ def read_runs(folder, prefix, log):
     if not prefix:
         runs["driver"] = [columns(folder / name, 2) for name in ("driver_low.txt", "driver_high.txt")]
     return runs
+
+
+def merge_sweeps(load, vout, gate, down, down_vout, down_gate, vref=1.8, off=0.2):
+    """An upward and a downward sweep of the same points: where the upward one is off, more than
+    off from vref, the downward one's point is taken."""
+    order = np.argsort(down)
+    if not np.allclose(down[order], load, rtol=0, atol=1e-9):
+        raise FitError("the two sweeps of a load curve hold different points")
+    lost = np.abs(vout - vref) > off
+    return np.where(lost, down_vout[order], vout), np.where(lost, down_gate[order], gate)
 
 
 def check_smooth(name, vout, jump=0.02):

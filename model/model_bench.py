@@ -39,6 +39,15 @@ def environment():
     }
 
 
+def problem(line):
+    """A log line that voids the run. The kit's xhigh_po body overflows while gmin stepping starts
+    from zero, after which ngspice steps on and converges; the results are checked instead."""
+    line = line.lower()
+    if "out of range for ^" in line:
+        return False
+    return any(marker in line for marker in ("error", "aborted", "timestep too small"))
+
+
 def simulate(folder, name, text, outputs):
     """Runs one deck in batch mode; any error, or an output that was not written, fails the bench."""
     deck = folder / f"{name}.sp"
@@ -48,8 +57,7 @@ def simulate(folder, name, text, outputs):
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
-    failed = result.returncode != 0 or any(
-        marker in line.lower() for line in log.splitlines() for marker in ("error", "aborted", "timestep too small"))
+    failed = result.returncode != 0 or any(problem(line) for line in log.splitlines())
     missing = [output for output in outputs if not (folder / output).is_file()]
     if failed or missing:
         raise BenchError(f"{name}: simulation failed (see {name}.log)" + (f", no {', '.join(missing)}" if missing else ""))

@@ -27,6 +27,13 @@ BENCHES = ["activity", "wake", "quiescent", "powercut", "powerdown", "shifters",
            "trimlogic", "startup", "comparator", "loadstep", "loadreg", "stability", "trimdac",
            "psrr", "amp", "driver"]
 LEFT_OUT = {
+    "model": "it fits the model at the sign-off corners, where the model's figures are stated; the "
+             "transistor benches that it fits to run at every crossing point.",
+    "logic": "it runs once with no analog corner: the logic in Icarus, and around the model at its "
+             "default parameters.",
+    "flow": "the stock flow runs once and times its own slow and fast corners of the logic library.",
+    "cmpnoise": "the comparator's noise estimate was added after the crossings run of 25 December 2026 "
+                "and has not been run at these points.",
     "powerup": "its supply ramp is simulated for 150 us against 34 us for the wake bench, and at "
                "tt it took 235 s of wall time against 95 s for wake (`signoff sim "
                "signoff/diptrimrail.toml powerup --corner tt --samples 0 -j 1`, then the same "
