@@ -9,7 +9,7 @@ STEP = "pwl(0 1m 5u 1m 5.1u 10m 20u 10m 20.1u 1m)"
 BURST_START_US = 2.0
 BURST_PERIODS = 48
 BURST_END_US = BURST_START_US + 0.25 * BURST_PERIODS
-BURST = (f"pulse(1m 10m {BURST_START_US}u 2n 2n 50n 250n)", BURST_END_US + 2.0)
+BURST = (f"pulse(1m 10m {BURST_START_US}u 2n 2n 50n 250n)", BURST_END_US)
 
 
 def code_sources(code_name="code"):
@@ -52,9 +52,9 @@ def static_transistors(header, netlist, root, vdd):
     for code in CURVE_CODES:
         curves.append(f"""alterparam code={code}
 reset
-dc iload 0.1m 10.001m 0.05m
+dc vset 0.1m 10.001m 0.05m
 wrdata load_{code}.txt v(vout) v(gate)
-dc iload 10m 0.0999m -0.05m
+dc vset 10m 0.0999m -0.05m
 wrdata load_{code}_down.txt v(vout) v(gate)""")
     codes = []
     for code in range(64):
@@ -66,14 +66,19 @@ echo trim {code}
 print point gatepoint""")
     start, stop, step = VDD_SWEEP
     return transistor_head("dtr model bench: static loop on transistors", header, netlist, root) + f"""vfb fb vout 0
-iload vout vss 1m
+* LOAD
+* The set current, in volts on vset, is drawn in full while the rail is above a few hundred mV.
+* A plain current source lets a sweep point that restarts from zero settle with the rail pulled
+* below ground and the converter off.
+vset set 0 1m
+bload vout vss i = v(set) * tanh(max(v(vout), 0) / 0.2)
 .options itl2=500 gmin=1e-15
 
 .control
 set num_threads=1
 set numdgt=12
 {chr(10).join(curves)}
-alter iload dc = 1m
+alter vset dc = 1m
 {chr(10).join(codes)}
 alterparam code=32
 reset

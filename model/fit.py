@@ -166,8 +166,8 @@ def tail(params, drive):
     return params["i0"] + params["ktail"] * drive
 
 
-def static_vout(params, code, drive, gate, vdd, vref, temp_c):
-    """dtr_model's DC output for a gate voltage, from the gate node's balance of currents."""
+def gate_terms(params, code, drive, gate, vdd, temp_c):
+    """The terms of dtr_model's gate-node balance that do not depend on the trim offset."""
     ut = thermal_voltage(temp_c)
     itail = tail(params, drive)
     vlin = 2 * params["n"] * ut * np.sqrt(1 + itail / params["ispec"])
@@ -175,25 +175,22 @@ def static_vout(params, code, drive, gate, vdd, vref, temp_c):
     reach = params["vsmooth"] * np.logaddexp(0, headroom / params["vsmooth"])
     lift = np.tanh(reach / params["vsat"])
     leak = params["ileak"] + params["kleak"] * (code - 31.5) / 31.5
-    share = params["vos"] / (2 * params["n"] * ut)
-    x = (1 - lift - 2 * share + 2 * (gate - vdd + params["vmid"]) / params["early"]
-         + 2 * leak / (itail + params["iknee"])) / (1 + lift)
+    rest = 1 - lift + 2 * (gate - vdd + params["vmid"]) / params["early"] + 2 * leak / (itail + params["iknee"])
+    return 2 * params["n"] * ut, vlin, lift, rest
+
+
+def static_vout(params, code, drive, gate, vdd, vref, temp_c):
+    """dtr_model's DC output for a gate voltage, from the gate node's balance of currents."""
+    weak, vlin, lift, rest = gate_terms(params, code, drive, gate, vdd, temp_c)
+    x = (rest - 2 * params["vos"] / weak) / (1 + lift)
     return vref - vlin * np.arctanh(np.clip(x, -0.999999, 0.999999))
 
 
 def static_offset(params, code, drive, gate, vdd, vref, vout, temp_c):
     """The trim offset that puts dtr_model's DC output at vout: static_vout solved for vos."""
-    ut = thermal_voltage(temp_c)
-    itail = tail(params, drive)
-    vlin = 2 * params["n"] * ut * np.sqrt(1 + itail / params["ispec"])
-    headroom = vdd - gate - params["vreach"] - params["kreach"] * code / 63
-    reach = params["vsmooth"] * np.logaddexp(0, headroom / params["vsmooth"])
-    lift = np.tanh(reach / params["vsat"])
-    leak = params["ileak"] + params["kleak"] * (code - 31.5) / 31.5
+    weak, vlin, lift, rest = gate_terms(params, code, drive, gate, vdd, temp_c)
     x = np.tanh((vref - vout) / vlin)
-    share = (1 - lift + 2 * (gate - vdd + params["vmid"]) / params["early"]
-             + 2 * leak / (itail + params["iknee"]) - x * (1 + lift)) / 2
-    return share * 2 * params["n"] * ut
+    return (rest - x * (1 + lift)) / 2 * weak
 
 
 STATIC_FREE = [  # name, start, low, high, scale

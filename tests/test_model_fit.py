@@ -270,3 +270,15 @@ def test_worst_deviation_in_either_order():
         pytest.approx(0.1)
     assert fit.worst_deviation(time, 1.8 + np.array([-0.3, 0, 0, 0, 0, 0.1, 0, 0, 0, 0, 0]), 1.8,
                                settle_s=1e-6) == pytest.approx(0.1)
+
+
+def test_merge_takes_the_downward_point_where_the_upward_one_is_off():
+    load = np.arange(1, 7) * 1e-3
+    up = np.array([1.80, 1.799, -0.13, -0.13, 1.796, 1.795])
+    down = np.array([1.795, 1.7961, 1.797, 1.798, -1.1, 1.8])   # swept from 6 mA down to 1 mA
+    gate = np.arange(6.0)
+    vout, merged_gate = fit.merge_sweeps(load, up, gate, load[::-1], down, gate[::-1] + 10)
+    assert vout.tolist() == [1.80, 1.799, 1.798, 1.797, 1.796, 1.795]
+    assert merged_gate.tolist() == [0, 1, 12, 13, 4, 5]
+    with pytest.raises(fit.FitError):
+        fit.merge_sweeps(load, up, gate, load[::-1] * 1.5, down, gate)

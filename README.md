@@ -55,6 +55,26 @@ dtr_core (the amplifier, the replica loop and the trim DAC) is drawn by layout/d
 
 The core measures 154.2 x 261.0 um (40410 um2) and carries 3.8 pF of extracted wiring capacitance. doc/dtr_core.png shows it. `signoff run signoff/dtr_core.toml` checks DRC, LVS and the phase margin with the extracted core in its loop, and ends in SIGNOFF PASS. Its lowest phase margin is 61.9 degrees, at fast and 0.1 mA (clean-clone run of `.ci/run`, 25 December 2026, extracted core with Magic's flat netlist). In signoff/diptrimrail.toml dtr_core is listed with its layout, so every row whose bench includes the core simulates its extraction (parasitics "c"), while the driver, the sink, the comparator, the shifters and the rail-good detector stay schematic with estimated wire loads.
 
+## Model
+
+model/dtr_model.va is a Verilog-A model of the converter, compiled by OpenVAF (`make model`) and loaded into every simulation through the configuration's [spice] osdi list. It is written as the circuit's own equations, continuous in time:
+
+- the pair's current, Itail tanh((vref - vout)/Vlin), into the gate node, where Vlin is 2 n UT in weak inversion and grows as the tail approaches ispec;
+- the PMOS mirror's output, which loses current over vsat once the gate comes within vreach of vdd, a little further at high codes;
+- the trim current as a share of the tail, an offset vos0 plus a PTAT LSB times (code - 31.5 + e(code)) with the 64 measured code errors, the up cells passing through the mirror;
+- the adaptive tail, I0 plus ktail times the driver's current at the sense gate's voltage, which follows the driver's Vgs through the 0.5 us filter, so the tail follows the averaged Vgs and not the load;
+- an EKV driver, the sink as K over the driver's current up to its measured maximum, the gate plates behind the lead resistor, and the bootstrapped and drain capacitances of the driver.
+
+The model bench (model/model_bench.py, bench "model") runs at each corner. It simulates the core's extraction with the schematic driver and sink through signoff's header and netlist: the load curve at codes 0, 32 and 63, all 64 codes at 1 mA, a vdd sweep, the loop gain at 0.1, 1 and 10 mA, a load step, and 9 mA pulses at the clock rate. It fits the driver and sink to a gate sweep of the two blocks alone, the amplifier to the load curves and the vdd sweep, the trim to the 64 codes, and the gate capacitance and tail gain to the loop's crossing frequencies. Then it runs the model on the same conditions and on a 400 us record of microcontroller load activity (tests/cases/mcu_activity.csv, written by tests/cases/make_mcu_activity.py beside it: sleep, wake, polling, two compute bursts and a DMA transfer, one line a clock period).
+
+The model holds the static curves within about 1 mV and the rail's mean under clock-rate pulses within 2.3 mV (figures below). Its phase margin reads high, by up to 42 degrees at 10 mA, because it has no mirror pole, so it is not used for stability.
+
+## Logic benches and flow
+
+The logic bench (scripts/logic_bench.py, bench "logic") first runs tb/dtr_trim_reset_tb.sv in Icarus. It asserts rst_n at power-up and again in mid-search and counts the output bits that are x or z at any sample after reset (logic.unknowns). It then runs dtr_trim through d_cosim around the model at its default parameters. The comparator is an adc_bridge on vout - vref whose single threshold is the offset under test. 67 searches cover every code, with offsets half-way between code levels and two past each end. Each search is checked for the final code against the ideal one, six strobes of one clock at the right times, the trial code at each strobe, ready rising once with the sixth decision, and search falling with it (logic.failures).
+
+dtr_trim is placed and routed by the stock OpenROAD flow on sky130hd (`make flow`, which runs flow/run.py with flow/config.mk and flow/dtr_trim.sdc). The constraints give a 4 MHz clock, a 5 % derate early and late, 20 fF on every output for an up-shifter and its wiring, and a 25 ns bound with no hold check on the asynchronous rst_n. cmp and cmp_clk are timed from the falling edge. The flow repairs the slow (ss, -40 C, 1.6 V) and fast (ff, -40 C, 1.95 V) corners of the library, and the script then times the routed design with OpenSTA, one corner a session, on the flow's own extraction. Both corners use that one extraction, so RC spread is covered only by the derate. The flow's KLayout deck checks the back-end and grid rules only, and the flow's own LVS is not run.
+
 ## Crossing points
 
 The sign-off corners leave most crossings of the supply, temperature and process ranges untried. `make crossings` runs every bench but powerup once, nominal, at seven more points: ss at 3.135 V and 85 C, ff at 3.6 V and -40 C, ff at 3.135 V and 85 C, ss at -40 C with passives low, ff at 85 C with passives high, sf at 3.6 V and -40 C, and fs at 3.135 V and -40 C. Two of them are corners of the sign-off configuration as well. It writes doc/crossings.md, where every figure names its run and says whether its bench simulated the extracted core. The target fails while a row is not met.
@@ -123,9 +143,9 @@ bash .ci/run                                               # the tests and the w
 
 On a clean clone with HOME unset, `bash .ci/run` took 10 min 46 s of wall time on this 8-core machine, in the last run of 25 December 2026 (11 min 3 s and 9 min 21 s in the two runs before it). signoff/dtr_core.toml ended in SIGNOFF PASS, and signoff/diptrimrail.toml in SIGNOFF OPEN with 39 of 46 rows met and the other seven in signoff/pending.
 
-`make wake` compiles dtr_trim for Icarus and runs the nominal wake bench at tt alone, with no mismatch samples, and says so before it starts; it prints the trimmed error (error_mv) and the search figures. `make mismatch` runs the wake and comparator benches with the configuration's mismatch samples at every corner. `make layout` draws dtr_core into build/layout/, and `make extracted` extracts it and merges its parallel transistors for the benches. `make test` runs the unit tests, prints signoff/pending and runs `signoff run` on every configuration in signoff/. `make crossings` runs every bench once at the crossing points and rewrites doc/crossings.md; it is not part of CI. `make plots` redraws the plots.
+`make wake` compiles dtr_trim for Icarus and runs the nominal wake bench at tt alone, with no mismatch samples, and says so before it starts; it prints the trimmed error (error_mv) and the search figures. `make mismatch` runs the wake and comparator benches with the configuration's mismatch samples at every corner. `make layout` draws dtr_core into build/layout/, and `make extracted` extracts it and merges its parallel transistors for the benches. `make test` runs the unit tests, prints signoff/pending and runs `signoff run` on every configuration in signoff/. `make crossings` runs every bench once at the crossing points and rewrites doc/crossings.md; it is not part of CI. `make plots` redraws the plots. `make model` compiles the Verilog-A model and `make flow` runs the stock flow on dtr_trim. `make datasheet` runs the wake, loadstep, activity, psrr, model and stability benches at tt into build/datasheet, redraws the curves, and writes doc/datasheet.md from the last whole sign-off run's values (build/signoff/diptrimrail/spec/values.csv), which it names by date.
 
-The project needs these tools on the machine: `signoff` (the sign-off command), ngspice 45 with d_cosim and Icarus's ivlng shim, Icarus Verilog, Magic and KLayout, and Python 3 with numpy and pytest (matplotlib for the plots, and the klayout module in `$PYTHON_EXE` for the layout plot). The SKY130 kit is read from `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is signed off.
+The project needs these tools on the machine: `signoff` (the sign-off command), ngspice 45 with d_cosim and Icarus's ivlng shim, Icarus Verilog, OpenVAF, Magic, KLayout, OpenROAD with the flow scripts in `$FLOW_HOME`, and Python 3 with numpy, scipy and pytest (matplotlib for the plots, and the klayout module in `$PYTHON_EXE` for the layout plot). The SKY130 kit is read from `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is signed off.
 
 ## Files
 
@@ -134,9 +154,12 @@ The project needs these tools on the machine: `signoff` (the sign-off command), 
 | spice/ | one subcircuit a file; dtr_core and dtr_top compose them, dtr_logic wraps the co-simulated logic |
 | benches/ | one ngspice deck for each bench; benches/inc holds the shared stimulus |
 | rtl/ | dtr_trim.sv, the trim search |
+| tb/ | dtr_trim_reset_tb.sv, the reset test in Icarus |
+| model/ | dtr_model.va, the Verilog-A model; model_bench.py, decks.py and fit.py, which fit it and compare it with the transistors |
+| flow/ | ORFS configuration, SDC, post-clock-tree Tcl, STA script and run.py for dtr_trim on sky130hd |
 | layout/ | dtr_core.tcl, the Magic script that draws the core |
-| scripts/ | wake_measure.py (figures from the wake record), merge_extracted.py, crossings.py (writes doc/crossings.md), plot_curves.py, plot_layout.py |
+| scripts/ | wake_measure.py (figures from the wake record), merge_extracted.py, crossings.py (writes doc/crossings.md), logic_bench.py, datasheet.py (writes doc/datasheet.md), plot_curves.py, plot_datasheet.py, plot_layout.py |
 | signoff/ | diptrimrail.toml, dtr_core.toml, the locked limits copies, pending |
 | crossings/ | crossings.toml, the crossing points outside CI |
-| doc/ | design review table, design failure notes, crossings record, plots |
+| doc/ | datasheet and its template, design review table, design failure notes, crossings record, plots |
 | tests/ | pytest for the scripts, with hand-written cases in tests/cases and planted faults in tests/faults |

@@ -81,3 +81,15 @@ Each note gives the case that failed, its cause and the fix. Figures are from th
 ## Transient benches eight times slower on the extracted core (sign-off run)
 - Magic's flat extraction writes each unit and finger as its own transistor, 760 of them against some 40 instances in the schematic, and a wake run took over 8 minutes on the shared machine instead of about one. The whole sign-off would have passed 30 minutes.
 - Fixed by scripts/merge_extracted.py, which merges parallel transistors of equal size and nets into one instance with m and mult, drops shorted dummies and keeps every wiring capacitor. The benches simulate that netlist through the configuration's extracted key, which signoff matches against the schematic. The wake run takes about a minute again.
+
+## Model missed the load curve at fast (model bench, fitting)
+- The plan's amplifier in the model, a tanh into the gate with an output conductance proportional to the tail, fitted the load curves at codes 0, 32 and 63 within 1.8 mV at tt and slow but missed by 3.6 mV at fast, 85 C, mostly between 0.1 and 1 mA, where the rail falls by 1.4, 2.5 and 4.0 mV at the three codes (transistor runs of the model bench, extracted core).
+- A code-dependent reach of the mirror brought fast to 3.5 mV. What fitted was a standing leak from the gate node, shared with the tail above a knee current, and the trim current entering through the mirror: 0.3 to 0.7 mV of fit error at the three corners. The knee stands in for whatever sets the light-load drop on the transistors; it was not traced to a device.
+
+## Model bench crashed on a sweep point in the off state (model bench, tt and ss at -40 C with passives low)
+- The transistor load curve at code 63 jumped at one or a few points to a rail of -0.13 to -1.1 V with the gate near 0.7 V: the DC sweep's continuation failed, the point restarted from zero and found the converter off, which a current-source load allows. The bench stopped, and a planted fault would have counted as a crash. The loadreg bench never showed it, since it reads only the sweep's two ends.
+- Finer steps and a reset before each sweep did not help. More iterations a point and a smaller gmin (itl2 500, gmin 1e-15) cleared tt and ss at -40 C with passives low; slow then printed an overflow of the xhigh_po body during gmin stepping from zero, after which ngspice converged. The deck now sweeps each curve both ways and takes the downward point where the upward one is off; the overflow message alone no longer voids the run, and the merged curve must be free of jumps.
+
+## Model's loop fit took up its own error (model bench, tt)
+- With the gate capacitance, the tail gain and the bootstrapped Cgs and Cgb all fitted to the loop gain's crossing and phase margin, the bootstrapped capacitance went to its 20 pF bound and the model's load-step undershoot came out 150 mV larger than the transistors'. The model has no mirror pole, so the fit bent the output pole instead.
+- The bootstrapped capacitance now keeps its drawn estimate of 1.5 pF, and only the crossing frequency at three loads is fitted. The model's phase margin then reads 3 to 42 degrees high, and it is not used for stability (review case M3).
