@@ -194,7 +194,7 @@ A second fresh reviewer got the specification and a description of the change of
 Cases of the model and the logic
 --------------------------------
 
-The model, the logic's own benches and the flow came last. They change no block, so they had no fresh review; the cases below were found while they were built, or are the cases that their benches were written to catch. Model figures are from ``signoff sim signoff/diptrimrail.toml model -j 3`` at the five corners on 25 December 2026 (extracted core with schematic driver and sink, against the fitted model); logic and flow figures from ``signoff sim`` of their benches the same day.
+The model, the logic's own benches and the flow came last. They change no block, so they had no fresh review; the cases below were found while they were built, or are the cases that their benches were written to catch. Figures are from the clean-clone run of ``.ci/run`` on 25 December 2026 on commit ee8c69b (model bench at the five corners: extracted core with schematic driver and sink, against the fitted model), except where a case names another run.
 
 .. list-table::
    :header-rows: 1
@@ -209,14 +209,14 @@ The model, the logic's own benches and the flow came last. They change no block,
      - The model's DC output must follow the transistors' load curve at the low, middle and high codes. The plan's amplifier, a tanh with a fixed output conductance, missed by 3.6 mV at fast and code 0 near 0.1 mA, and could not bend the code-63 curve upward above 4 mA.
      - major
      - The trim current enters as a share of the tail, the up cells through the mirror, whose output loses current near vdd by an amount that grows with code; the pair leaves weak inversion as the tail grows (ispec); a standing leak from the gate node is shared with the tail above a knee current.
-     - Row model_agreement (at most 3 mV): 0.19 to 1.04 mV over the five corners.
+     - Row model_agreement (at most 3 mV): 0.20 to 1.04 mV over the five corners.
    * - M2
      - A DC sweep of the transistor loop can restart from zero at one point and land on the converter's off state, which a current-source load allows (the rail at -0.13 to -1.1 V). The static fit then fails, and a planted fault can be missed by a crash instead of a caught row.
      - major
      - The static deck sweeps each curve up and down with more iterations a point (itl2 500, gmin 1e-15); a point of the upward sweep more than 0.2 V from vref is taken from the downward one, and any jump of over 20 mV left afterwards fails the bench.
      - Unit tests of merge_sweeps and check_smooth; the model bench at the five corners.
    * - M3
-     - The model's small-signal loop is optimistic: its phase margin reads 3 to 42 degrees above the transistors', most at 10 mA, since it has no mirror pole and its output pole comes from the EKV fit alone. With the bootstrapped capacitance fitted as well, that capacitance took up the error and reached its 20 pF bound.
+     - The model's small-signal loop is optimistic: its phase margin reads 4 to 42 degrees above the transistors', most at 10 mA, since it has no mirror pole and its output pole comes from the EKV fit alone. With the bootstrapped capacitance fitted as well, that capacitance took up the error and reached its 20 pF bound.
      - moderate
      - The bootstrapped capacitance keeps its drawn estimate (1.5 pF); only the gate capacitance and the tail gain are fitted, to the unity-gain frequency at 0.1, 1 and 10 mA. The model is not used for stability.
      - Figures pm_error_deg_* of the model bench, printed at every corner; the datasheet says so.
@@ -229,17 +229,17 @@ The model, the logic's own benches and the flow came last. They change no block,
      - A trim cell given the wrong number of units in both the schematic and the drawn array passes LVS and every static row, but breaks the search's monotonic steps.
      - major
      - The model's DNL over the 64 codes is a binding row of our own, at most 0.5 LSB.
-     - Row model_trim_steps: 0.13 to 0.18 LSB; planted fault trim_cell_units (16- and 8-LSB cells given 15 and 9 LSB of units) gives -2.01 LSB at tt.
+     - Row model_trim_steps: 0.13 to 0.18 LSB; planted fault trim_cell_units (16- and 8-LSB cells given 15 and 9 LSB of units) gives -2.01 to -2.03 LSB at the five corners (``signoff sim`` of the model bench on a patched copy).
    * - L1
      - The search must end at the right code for every comparator offset in the trim range and saturate past both ends, with six one-clock strobes at the right times.
      - major
      - The logic bench runs dtr_trim through d_cosim around the model with an adc_bridge comparator whose threshold is the offset: 63 points half-way between code levels and two past each end.
-     - Row logic_bench: 0 failures in 67 searches; planted fault early_strobe (strobe one count early) gives 201 failures.
+     - Row logic_bench: 0 failures in 67 searches; planted fault early_strobe (strobe one count early) gives 201 failures (``signoff sim`` of the logic bench on a patched copy), and is caught in the run.
    * - L2
      - An output left x or z after a reset at power-up or in mid-search would reach the shifters as an undefined level.
      - major
      - All flops of dtr_trim have the asynchronous reset, cmp_clk's included.
-     - Row logic_reset: 0 unknown outputs over 524 samples in Icarus; with cmp_clk's reset removed from a copy, 2.
+     - Row logic_reset: 0 unknown outputs over 524 samples in Icarus; with cmp_clk's reset removed from a copy of the RTL, 2 (a run by hand).
    * - L3
      - A DC sweep of the model's code through B-sources gave each code the rail of the code before it, so every ideal code came out one high.
      - moderate

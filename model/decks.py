@@ -1,5 +1,3 @@
-"""ngspice decks of the model bench: block runs on the transistors and the same conditions on the model."""
-
 CURVE_CODES = [0, 32, 63]
 LOOP_LOADS = ["0.1m", "1m", "10m"]
 VDD_SWEEP = (3.0, 3.65, 0.025)
@@ -109,20 +107,25 @@ set num_threads=1
 """
 
 
+def transient_runs(prefix):
+    """The load step, then the burst with the step's source held at zero."""
+    _, burst_stop = BURST
+    return f"""set num_threads=1
+tran 5n 40u
+wrdata {prefix}step.txt v(vout) v(gate)
+alter @iload[pwl] = [ 0 0 1 0 ]
+alter @iburst[pulse] = [ 1m 10m {BURST_START_US}u 2n 2n 50n 250n ]
+tran 1n {burst_stop}u 0 2n
+wrdata {prefix}burst.txt v(vout) v(gate)"""
+
+
 def transient_transistors(header, netlist, root):
-    burst, burst_stop = BURST
     return transistor_head("dtr model bench: load step and burst on transistors", header, netlist, root) + f"""vfb fb vout 0
 iload vout vss {STEP}
 iburst vout vss 0
 
 .control
-set num_threads=1
-tran 5n 40u
-wrdata step.txt v(vout) v(gate)
-alter @iload[pwl] = [ 0 0 1 0 ]
-alter @iburst[pulse] = [ 1m 10m {BURST_START_US}u 2n 2n 50n 250n ]
-tran 1n {burst_stop}u 0 2n
-wrdata burst.txt v(vout) v(gate)
+{transient_runs("")}
 .endc
 .end
 """
@@ -240,19 +243,12 @@ set num_threads=1
 
 
 def transient_model(osdi, params, temp, vdd, vref):
-    burst, burst_stop = BURST
     return model_head("dtr model bench: model transients", osdi, params, temp, vdd, vref) + f"""iload vout 0 {STEP}
 iburst vout 0 0
 
 .control
 pre_osdi {osdi}
-set num_threads=1
-tran 5n 40u
-wrdata model_step.txt v(vout) v(gate)
-alter @iload[pwl] = [ 0 0 1 0 ]
-alter @iburst[pulse] = [ 1m 10m {BURST_START_US}u 2n 2n 50n 250n ]
-tran 1n {burst_stop}u 0 2n
-wrdata model_burst.txt v(vout) v(gate)
+{transient_runs("model_")}
 .endc
 .end
 """

@@ -1,4 +1,3 @@
-"""Fitting of dtr_model.va to block runs, and its comparison with the transistors."""
 import re
 from pathlib import Path
 
@@ -377,6 +376,8 @@ def report(transistors, model, activity_mv):
         _, fitted, _ = model["curves"][code]
         errors.append(abs(worst_difference(real, fitted)))
     lines.append(f"loadreg_error_mv = {max(errors) * 1e3:.4f}")
+    supply = worst_difference(transistors["supply"][1][0], model["supply"][1][0])
+    lines.append(f"supply_error_mv = {supply * 1e3:.4f}")
     lines.append(f"trim_dnl_lsb = {dnl(model['trim'][0]):.4f}")
     lines.append(f"transistor_dnl_lsb = {dnl(transistors['trim'][0]):.4f}")
     lines.append(f"activity_worst_mv = {activity_mv:.3f}")

@@ -1,9 +1,4 @@
 #!/usr/bin/env python3
-"""Model bench: block runs on the transistors, the model's fit, and the model on the same conditions.
-
-Run by signoff as a command bench at each corner, in the project's root, with SIGNOFF_HEADER,
-SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_TEMP, SIGNOFF_VDD and SIGNOFF_VREF set.
-"""
 import json
 import os
 import subprocess

@@ -143,6 +143,10 @@ def deck_files(deck, root, seen=None):
     return seen
 
 
+# Benches whose figures come from neither a netlist nor the model alone
+OWN_SOURCES = {"logic": "RTL, in Icarus and around the model", "flow": "routed layout of the logic"}
+
+
 def core_is_drawn(config):
     return any(cell.get("name") == CORE and (cell.get("layout") or cell.get("extracted"))
                for cell in config["cell"])
@@ -150,12 +154,14 @@ def core_is_drawn(config):
 
 def source_of(row, config, root="."):
     """model, extracted core, schematic, or no bench, from the row's bench."""
-    bench_name = row.figure.rpartition(".")[0]
+    bench_name, _, figure = row.figure.rpartition(".")
     if bench_name == "model":
-        return "model"
+        return "model against extracted core" if "error" in figure else "model"
     benches = {bench["name"]: bench for bench in config["bench"]}
     if bench_name not in benches:
         return "no bench"
+    if bench_name in OWN_SOURCES:
+        return OWN_SOURCES[bench_name]
     bench = benches[bench_name]
     if "deck" in bench:
         holds_core = any(Path(name).as_posix() in CORE_DECKS

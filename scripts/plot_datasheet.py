@@ -11,6 +11,9 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import datasheet  # noqa: E402
+
 SIZE = (7, 4)
 DPI = 100
 VREF = 1.8
@@ -87,28 +90,15 @@ def load_of(where):
 def margins_by_load(path, row="phase_margin"):
     """(load in mA, margin, condition) of one row of a signoff sim values.csv, sorted by load."""
     try:
-        with open(path, newline="") as handle:
-            lines = list(csv.reader(handle))
-    except OSError as error:
-        raise Failed(f"cannot read {path}: {error}")
-    except csv.Error as error:
-        raise Failed(f"{path} is not CSV: {error}")
-    if not lines or lines[0] != ["row", "where", "value", "unit", "netlist"]:
-        raise Failed(f"{path} is not a values file")
+        values, _ = datasheet.read_values(path)
+    except datasheet.Failed as problem:
+        raise Failed(str(problem)) from None
     points = {}
-    for number, line in enumerate(lines[1:], start=2):
-        if len(line) != 5:
-            raise Failed(f"{path} line {number} has {len(line)} fields, not 5")
-        if line[0] != row:
-            continue
-        try:
-            value = float(line[2])
-        except ValueError:
-            raise Failed(f"{path} line {number} has the value {line[2]!r}")
-        load = load_of(line[1]) * 1e3
+    for value, where in values.get(row, []):
+        load = load_of(where) * 1e3
         if load in points:
             raise Failed(f"{path} gives {row} twice at {load:g} mA")
-        points[load] = (value, line[1])
+        points[load] = (value, where)
     if len(points) < 2:
         raise Failed(f"{path} gives {row} at fewer than two loads")
     return [(load, *points[load]) for load in sorted(points)]

@@ -172,7 +172,7 @@ def test_source_follows_the_bench(config, entries):
     assert entries["load_regulation"].source == "extracted core"
     assert entries["trimmed"].source == "extracted core"
     assert entries["comparator_offset"].source == "schematic"
-    assert entries["model_agreement"].source == "model"
+    assert entries["model_agreement"].source == "model against extracted core"
     assert entries["flow_hold"].source == "no bench"
 
 
@@ -303,3 +303,13 @@ def test_project_template_renders_with_no_values(tmp_path):
     text = out.read_text()
     assert "| met |" not in text and "{{" not in text
     assert "not run" in text
+
+
+def test_model_logic_and_flow_rows_name_their_source(config):
+    config = dict(config, bench=config["bench"] + [{"name": "logic", "command": "python3 logic.py"},
+                                                   {"name": "flow", "command": "python3 flow.py"}])
+    assert datasheet.source_of(row(figure="model.trim_dnl_lsb"), config, ROOT) == "model"
+    assert datasheet.source_of(row(figure="model.loadreg_error_mv"), config, ROOT) == \
+        "model against extracted core"
+    assert datasheet.source_of(row(figure="logic.failures"), config, ROOT) == "RTL, in Icarus and around the model"
+    assert datasheet.source_of(row(figure="flow.hold_slack_ns"), config, ROOT) == "routed layout of the logic"

@@ -83,7 +83,7 @@ In the run of 25 December 2026 (extracted dtr_core, 25 minutes on three cores) e
 
 ## Results
 
-The figures below come from one `signoff run signoff/diptrimrail.toml` in the working tree on 25 December 2026, on the code of the commit that added this table. Every bench that includes dtr_core simulates its extraction, with parallel transistors merged (`make extracted`); the driver, sink, comparator, shifters and rail-good detector are schematic with estimated wire loads. The run covers five corners: tt, slow and fast of the specification, and two crossings of our own, fs at 3.135 V and -40 C and ss at 3.135 V and -40 C with passives low. Mismatch rows use the kit's mismatch models with signoff's fixed seeds.
+The figures below come from the clean-clone run of `.ci/run` on 25 December 2026, on commit ee8c69b, whose transistor figures are the same to the last digit as those of the sign-off run of the commit that first added this table. Every bench that includes dtr_core simulates its extraction, with parallel transistors merged (`make extracted`); the driver, sink, comparator, shifters and rail-good detector are schematic with estimated wire loads. The run covers five corners: tt, slow and fast of the specification, and two crossings of our own, fs at 3.135 V and -40 C and ss at 3.135 V and -40 C with passives low. Mismatch rows use the kit's mismatch models with signoff's fixed seeds. doc/datasheet.md holds every row with its range over corners and samples, written by scripts/datasheet.py from the same run's values.
 
 | row | limit | worst figure | bench and point |
 |---|---|---|---|
@@ -128,9 +128,27 @@ Rows of our own, from the design reviews and the crossings:
 
 The thinnest margins are the activity average at ss, 3.135 V and 85 C (1.1 mV), the phase margin at ss, -40 C with passives low and 10 mA (1.2 degrees) and the trim range up at slow (1.05 mV). Against the plan's budgets, which are design targets and not limits, the loop gain falls to 26.4 dB against at least 46 dB, and the load regulation is 8.12 mV at fast against 3 mV. The power-down current is 1.16 uA against 1 uA, with the bench's 1 uA bias counted in it.
 
-The model, the logic bench and reset test, the flow and the datasheet are not built yet. Their rows are not measured and stand in signoff/pending, so a whole run ends in SIGNOFF OPEN, not SIGNOFF PASS. The row load_regulation_fs_hot, added after the run above, is unmet (16.0 mV at fs, 3.135 V, 85 C) and also stands in signoff/pending. `signoff run signoff/dtr_core.toml` ends in SIGNOFF PASS.
+Model, logic and flow, from the same run:
 
-Plots from `make plots` (tt, extracted core, 25 December 2026): doc/wake.png shows the wake-up and the six trials, doc/loadstep.png the 1 to 10 mA step and its release. doc/dtr_core.png shows the drawn core from the same build.
+| row | limit | worst figure | bench and point |
+|---|---|---|---|
+| model against the transistors' load curve, 0.1 to 10 mA | at most 3 mV | 1.04 mV | model, fs at 3.135 V and -40 C |
+| model's mean rail shift under clock-rate pulses, less the transistors' (our own) | within 5 mV | -2.30 mV | model, ss at -40 C with passives low |
+| trim DNL of the 64 codes on the model (our own, binding) | within 0.5 LSB | 0.176 LSB | model, slow |
+| trim DNL on the model, reported | | 0.132 to 0.176 LSB | model, every corner |
+| worst deviation over the 400 us load record on the model, reported | | -248.4 mV | model, fast |
+| failed checks of the search around the model | 0 | 0 | logic, 67 searches |
+| outputs unknown after reset in Icarus | 0 | 0 | logic |
+| routing and DRC violations of dtr_trim | 0 | 0 | flow |
+| setup slack, 5 % derate | at least 0 ns | 12.98 ns | flow, ss at -40 C and 1.6 V |
+| hold slack, 5 % derate | at least 0 ns | 0.25 ns | flow, ff at -40 C and 1.95 V |
+| comparator input noise, estimate from .noise, reported | | 37.0 to 55.0 uV rms | cmpnoise, slow to fast |
+
+At tt the worst deviation over the load record comes 20 us in, at the wake from sleep, where the load jumps from 0.1 mA to a burst of pulses while the tail is at its smallest (model_activity.txt of the model bench in the datasheet runs). It is a figure of the model, and the specification sets no limit on it.
+
+Every part of the specification is built. signoff/pending holds one row, load_regulation_fs_hot, a crossing of our own that is unmet (16.0 mV at fs, 3.135 V, 85 C) after the attempts recorded in doc/failures.md, so a whole run ends in SIGNOFF OPEN, not SIGNOFF PASS. The four planted faults are caught in that run: gate_plate_length by phase_margin, trim_cell_units by model_trim_steps (-2.0 LSB), early_strobe by logic_bench, and pair_inputs_swapped by dtr_core's layout checks. `signoff run signoff/dtr_core.toml` ends in SIGNOFF PASS.
+
+Curves from `make datasheet` (runs at tt, extracted core, 25 December 2026), shown in doc/datasheet.md: doc/wake.png shows the wake-up and the six trials, doc/loadstep.png the 1 to 10 mA step and its release, doc/activity.png the clock-rate load pulses after a wake, doc/psrr.png the supply rejection at 5 mA, doc/stability.png the phase margin and loop gain against load, and doc/loadreg.png, doc/trim.png and doc/burst.png the load regulation, the trim transfer with its DNL and the load pulses on the transistors against the model. doc/dtr_core.png shows the drawn core.
 
 ## Use
 
@@ -141,7 +159,7 @@ python3 -m pip install -r requirements.txt && make wake    # the main job: wake-
 bash .ci/run                                               # the tests and the whole sign-off
 ```
 
-On a clean clone with HOME unset, `bash .ci/run` took 10 min 46 s of wall time on this 8-core machine, in the last run of 25 December 2026 (11 min 3 s and 9 min 21 s in the two runs before it). signoff/dtr_core.toml ended in SIGNOFF PASS, and signoff/diptrimrail.toml in SIGNOFF OPEN with 39 of 46 rows met and the other seven in signoff/pending.
+On a clean clone with HOME unset, `bash .ci/run` took 13 min 15 s of wall time on this 8-core machine, in the run of 25 December 2026 on commit ee8c69b (10 min 46 s before the model, logic and flow benches were added). signoff/dtr_core.toml ended in SIGNOFF PASS, and signoff/diptrimrail.toml in SIGNOFF OPEN with 47 of 48 rows met, all four planted faults caught, and load_regulation_fs_hot in signoff/pending.
 
 `make wake` compiles dtr_trim for Icarus and runs the nominal wake bench at tt alone, with no mismatch samples, and says so before it starts; it prints the trimmed error (error_mv) and the search figures. `make mismatch` runs the wake and comparator benches with the configuration's mismatch samples at every corner. `make layout` draws dtr_core into build/layout/, and `make extracted` extracts it and merges its parallel transistors for the benches. `make test` runs the unit tests, prints signoff/pending and runs `signoff run` on every configuration in signoff/. `make crossings` runs every bench once at the crossing points and rewrites doc/crossings.md; it is not part of CI. `make plots` redraws the plots. `make model` compiles the Verilog-A model and `make flow` runs the stock flow on dtr_trim. `make datasheet` runs the wake, loadstep, activity, psrr, model and stability benches at tt into build/datasheet, redraws the curves, and writes doc/datasheet.md from the last whole sign-off run's values (build/signoff/diptrimrail/spec/values.csv), which it names by date.
 

@@ -73,7 +73,7 @@ The last three come from the model bench at tt. Each shows the transistors (loop
 
 ## Model
 
-model/dtr_model.va is a Verilog-A model of the converter, compiled by OpenVAF and written as the circuit's own equations: the pair's tanh into the gate capacitance with the mirror's loss of headroom near vdd, the adaptive tail fed from the driver's Vgs through the sense filter, the trim offset as a share of the tail with a PTAT LSB and the 64 measured code errors, an EKV driver, the sink as K over the driver's current up to its measured maximum, and capacitive feedthrough from vdd. The model bench (model/model_bench.py) fits it at each corner to runs of the core, driver and sink in the same sign-off run, then runs it on the same conditions. The model is good for load regulation (row model_agreement), for trim linearity and for averages under load activity (row model_burst). Its phase margin reads 3 to 42 degrees high, most at 10 mA, and its load-step undershoot is 5 to 14 mV smaller than the transistors' (figures pm_error_deg and undershoot_error_mv of the model bench at the five corners, runs of 25 December 2026), so the model is not used for stability or for the load step.
+model/dtr_model.va is a Verilog-A model of the converter, compiled by OpenVAF and written as the circuit's own equations: the pair's tanh into the gate capacitance with the mirror's loss of headroom near vdd, the adaptive tail fed from the driver's Vgs through the sense filter, the trim offset as a share of the tail with a PTAT LSB and the 64 measured code errors, an EKV driver, the sink as K over the driver's current up to its measured maximum, and capacitive feedthrough from vdd. The model bench (model/model_bench.py) fits it at each corner to runs of the core, driver and sink in the same sign-off run, then runs it on the same conditions. The model is good for load regulation (row model_agreement), for trim linearity and for averages under load activity (row model_burst). Its phase margin reads 4 to 42 degrees high, most at 10 mA, and its load-step undershoot is 6 to 14 mV smaller than the transistors' (figures pm_error_deg and undershoot_error_mv of the model bench at the five corners, in the clean-clone run of .ci/run of 25 December 2026 on commit ee8c69b), so the model is not used for stability or for the load step.
 
 ## Results
 
@@ -81,7 +81,10 @@ Each row gives its worst figure over every corner, condition and mismatch sample
 
 - extracted core: the bench holds dtr_core, which is simulated as extracted from its layout with its wiring capacitance. The other blocks of the bench are schematics with estimated wire loads.
 - schematic: every block of the bench is a schematic with estimated wire loads.
-- model: the figure comes from the Verilog-A model.
+- model: the figure comes from the Verilog-A model, fitted at that corner in the same run.
+- model against extracted core: the figure compares the fitted model with the transistor runs that it was fitted to.
+- RTL, in Icarus and around the model: the logic's own benches.
+- routed layout of the logic: the stock flow's result for dtr_trim, timed at its own slow and fast corners.
 - no bench: the configuration has no bench for the row yet.
 
 A row without a value in the run is marked "not run", which is never a pass. Rows on the pending list are marked pending with their reason, and stretch rows gate nothing. Over the whole table: {{summary}}.

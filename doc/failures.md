@@ -93,3 +93,9 @@ Each note gives the case that failed, its cause and the fix. Figures are from th
 ## Model's loop fit took up its own error (model bench, tt)
 - With the gate capacitance, the tail gain and the bootstrapped Cgs and Cgb all fitted to the loop gain's crossing and phase margin, the bootstrapped capacitance went to its 20 pF bound and the model's load-step undershoot came out 150 mV larger than the transistors'. The model has no mirror pole, so the fit bent the output pole instead.
 - The bootstrapped capacitance now keeps its drawn estimate of 1.5 pF, and only the crossing frequency at three loads is fitted. The model's phase margin then reads 3 to 42 degrees high, and it is not used for stability (review case M3).
+
+## A mirror pole in the model cost the load-pulse agreement (model bench, five corners)
+- Without a pole for the amplifier's PMOS mirror, the model's phase margin reads high by up to 42 degrees at 10 mA. Two poles were tried, each fitted with the gate capacitance and the tail gain to the crossing frequency and phase margin at 0.1, 1 and 10 mA (`signoff sim signoff/diptrimrail.toml model -j 3`, 25 December 2026, extracted core):
+  - a fixed time constant: phase margin within -5.9 to +13 degrees and undershoot within -3 to +6 mV, but the mean shift under clock-rate pulses moved to -4.0 and -4.7 mV from the transistors' at slow and at ss, -40 C with passives low, against the row's 5 mV, and the overshoot at fs, 3.135 V, -40 C to 31.6 mV above;
+  - the mirror's diode node with its exponential law and a fitted capacitance, so that the pole moves with current: margin within -10 to +18 degrees, but undershoot 14 to 21 mV above and the pulse shift 7.3 mV off at ss, -40 C with passives low.
+- The model is kept without the pole (pulse shift within -2.3 to +1.9 mV), since the long load record is what it is for, and stability is judged on the transistors only.
