@@ -6,7 +6,6 @@ export DESIGN_NAME = dtr_trim
 export PLATFORM = sky130hd
 export VERILOG_FILES = $(DTR_FLOW_DIR)/../rtl/dtr_trim.sv
 export SYNTH_HDL_FRONTEND = slang
-export VERILOG_TOP_PARAMS = START 12 SETTLE 12
 export SDC_FILE = $(DTR_FLOW_DIR)/dtr_trim.sdc
 
 # The stock period parser reads "-period 250" as picoseconds.

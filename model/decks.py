@@ -5,20 +5,10 @@ VDD_SWEEP = (3.0, 3.65, 0.025)
 # Load step and burst: 1 to 10 mA and back in 100 ns; then 9 mA pulses of 50 ns at the clock rate
 STEP = "pwl(0 1m 5u 1m 5.1u 10m 20u 10m 20.1u 1m)"
 BURST_START_US = 2.0
+BURST_PERIOD_US = 0.25
 BURST_PERIODS = 48
-BURST_END_US = BURST_START_US + 0.25 * BURST_PERIODS
-BURST = (f"pulse(1m 10m {BURST_START_US}u 2n 2n 50n 250n)", BURST_END_US)
-
-
-def code_sources(code_name="code"):
-    """Static code levels as the up-shifters hold them (0 or vdd, and the inverse)."""
-    lines = []
-    for bit in range(5, -1, -1):
-        weight = 2 ** bit
-        level = f"(floor({code_name}/{weight})-2*floor({code_name}/{2 * weight}))"
-        lines.append(f"vc{bit} c{bit} 0 {{vdd*{level}}}")
-        lines.append(f"vc{bit}b c{bit}b 0 {{vdd*(1-{level})}}")
-    return "\n".join(lines)
+BURST_END_US = BURST_START_US + BURST_PERIOD_US * BURST_PERIODS
+BURST_PULSE = f"1m 10m {BURST_START_US}u 2n 2n 50n {BURST_PERIOD_US}u"
 
 
 def alter_code(code, vdd):
@@ -109,13 +99,12 @@ set num_threads=1
 
 def transient_runs(prefix):
     """The load step, then the burst with the step's source held at zero."""
-    _, burst_stop = BURST
     return f"""set num_threads=1
 tran 5n 40u
 wrdata {prefix}step.txt v(vout) v(gate)
 alter @iload[pwl] = [ 0 0 1 0 ]
-alter @iburst[pulse] = [ 1m 10m {BURST_START_US}u 2n 2n 50n 250n ]
-tran 1n {burst_stop}u 0 2n
+alter @iburst[pulse] = [ {BURST_PULSE} ]
+tran 1n {BURST_END_US}u 0 2n
 wrdata {prefix}burst.txt v(vout) v(gate)"""
 
 
@@ -167,7 +156,7 @@ def model_card(params):
     return f".model converter dtr_model {body}"
 
 
-def model_head(title, osdi, params, temp, vdd, vref, code=32):
+def model_head(title, params, temp, vdd, vref, code=32):
     bits = "\n".join(
         f"vc{bit} c{bit} 0 {1.8 * ((code >> bit) & 1):.6g}" for bit in range(5, -1, -1))
     return f"""{title}
@@ -200,7 +189,7 @@ let gatepoint = v(gate)
 echo trim {code}
 print point gatepoint""")
     start, stop, step = VDD_SWEEP
-    return model_head("dtr model bench: static model", osdi, params, temp, vdd, vref) + f"""iload vout 0 1m
+    return model_head("dtr model bench: static model", params, temp, vdd, vref) + f"""iload vout 0 1m
 
 .control
 pre_osdi {osdi}
@@ -229,7 +218,7 @@ let loop = -closed / (1 - closed)
 let mag_db = db(loop)
 let phase_deg = 180 / pi * cph(loop)
 wrdata model_loop_{index}.txt mag_db phase_deg""")
-    head = model_head("dtr model bench: model loop gain", osdi, params, temp, vdd, vref)
+    head = model_head("dtr model bench: model loop gain", params, temp, vdd, vref)
     head = head.replace(f"vref vref 0 {vref}", f"vref vref 0 dc {vref} ac 1")
     return head + f"""iload vout 0 1m
 
@@ -243,7 +232,7 @@ set num_threads=1
 
 
 def transient_model(osdi, params, temp, vdd, vref):
-    return model_head("dtr model bench: model transients", osdi, params, temp, vdd, vref) + f"""iload vout 0 {STEP}
+    return model_head("dtr model bench: model transients", params, temp, vdd, vref) + f"""iload vout 0 {STEP}
 iburst vout 0 0
 
 .control
@@ -258,7 +247,7 @@ def activity_model(osdi, params, temp, vdd, vref, code, points):
     """A long load record as a piecewise-linear current, time in s and current in A."""
     pairs = "\n".join(f"+ {time:.9g} {current:.6g}" for time, current in points)
     stop = points[-1][0]
-    return model_head("dtr model bench: model under a load record", osdi, params, temp, vdd, vref, code) + f"""iload vout 0 pwl(
+    return model_head("dtr model bench: model under a load record", params, temp, vdd, vref, code) + f"""iload vout 0 pwl(
 {pairs}
 + )
 

@@ -4,15 +4,14 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import least_squares
 
+from decks import BURST_PERIOD_US, BURST_PERIODS, BURST_START_US, CURVE_CODES, LOOP_LOADS
+
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 SLOPE = 2.2                 # pair slope factor, from the pair's measured gm/Id
 STANDING_TAIL = 1.5e-6
-CODES = (0, 32, 63)
-LOADS = ("0.1m", "1m", "10m")
-BURST_START_US = 2.0
-BURST_PERIOD_US = 0.25
-BURST_PERIODS = 48
+CODES = tuple(CURVE_CODES)
+LOADS = tuple(LOOP_LOADS)
 
 
 class FitError(Exception):

@@ -35,11 +35,8 @@ def environment():
 
 
 def problem(line):
-    """A log line that voids the run. The kit's xhigh_po body overflows while gmin stepping starts
-    from zero, after which ngspice steps on and converges; the results are checked instead."""
+    """A log line that voids the run."""
     line = line.lower()
-    if "out of range for ^" in line:
-        return False
     return any(marker in line for marker in ("error", "aborted", "timestep too small"))
 
 

@@ -83,8 +83,8 @@ Each note gives the case that failed, its cause and the fix. Figures are from th
 - Fixed by scripts/merge_extracted.py, which merges parallel transistors of equal size and nets into one instance with m and mult, drops shorted dummies and keeps every wiring capacitor. The benches simulate that netlist through the configuration's extracted key, which signoff matches against the schematic. The wake run takes about a minute again.
 
 ## Model missed the load curve at fast (model bench, fitting)
-- The plan's amplifier in the model, a tanh into the gate with an output conductance proportional to the tail, fitted the load curves at codes 0, 32 and 63 within 1.8 mV at tt and slow but missed by 3.6 mV at fast, 85 C, mostly between 0.1 and 1 mA, where the rail falls by 1.4, 2.5 and 4.0 mV at the three codes (transistor runs of the model bench, extracted core).
-- A code-dependent reach of the mirror brought fast to 3.5 mV. What fitted was a standing leak from the gate node, shared with the tail above a knee current, and the trim current entering through the mirror: 0.3 to 0.7 mV of fit error at the three corners. The knee stands in for whatever sets the light-load drop on the transistors; it was not traced to a device.
+- The plan's amplifier in the model, a tanh into the gate with an output conductance proportional to the tail, fitted the load curves at codes 0, 32 and 63 within 1.8 mV at tt and slow but missed by 3.6 mV at fast, 85 C, mostly between 0.1 and 1 mA, where the rail falls by 1.4, 2.5 and 4.0 mV at the three codes. The curves are the model bench's transistor runs (extracted core); the fits were trial fits in Python to those runs, before the bench fitted anything itself, and were not kept.
+- A code-dependent reach of the mirror brought fast to 3.5 mV in the same trial fits. What fitted was a standing leak from the gate node, shared with the tail above a knee current, and the trim current entering through the mirror: 0.3 to 0.7 mV of fit error at the three corners (trial fits), and 0.20 to 1.04 mV between model and transistors in the model bench at the five corners (clean-clone run of .ci/run on commit ee8c69b). The knee stands in for whatever sets the light-load drop on the transistors; it was not traced to a device.
 
 ## Model bench crashed on a sweep point in the off state (model bench, tt and ss at -40 C with passives low)
 - The transistor load curve at code 63 jumped at one or a few points to a rail of -0.13 to -1.1 V with the gate near 0.7 V: the DC sweep's continuation failed, the point restarted from zero and found the converter off, which a current-source load allows. The bench stopped, and a planted fault would have counted as a crash. The loadreg bench never showed it, since it reads only the sweep's two ends.
