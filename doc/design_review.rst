@@ -213,7 +213,7 @@ The model, the logic's own benches and the flow came last. They change no block,
    * - M2
      - A DC sweep of the transistor loop can restart from zero at one point and land on the converter's off state, which a current-source load allows (the rail at -0.13 to -1.1 V). The static fit then fails, and a planted fault can be missed by a crash instead of a caught row.
      - major
-     - The static deck sweeps each curve up and down with more iterations a point (itl2 500, gmin 1e-15); a point of the upward sweep more than 0.2 V from vref is taken from the downward one, and any jump of over 20 mV left afterwards fails the bench.
+     - The static deck draws its load from a source that lets go below a few hundred mV of rail and sweeps each curve up and down with more iterations a point (itl2 500, gmin 1e-15); a point of the upward sweep more than 0.2 V from vref is taken from the downward one, and any jump of over 20 mV left afterwards fails the bench.
      - Unit tests of merge_sweeps and check_smooth; the model bench at the five corners.
    * - M3
      - The model's small-signal loop is optimistic: its phase margin reads 4 to 42 degrees above the transistors', most at 10 mA, since it has no mirror pole and its output pole comes from the EKV fit alone. With the bootstrapped capacitance fitted as well, that capacitance took up the error and reached its 20 pF bound.

@@ -88,7 +88,7 @@ Each note gives the case that failed, its cause and the fix. Figures are from th
 
 ## Model bench crashed on a sweep point in the off state (model bench, tt and ss at -40 C with passives low)
 - The transistor load curve at code 63 jumped at one or a few points to a rail of -0.13 to -1.1 V with the gate near 0.7 V: the DC sweep's continuation failed, the point restarted from zero and found the converter off, which a current-source load allows. The bench stopped, and a planted fault would have counted as a crash. The loadreg bench never showed it, since it reads only the sweep's two ends.
-- Finer steps and a reset before each sweep did not help. More iterations a point and a smaller gmin (itl2 500, gmin 1e-15) cleared tt and ss at -40 C with passives low; slow then printed an overflow of the xhigh_po body during gmin stepping from zero, after which ngspice converged. The deck now sweeps each curve both ways and takes the downward point where the upward one is off; the overflow message alone no longer voids the run, and the merged curve must be free of jumps.
+- Finer steps and a reset before each sweep did not help. More iterations a point and a smaller gmin (itl2 500, gmin 1e-15) cleared tt and ss at -40 C with passives low; slow then printed an overflow of the xhigh_po body during gmin stepping from zero, after which ngspice converged. With those options the planted fault trim_cell_units still crashed the bench in the first clean-clone run (load_63 at tt). The deck now draws the load from a source that lets go once the rail falls below a few hundred mV, sweeps each curve both ways and takes the downward point where the upward one is off, and the merged curve must be free of jumps. In the next two clean-clone runs no upward sweep went off and no overflow was printed; one downward sweep of the faulted copy went off at two points (a rail of 3.1 V and of 7 mV), which the merge did not need. Any error line, the overflow included, voids the run.
 
 ## Model's loop fit took up its own error (model bench, tt)
 - With the gate capacitance, the tail gain and the bootstrapped Cgs and Cgb all fitted to the loop gain's crossing and phase margin, the bootstrapped capacitance went to its 20 pF bound and the model's load-step undershoot came out 150 mV larger than the transistors'. The model has no mirror pole, so the fit bent the output pole instead.
