@@ -159,7 +159,7 @@ python3 -m pip install -r requirements.txt && make wake    # the main job: wake-
 bash .ci/run                                               # the tests and the whole sign-off
 ```
 
-On a clean clone with HOME unset, `bash .ci/run` took 13 min 54 s of wall time on this 8-core machine, in the last run of 25 December 2026, on commit dfef681 (13 min 15 s on ee8c69b, with the same values to the last digit, and 10 min 46 s before the model, logic and flow benches were added). signoff/dtr_core.toml ended in SIGNOFF PASS, and signoff/diptrimrail.toml in SIGNOFF OPEN with 47 of 48 rows met, all four planted faults caught, and load_regulation_fs_hot in signoff/pending.
+On a clean clone with HOME unset, `bash .ci/run` took 12 min 13 s of wall time on this 8-core machine, in the last run of 25 December 2026, on commit af27fa4 (13 min 54 s on dfef681 and 13 min 15 s on ee8c69b, each with the same values to the last digit, and 10 min 46 s before the model, logic and flow benches were added). signoff/dtr_core.toml ended in SIGNOFF PASS, and signoff/diptrimrail.toml in SIGNOFF OPEN with 47 of 48 rows met, all four planted faults caught, and load_regulation_fs_hot in signoff/pending.
 
 `make wake` compiles dtr_trim for Icarus and runs the nominal wake bench at tt alone, with no mismatch samples, and says so before it starts; it prints the trimmed error (error_mv) and the search figures. `make mismatch` runs the wake and comparator benches with the configuration's mismatch samples at every corner. `make layout` draws dtr_core into build/layout/, and `make extracted` extracts it and merges its parallel transistors for the benches. `make test` runs the unit tests, prints signoff/pending and runs `signoff run` on every configuration in signoff/. `make crossings` runs every bench once at the crossing points and rewrites doc/crossings.md; it is not part of CI. `make plots` redraws the plots. `make model` compiles the Verilog-A model and `make flow` runs the stock flow on dtr_trim. `make datasheet` runs the wake, loadstep, activity, psrr, model and stability benches at tt into build/datasheet, redraws the curves, and writes doc/datasheet.md from the last whole sign-off run's values (build/signoff/diptrimrail/spec/values.csv), which it names by date.
 
