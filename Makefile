@@ -3,7 +3,7 @@ PYTHON_EXE ?= $(PYTHON)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all logic model wake mismatch unit signoff test plots clean crossings layout extracted flow datasheet
+.PHONY: all logic model wake mismatch pair unit signoff test plots clean crossings layout extracted flow datasheet
 
 all: logic model
 
@@ -22,15 +22,23 @@ build/model/dtr_model.osdi: model/dtr_model.va
 model: build/model/dtr_model.osdi
 
 # MAIN JOB
-wake: logic model
+wake: logic model extracted
 	@echo "wake: nominal wake-up and trim search at $(CORNER), no mismatch samples"
 	signoff sim signoff/diptrimrail.toml wake --corner $(CORNER) --samples 0 --out build/wake
 
 # MISMATCH
 # Every bench that carries a row with samples, with the configuration's fixed seeds.
-mismatch: logic model
+mismatch: logic model extracted
 	@echo "mismatch: wake and comparator with the configuration's mismatch samples at every corner"
 	signoff sim signoff/diptrimrail.toml wake comparator -j 3 --out build/mismatch
+
+# PAIR OPERATING POINT
+# gm/Id and inversion of the input pair at 0.1 and 10 mA. Device parameters are read by name,
+# so the core is simulated from its schematic.
+PAIR_CORNERS := tt,slow,fast,fs_3v135_m40c,ss_3v135_m40c_rclow
+
+pair: model
+	signoff sim signoff/diptrimrail.toml pair --schematic --corner $(PAIR_CORNERS) -j 5 --out build/pair
 
 # LAYOUT
 # Magic draws the core with the kit's device generators. A script that stops early writes no GDS,
@@ -68,7 +76,7 @@ clean:
 # PLOTS
 # Runs the two benches at tt into their own folders and draws doc/wake.png and doc/loadstep.png,
 # then draws doc/dtr_core.png from the built layout with the Python that carries the klayout module.
-plots: logic model layout
+plots: logic model extracted
 	signoff sim signoff/diptrimrail.toml wake --corner tt --samples 0 --out build/plots/wake
 	signoff sim signoff/diptrimrail.toml loadstep --corner tt --out build/plots/loadstep
 	$(PYTHON) scripts/plot_curves.py --wake build/plots/wake/spec/wake/tt/wake.dat \

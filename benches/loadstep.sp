@@ -11,6 +11,11 @@ vfb fb vout 0
 * LOAD STEP
 iload vout vss pwl(0 1m 5u 1m 5.1u 10m 20u 10m 20.1u 1m)
 
+* START
+* The operating point is found by source stepping alone: gmin stepping can end on the off state
+* that a current-source load allows, or overflow the body of the sense filter's xhigh_po resistor.
+.options gminsteps=0
+
 .control
 set num_threads=1
 tran 5n 40u
@@ -32,7 +37,12 @@ let away_down = (abs(v(vout) - final) gt 0.01) * (t ge 20u)
 let rec_up = vecmax(away_up * (t - 5u))
 let rec_down = vecmax(away_down * (t - 20u))
 let recovery_us = max(rec_up, rec_down) * 1e6
-print undershoot_mv overshoot_mv recovery_us
+meas tran reference avg v(vref) from=4u to=5u
+if abs(before_up - reference) < 0.1
+  print undershoot_mv overshoot_mv recovery_us
+else
+  echo "loadstep: the rail starts off regulation"
+end
 wrdata loadstep.dat v(vout) v(gate)
 .endc
 .end

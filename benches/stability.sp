@@ -8,12 +8,27 @@ vss vss 0 0
 vensrc ens 0 {vdd}
 iload vout vss {iload}
 
+* START
+* The operating point is found by source stepping alone: gmin stepping can end on the off state
+* that a current-source load allows, or overflow the body of the sense filter's xhigh_po resistor.
+.options gminsteps=0
+
 * LOOP BREAK
 * Voltage injected in series with the amplifier's feedback gate, a high impedance against the rail
 vinj fb vout dc 0 ac 1
 
 .control
 set num_threads=1
+
+* OPERATING POINT
+* A rail more than 100 mV from vref is not the regulated loop, so no figure is printed
+op
+let rail_error = abs(v(vout) - v(vref))
+if rail_error > 0.1
+  echo "stability: the operating point is off regulation"
+  quit
+end
+
 ac dec 40 100 1g
 let loop = v(vout) / v(fb)
 let mag_db = db(loop)

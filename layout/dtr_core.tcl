@@ -1,7 +1,7 @@
 # SIZES
 set unit_w 1;  set unit_l 2              ;# tail, tail diode and trim cells
 set pair_w 15; set pair_l 1; set pair_m 8 ;# input pair, units of two fingers a row
-set load_w 20; set load_l 4; set load_m 14
+set load_w 17.5; set load_l 4; set load_m 16
 set rmir_w 20; set rmir_l 1              ;# replica mirror, xsd and xso
 set sd_m 5;    set so_m 12
 set sense_w 14; set sense_l 0.5
@@ -9,10 +9,10 @@ set rf_l 175                             ;# xhigh_po, 0.35 um wide
 set cf_w 25;   set cf_l 10               ;# MIM, um
 
 # UNIT ARRAY
-# Units by drain net, the fixed cell's being gate. The array holds rows x columns fingers less the
-# one at the centre, which is drawn alone so that the odd fixed cell can be centred too.
-set cells {tail 160 ntail 160 n5 64 n4 32 n3 16 n2 8 n1 4 n0 2 gate 63}
-set rows 15; set columns 34
+# Units by drain net. The array is rows x columns fingers in devices of two, but for its middle
+# row, which has three lone fingers at the centre and a dummy at each end.
+set cells {tail 160 ntail 160 n5 32 n4 16 n3 8 n2 4 n1 2 n0 1}
+set rows 13; set columns 30
 
 # WIRING RULES
 set spacing 0.2                          ;# between m2 tracks
@@ -245,14 +245,47 @@ proc block {kind x ybot rows supply {options {}}} {
 }
 
 # UNIT ARRAY PLACEMENT
-# Point symmetry about the centre finger: every cell's centroid is the array's centre. Cells are
-# dealt to the lower half in raster order by largest shortfall, so each is spread over the rows.
-set half {}
-for {set r 0} {$r < $rows / 2} {incr r} { for {set k 0} {$k < $columns} {incr k} { lappend half [list $r $k] } }
-for {set k 0} {$k < $columns / 2 - 1} {incr k} { lappend half [list [expr {$rows / 2}] $k] }
+# Point symmetry about the centre finger: every cell's centroid is the array's centre. Less the
+# centre unit, each half holds 191 units, an odd count that devices of two cannot fill, so the
+# centre finger has a lone finger either side. Cells of odd count put a unit each on the lone
+# fingers, the smallest nearest the centre, and a pair left over goes to the smallest cell that
+# can fill it. The rest are dealt to the lower half in raster order by largest shortfall, so each is
+# spread over the rows.
+if {$rows % 2 != 1 || $columns % 4 != 2} { error "the centre finger needs odd rows and columns of 4 k + 2" }
+set middle [expr {$rows / 2}]
+set centre [expr {$columns / 4}]         ;# device slot of the centre finger
 set total 0
-foreach {net count} $cells { set want($net) [expr {$count / 2}]; set got($net) 0; incr total $count }
-if {$total != $rows * $columns - 1} { error "unit array holds [expr {$rows * $columns - 1}] units, the cells $total" }
+foreach {net count} $cells { set spare($net) $count; incr total $count }
+if {$total != $rows * $columns - 7} { error "unit array holds [expr {$rows * $columns - 7}] units, the cells $total" }
+
+set free [list $centre [expr {$centre - 1}] [expr {$centre + 1}]]
+set odd {}
+foreach {net count} $cells { if {$count % 2} { lappend odd [list $net $count] } }
+foreach pair [lsort -integer -index 1 $odd] {
+    if {$free eq ""} { error "more than three cells of odd count" }
+    set net [lindex $pair 0]
+    set free [lassign $free s]
+    set lone($s) $net
+    incr spare($net) -1
+}
+if {$free ne ""} {
+    foreach pair [lsort -integer -index 1 [lmap net [dict keys $cells] { list $net $spare($net) }]] {
+        set net [lindex $pair 0]
+        if {$spare($net) >= 2} break
+    }
+    foreach s $free { set lone($s) $net }
+    incr spare($net) -2
+}
+foreach s [array names lone] {
+    set cell($middle,[expr {2 * $s}]) $lone($s)
+    set cell($middle,[expr {2 * $s + 1}]) ""
+}
+foreach k [list 0 1 [expr {$columns - 2}] [expr {$columns - 1}]] { set cell($middle,$k) vss }
+
+set half {}
+for {set r 0} {$r < $middle} {incr r} { for {set k 0} {$k < $columns} {incr k} { lappend half [list $r $k] } }
+for {set k 2} {$k < 2 * ($centre - 1)} {incr k} { lappend half [list $middle $k] }
+foreach {net count} $cells { set want($net) [expr {$spare($net) / 2}]; set got($net) 0 }
 set step 0
 foreach place $half {
     incr step
@@ -273,10 +306,13 @@ set array_rows [list [lrepeat [expr {$columns / 2 + 2}] $dummy]]
 for {set r 0} {$r < $rows} {incr r} {
     set units [list $dummy]
     for {set k 0} {$k < $columns} {incr k 2} {
-        if {$r == $rows / 2 && $k == $columns / 2 - 1} {
-            lappend units [list $unit_w $unit_l {{ntail gate}} vss $slot]
+        lassign [list $cell($r,$k) $cell($r,[expr {$k + 1}])] one two
+        if {$one eq "vss"} {
+            lappend units $dummy
+        } elseif {$two eq ""} {
+            lappend units [list $unit_w $unit_l [list [list ntail $one]] vss $slot]
         } else {
-            lappend units [list $unit_w $unit_l [list [list ntail $cell($r,$k)] [list ntail $cell($r,[expr {$k + 1}])]] vss $slot]
+            lappend units [list $unit_w $unit_l [list [list ntail $one] [list ntail $two]] vss $slot]
         }
     }
     lappend units $dummy
@@ -296,7 +332,7 @@ set pair_rows [lmap units [interleave $inn $inp $pair_m] { concat [list $end] $u
 # SWITCHES AND BIAS
 set switch_row {}
 foreach bit {5 4 3 2 1 0} {
-    lappend switch_row [list [expr {$bit == 5 ? 2 : 1}] 0.5 [list [list c$bit dref] [list c${bit}b vdd]] n$bit]
+    lappend switch_row [list [expr {$bit == 5 ? 2 : 1}] 0.5 [list [list c$bit dref] [list c${bit}b gate]] n$bit]
 }
 set bias_row {{1 0.5 {{en enb_a} {en enb_r}} vss} {2 0.5 {{enb_a gate} {enb_r ibias}} vss}
     {2 4 {{ibias ibias}} vss} {3 4 {{ibias pb0}} vss}}

@@ -1,4 +1,11 @@
 CURVE_CODES = [0, 32, 63]
+
+# Load curves: the points of a 0.1 to 10 mA sweep, taken from a slow exponential ramp up and back
+CURVE_POINTS = (0.1e-3, 10e-3, 0.05e-3)
+RAMP_START_US = 5.0
+RAMP_US = 400.0
+RAMP_PAUSE_US = 2.0
+RAMP_SEGMENTS = 60
 LOOP_LOADS = ["0.1m", "1m", "10m"]
 VDD_SWEEP = (3.0, 3.65, 0.025)
 
@@ -32,18 +39,37 @@ vensrc ens 0 {{vdd}}
 """
 
 
+def load_ramp():
+    """PWL of the load's ramp: 0.1 mA after 2 us, up to 10 mA and back, each way exponential in time,
+    so that it is slowest at light load, where the loop is slowest."""
+    low, high, _ = CURVE_POINTS
+    points = [(0.0, 0.0), (1.0, 0.0), (2.0, low)]
+    for index in range(RAMP_SEGMENTS + 1):
+        share = index / RAMP_SEGMENTS
+        points.append((RAMP_START_US + RAMP_US * share, low * (high / low) ** share))
+    back = RAMP_START_US + RAMP_US + RAMP_PAUSE_US
+    for index in range(RAMP_SEGMENTS + 1):
+        share = index / RAMP_SEGMENTS
+        points.append((back + RAMP_US * share, high * (low / high) ** share))
+    return " ".join(f"{time:.6g}u {current:.9g}" for time, current in points)
+
+
+def ramp_end_us():
+    return RAMP_START_US + 2 * RAMP_US + RAMP_PAUSE_US
+
+
 def static_transistors(header, netlist, root, vdd):
-    """Load curves at three codes, every code at 1 mA and a vdd sweep, on the loop. Each curve is
-    swept both ways: a point where the sweep's continuation fails restarts from zero and can land on
-    the converter's off state, which a current-source load allows, and the other sweep stands in there."""
+    """Load curves at three codes, every code at 1 mA and a vdd sweep, on the loop. The load curves
+    come from a transient ramp: a DC sweep of this loop loses continuation at many points and restarts
+    from zero, which can land on a false state or overflow the sense filter's resistor model. The vdd
+    sweep is run both ways, and the other sweep stands in where one went astray."""
     curves = []
     for code in CURVE_CODES:
         curves.append(f"""alterparam code={code}
 reset
-dc vset 0.1m 10.001m 0.05m
-wrdata load_{code}.txt v(vout) v(gate)
-dc vset 10m 0.0999m -0.05m
-wrdata load_{code}_down.txt v(vout) v(gate)""")
+save v(ramp) v(vout) v(gate)
+tran 100n {ramp_end_us():.6g}u 0 100n
+wrdata load_{code}.txt v(ramp) v(vout) v(gate)""")
     codes = []
     for code in range(64):
         codes.append(f"""{alter_code(code, vdd)}
@@ -55,11 +81,12 @@ print point gatepoint""")
     start, stop, step = VDD_SWEEP
     return transistor_head("dtr model bench: static loop on transistors", header, netlist, root) + f"""vfb fb vout 0
 * LOAD
-* The set current, in volts on vset, is drawn in full while the rail is above a few hundred mV.
-* A plain current source lets a sweep point that restarts from zero settle with the rail pulled
-* below ground and the converter off.
-vset set 0 1m
-bload vout vss i = v(set) * tanh(max(v(vout), 0) / 0.2)
+* The set current, in volts on vset and vramp together, is drawn in full while the rail is above a
+* few hundred mV. A plain current source lets a sweep point that restarts from zero settle with the
+* rail pulled below ground and the converter off.
+vset set 0 0
+vramp ramp 0 pwl({load_ramp()})
+bload vout vss i = (v(set) + v(ramp)) * tanh(max(v(vout), 0) / 0.2)
 .options itl2=500 gmin=1e-15
 
 .control
@@ -70,8 +97,12 @@ alter vset dc = 1m
 {chr(10).join(codes)}
 alterparam code=32
 reset
+alter vset dc = 1m
+save all
 dc vdd {start} {stop + step / 2} {step}
 wrdata supply.txt v(vout) v(gate)
+dc vdd {stop} {start - step / 2} {-step}
+wrdata supply_down.txt v(vout) v(gate)
 .endc
 .end
 """

@@ -17,7 +17,6 @@ module dtr_model(vdd, vss, vref, vout, gate, c5, c4, c3, c2, c1, c0);
     parameter real early = 20.0 from (0:inf);      // output conductance is Itail/early
     parameter real vmid = 1.1;                     // vdd - gate where that conductance carries no current
     parameter real vreach = 0.2;                   // mirror output leaves saturation this far below vdd
-    parameter real kreach = 0.0;                   // and further at code 63, from the trim current in its diode
     parameter real vsat = 0.05 from (0:inf);       // span over which it loses its current
     parameter real vsmooth = 0.01 from (0:inf);
     parameter real ileak = 0.0;                    // standing current out of the gate node
@@ -25,6 +24,7 @@ module dtr_model(vdd, vss, vref, vout, gate, c5, c4, c3, c2, c1, c0);
     parameter real iknee = 20e-6 from (0:inf);     // tail above which the leak's share falls
 
     // TRIM
+    parameter real kdac = 0.39375 from [0:inf);    // the six cells together, 63 of the tail's 160 units
     parameter real vos0 = 0.0;                     // offset between codes 31 and 32
     parameter real lsb300 = 1.3e-3;                // LSB at 300.15 K, proportional to absolute temperature
     parameter real e0 = 0, e1 = 0, e2 = 0, e3 = 0, e4 = 0, e5 = 0, e6 = 0, e7 = 0;
@@ -45,7 +45,7 @@ module dtr_model(vdd, vss, vref, vout, gate, c5, c4, c3, c2, c1, c0);
     parameter real is = 0.02 from (0:inf);         // specific current
     parameter real vth = 0.8;
     parameter real nd = 1.4 from (0:inf);
-    parameter real lambda = 0.0 from [0:inf);      // 1/V of drain voltage above 1.5 V
+    parameter real lambda = 0.0 from [0:0.6];      // 1/V of drain voltage above 1.5 V
 
     // SINK
     parameter real ksink = 4e-11 from [0:inf);     // A^2, sink current times driver current
@@ -58,9 +58,9 @@ module dtr_model(vdd, vss, vref, vout, gate, c5, c4, c3, c2, c1, c0);
     parameter real cgd = 0.2e-12 from [0:inf);     // Cgd, feedthrough from vdd
     parameter real cw = 0.1e-12 from [0:inf);      // wiring and mirror drain to vss
 
-    real ut, vgs, vsense, idrive, ihead, itail;
+    real ut, vds, vgs, vsense, idrive, ihead, itail;
     real bits5, bits4, bits3, bits2, bits1, bits0, code, error, lsb, vos;
-    real x, vlin, headroom, reach, lift, leak, igate, isink;
+    real x, vlin, headroom, reach, lift, trim, up, down, leak, igate, isink;
     integer whole;
 
     analog function real ekv;
@@ -121,8 +121,11 @@ module dtr_model(vdd, vss, vref, vout, gate, c5, c4, c3, c2, c1, c0);
         vos = vos0 + lsb * (code - 31.5 + error);
 
         // DRIVER AND SINK
+        // The drain factor reads vdd - vout no lower than zero. Below it the factor would pass
+        // through zero, an operating point with vout above vdd and the gate left anywhere.
+        vds = max(V(vdd, vout), 0);
         vgs = V(gate, vout);
-        idrive = ekv(vgs, is, vth, nd, ut) * (1 + lambda * (V(vdd, vout) - 1.5));
+        idrive = ekv(vgs, is, vth, nd, ut) * (1 + lambda * (vds - 1.5));
         isink = 1 / (idrive / ksink + 1 / isinkmax);
         I(vdd, vout) <+ idrive;
         I(vout, vss) <+ isink;
@@ -133,20 +136,24 @@ module dtr_model(vdd, vss, vref, vout, gate, c5, c4, c3, c2, c1, c0);
         I(sense, vss) <+ (V(sense, vss) - vgs) / tsense * 1e-12;
         I(sense, vss) <+ ddt(1e-12 * V(sense, vss));
         vsense = V(sense, vss);
-        itail = i0 + ktail * ekv(vsense, is, vth, nd, ut) * (1 + lambda * (V(vdd, vout) - 1.5));
+        itail = i0 + ktail * ekv(vsense, is, vth, nd, ut) * (1 + lambda * (vds - 1.5));
 
         // PAIR INTO THE GATE
-        // The trim current enters as a share of the tail: the up cells through the mirror,
-        // so a mirror out of saturation also loses part of the correction.
+        // The trim cells are shares of the tail, steered by their bits: the up cells' current
+        // reaches the gate through the mirror, so a mirror out of saturation loses that part,
+        // while the down cells pull the gate directly.
         vlin = 2 * n * ut * sqrt(1 + itail / ispec);
         x = tanh((V(vref, vss) - V(vout, vss)) / vlin);
-        headroom = V(vdd, gate) - vreach - kreach * code / 63;
+        headroom = V(vdd, gate) - vreach;
         reach = vsmooth * ln(1 + exp(min(headroom / vsmooth, 40.0)));
         if (headroom / vsmooth > 40.0)
             reach = headroom;
         lift = tanh(reach / vsat);
+        trim = vos / (2 * n * ut);
+        up = (kdac + trim) / 2;
+        down = (kdac - trim) / 2;
         leak = ileak + kleak * (code - 31.5) / 31.5;
-        igate = itail * (((1 + x) * lift - (1 - x)) / 2 + vos / (2 * n * ut)
+        igate = itail * (((1 + x) * lift - (1 - x)) / 2 + up * lift - down
                          - (V(gate, vss) - V(vdd, vss) + vmid) / early)
               - itail * leak / (itail + iknee);
         I(vss, gate) <+ igate;

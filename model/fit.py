@@ -4,12 +4,14 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import least_squares
 
-from decks import BURST_PERIOD_US, BURST_PERIODS, BURST_START_US, CURVE_CODES, LOOP_LOADS
+from decks import (BURST_PERIOD_US, BURST_PERIODS, BURST_START_US, CURVE_CODES, CURVE_POINTS, LOOP_LOADS,
+                   RAMP_PAUSE_US, RAMP_START_US, RAMP_US)
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 SLOPE = 2.2                 # pair slope factor, from the pair's measured gm/Id
 STANDING_TAIL = 1.5e-6
+DAC_SHARE = 63 / 160        # the six trim cells against the tail's 160 units
 CODES = tuple(CURVE_CODES)
 LOADS = tuple(LOOP_LOADS)
 
@@ -58,14 +60,10 @@ def read_runs(folder, prefix, log):
     folder = Path(folder)
     runs = {"curves": {}, "loops": []}
     for code in CODES:
-        load, (vout, gate) = columns(folder / f"{prefix}load_{code}.txt", 2)
-        if not prefix:
-            down, (down_vout, down_gate) = columns(folder / f"load_{code}_down.txt", 2)
-            vout, gate = merge_sweeps(load, vout, gate, down, down_vout, down_gate)
-        check_smooth(f"{prefix}load_{code}.txt", vout)
-        runs["curves"][code] = (load, vout, gate)
+        name = f"{prefix}load_{code}"
+        runs["curves"][code] = swept(folder, name, both_ways=False) if prefix else ramped(folder, name)
     runs["trim"] = trim_points(log)
-    runs["supply"] = columns(folder / f"{prefix}supply.txt", 2)
+    runs["supply"] = swept(folder, f"{prefix}supply", both_ways=not prefix)
     for index in range(len(LOADS)):
         frequency, (magnitude, phase) = columns(folder / f"{prefix}loop_{index}.txt", 2)
         runs["loops"].append(crossing(frequency, magnitude, phase))
@@ -76,14 +74,86 @@ def read_runs(folder, prefix, log):
     return runs
 
 
-def merge_sweeps(load, vout, gate, down, down_vout, down_gate, vref=1.8, off=0.2):
-    """An upward and a downward sweep of the same points: where the upward one is off, more than
-    off from vref, the downward one's point is taken."""
+def swept(folder, name, both_ways):
+    """A DC sweep of vout and gate; on the transistors, merged with its downward twin NAME_down."""
+    points, (vout, gate) = columns(folder / f"{name}.txt", 2)
+    if both_ways:
+        down, (down_vout, down_gate) = columns(folder / f"{name}_down.txt", 2)
+        try:
+            vout, gate = merge_sweeps(points, vout, gate, down, down_vout, down_gate)
+        except FitError as problem:
+            raise FitError(f"{name}.txt: {problem}") from None
+    check_smooth(f"{name}.txt", vout)
+    return points, vout, gate
+
+
+def curve_points():
+    low, high, step = CURVE_POINTS
+    return low + step * np.arange(round((high - low) / step) + 1)
+
+
+def ramped(folder, name):
+    """A load curve from the transistors' ramp up and back down. Each half is read at the sweep's
+    points and the two are averaged, which cancels the loop's lag behind the ramp to first order."""
+    time, (load, vout, gate) = columns(folder / f"{name}.txt", 3)
+    points = curve_points()
+    try:
+        halves = ramp_halves(time, load, points)
+    except FitError as problem:
+        raise FitError(f"{name}.txt: {problem}") from None
+    vout = np.mean([np.interp(points, load[half][order], vout[half][order]) for half, order in halves], axis=0)
+    gate = np.mean([np.interp(points, load[half][order], gate[half][order]) for half, order in halves], axis=0)
+    check_smooth(f"{name}.txt", vout)
+    return points, vout, gate
+
+
+def ramp_halves(time, load, points, tolerance=1e-9):
+    """Masks of the rising and the falling ramp, each with the order that sorts its load upward. Both
+    must span the points, and each must rise or fall throughout."""
+    top = RAMP_START_US + RAMP_US
+    rising = (time >= RAMP_START_US * 1e-6) & (time <= top * 1e-6)
+    falling = time >= (top + RAMP_PAUSE_US) * 1e-6
+    halves = []
+    for mask, sign in ((rising, 1), (falling, -1)):
+        if mask.sum() < 2:
+            raise FitError("the record does not hold the whole ramp")
+        steps = np.diff(load[mask]) * sign
+        if np.any(steps < -tolerance):
+            raise FitError("the load does not move one way along a half of the ramp")
+        if load[mask].min() > points[0] + tolerance or load[mask].max() < points[-1] - tolerance:
+            raise FitError("a half of the ramp does not span the load curve")
+        halves.append((mask, np.argsort(load[mask], kind="stable")))
+    return halves
+
+
+def merge_sweeps(points, vout, gate, down, down_vout, down_gate, vref=1.8, off=0.2, most=2):
+    """An upward and a downward sweep of the same points: where the upward one is astray, the
+    downward one's point is taken. Where both are, the point is drawn between its neighbours."""
     order = np.argsort(down)
-    if not np.allclose(down[order], load, rtol=0, atol=1e-9):
-        raise FitError("the two sweeps of a load curve hold different points")
-    lost = np.abs(vout - vref) > off
-    return np.where(lost, down_vout[order], vout), np.where(lost, down_gate[order], gate)
+    if not np.allclose(down[order], points, rtol=0, atol=1e-9):
+        raise FitError("the two sweeps hold different points")
+    down_vout, down_gate = down_vout[order], down_gate[order]
+    lost = astray(vout, vref, off)
+    vout, gate = np.where(lost, down_vout, vout), np.where(lost, down_gate, gate)
+    both = lost & astray(down_vout, vref, off)
+    if not both.any():
+        return vout, gate
+
+    # Both sweeps can fail at one point: past a failed step ngspice restarts from zero and may
+    # settle on another state of the loop. The point is then filled in, if it is one of a few.
+    if both.sum() > most or both[0] or both[-1]:
+        raise FitError(f"both sweeps went astray at {both.sum()} points")
+    kept = ~both
+    return (np.where(both, np.interp(points, points[kept], vout[kept]), vout),
+            np.where(both, np.interp(points, points[kept], gate[kept]), gate))
+
+
+def astray(vout, vref, off, jump=0.02):
+    """Points off from vref by more than off, or by more than jump from the median of the five
+    points around them."""
+    padded = np.pad(vout, 2, mode="edge")
+    median = np.median(np.lib.stride_tricks.sliding_window_view(padded, 5), axis=1)
+    return (np.abs(vout - vref) > off) | (np.abs(vout - median) > jump)
 
 
 def check_smooth(name, vout, jump=0.02):
@@ -169,7 +239,7 @@ def gate_terms(params, code, drive, gate, vdd, temp_c):
     ut = thermal_voltage(temp_c)
     itail = tail(params, drive)
     vlin = 2 * params["n"] * ut * np.sqrt(1 + itail / params["ispec"])
-    headroom = vdd - gate - params["vreach"] - params["kreach"] * code / 63
+    headroom = vdd - gate - params["vreach"]
     reach = params["vsmooth"] * np.logaddexp(0, headroom / params["vsmooth"])
     lift = np.tanh(reach / params["vsat"])
     leak = params["ileak"] + params["kleak"] * (code - 31.5) / 31.5
@@ -177,10 +247,19 @@ def gate_terms(params, code, drive, gate, vdd, temp_c):
     return 2 * params["n"] * ut, vlin, lift, rest
 
 
+def steered(params, vos, lift, weak):
+    """The trim cells' net current into the gate, as a share of the tail: the up cells' through
+    the mirror, the down cells' pulling the gate directly. The two differ by vos / weak."""
+    trim = vos / weak
+    up = (params["kdac"] + trim) / 2
+    down = (params["kdac"] - trim) / 2
+    return up * lift - down
+
+
 def static_vout(params, code, drive, gate, vdd, vref, temp_c):
     """dtr_model's DC output for a gate voltage, from the gate node's balance of currents."""
     weak, vlin, lift, rest = gate_terms(params, code, drive, gate, vdd, temp_c)
-    x = (rest - 2 * params["vos"] / weak) / (1 + lift)
+    x = (rest - 2 * steered(params, params["vos"], lift, weak)) / (1 + lift)
     return vref - vlin * np.arctanh(np.clip(x, -0.999999, 0.999999))
 
 
@@ -188,7 +267,7 @@ def static_offset(params, code, drive, gate, vdd, vref, vout, temp_c):
     """The trim offset that puts dtr_model's DC output at vout: static_vout solved for vos."""
     weak, vlin, lift, rest = gate_terms(params, code, drive, gate, vdd, temp_c)
     x = np.tanh((vref - vout) / vlin)
-    return (rest - x * (1 + lift)) / 2 * weak
+    return (rest - x * (1 + lift) + params["kdac"] * (1 - lift)) / (1 + lift) * weak
 
 
 STATIC_FREE = [  # name, start, low, high, scale
@@ -197,7 +276,6 @@ STATIC_FREE = [  # name, start, low, high, scale
     ("vreach", 0.2, -1.5, 1.5, 1.0),
     ("vsat", 0.05, 0.005, 2.0, 1.0),
     ("ispec", 1e-3, 1e-7, 1.0, 1e-3),
-    ("kreach", 0.0, -2.0, 2.0, 1.0),
     ("ileak", 0.0, -1e-5, 1e-5, 1e-6),
     ("kleak", 0.0, -1e-5, 1e-5, 1e-6),
     ("iknee", 20e-6, 0.0, 1e-4, 1e-6),
@@ -215,7 +293,7 @@ def fit_static(runs, base, vdd, vref, temp_c, previous=None):
         gate.append(curve_gate)
         supply.append(np.full(load.size, vdd))
         vout.append(curve)
-    sweep, (swept_vout, swept_gate) = runs["supply"]
+    sweep, swept_vout, swept_gate = runs["supply"]
     code.append(np.full(sweep.size, 1.0))
     drive.append(np.full(sweep.size, 1e-3))
     gate.append(swept_gate)
@@ -301,10 +379,12 @@ def fit_driver(runs, vdd, vref, temp_c):
 
     def residual(vector):
         specific, threshold, slope, lam = vector
-        model = ekv(vgs[useful], specific, threshold, slope, ut) * (1 + lam * (vds[useful] - 1.5))
+        drain = np.maximum(vds[useful], 0)
+        model = ekv(vgs[useful], specific, threshold, slope, ut) * (1 + lam * (drain - 1.5))
         return np.log(model / drive[useful])
 
-    result = least_squares(residual, [0.02, 0.7, 1.4, 0.01], bounds=([1e-5, -1, 1.0, 0], [10, 2, 4, 1]),
+    # lambda stays below 1/1.5 per volt, so that the drain factor is positive at every drain voltage
+    result = least_squares(residual, [0.02, 0.7, 1.4, 0.01], bounds=([1e-5, -1, 1.0, 0], [10, 2, 4, 0.6]),
                            x_scale="jac", max_nfev=2000)
     if not result.success:
         raise FitError(f"driver fit: {result.message}")
@@ -325,13 +405,13 @@ def fit_driver(runs, vdd, vref, temp_c):
 # FIT
 
 def base_params():
-    return {"n": SLOPE, "vsmooth": 0.01, "i0": STANDING_TAIL, "ktail": 0.02, "tsense": 0.5e-6,
-            "cg": 7.5e-12, "rz": 600.0, "cgv": 1.5e-12, "cgd": 0.2e-12, "cw": 0.1e-12}
+    return {"n": SLOPE, "vsmooth": 0.01, "kdac": DAC_SHARE, "i0": STANDING_TAIL, "ktail": 0.02,
+            "tsense": 0.5e-6, "cg": 7.5e-12, "rz": 600.0, "cgv": 1.5e-12, "cgd": 0.2e-12, "cw": 0.1e-12}
 
 
 def model_params(params):
     """The parameters that dtr_model.va takes, in its units."""
-    names = ["n", "ispec", "early", "vmid", "vreach", "kreach", "vsat", "vsmooth", "ileak", "kleak", "iknee",
+    names = ["n", "ispec", "early", "vmid", "vreach", "vsat", "vsmooth", "ileak", "kleak", "iknee", "kdac",
              "vos0", "lsb300", "i0", "ktail", "tsense", "is", "vth", "nd", "lambda", "ksink", "isinkmax",
              "cg", "rz", "cgv", "cgd", "cw"] + [f"e{code}" for code in range(64)]
     missing = [name for name in names if name not in params]
@@ -375,7 +455,7 @@ def report(transistors, model, activity_mv):
         _, fitted, _ = model["curves"][code]
         errors.append(abs(worst_difference(real, fitted)))
     lines.append(f"loadreg_error_mv = {max(errors) * 1e3:.4f}")
-    supply = worst_difference(transistors["supply"][1][0], model["supply"][1][0])
+    supply = worst_difference(transistors["supply"][1], model["supply"][1])
     lines.append(f"supply_error_mv = {supply * 1e3:.4f}")
     lines.append(f"trim_dnl_lsb = {dnl(model['trim'][0]):.4f}")
     lines.append(f"transistor_dnl_lsb = {dnl(transistors['trim'][0]):.4f}")

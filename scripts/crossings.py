@@ -25,13 +25,15 @@ SOURCES = ["spice", "benches", "rtl", "scripts/wake_measure.py", "build/logic", 
 # BENCHES
 BENCHES = ["activity", "wake", "quiescent", "powercut", "powerdown", "shifters", "railgood",
            "trimlogic", "startup", "comparator", "loadstep", "loadreg", "stability", "trimdac",
-           "psrr", "amp", "driver"]
+           "psrr", "amp", "driver", "pulses"]
 LEFT_OUT = {
     "model": "it fits the model at the sign-off corners, where the model's figures are stated; the "
              "transistor benches that it fits to run at every crossing point.",
     "logic": "it runs once with no analog corner: the logic in Icarus, and around the model at its "
              "default parameters.",
     "flow": "the stock flow runs once and times its own slow and fast corners of the logic library.",
+    "pair": "it reads device parameters by name, which only the schematic has, and reports the "
+            "pair's operating point for the README at the sign-off corners.",
     "cmpnoise": "the comparator's noise estimate was added after the crossings run of 25 December 2026 "
                 "and has not been run at these points.",
     "powerup": "its supply ramp is simulated for 150 us against 34 us for the wake bench, and at "

@@ -148,9 +148,9 @@ def activity(record, out):
     rise = np.flatnonzero(ready > VREF / 2)
     figure, (top, bottom) = plt.subplots(2, 1, figsize=SIZE, sharex=True, height_ratios=[2, 1])
     top.plot(time[window], (vout[window] - VREF) * 1e3, color="tab:blue", linewidth=0.8)
-    late = time >= 32
+    late = time >= 35
     top.axhline((np.mean(vout[late]) - VREF) * 1e3, color="tab:red", linestyle="--",
-                linewidth=1, label="average from 32 us")
+                linewidth=1, label="average from 35 us")
     top.set_ylabel("vout - 1.8 V (mV)")
     top.grid(alpha=0.3)
     bottom.plot(time[window], gate[window], color="tab:orange", linewidth=0.8)
@@ -162,7 +162,7 @@ def activity(record, out):
             axis.axvline(time[rise[0]], color="tab:green", linewidth=1)
         top.plot([], [], color="tab:green", label="ready asserted")
     top.legend(loc="lower left", fontsize=8)
-    top.set_title(f"1 to 10 mA load pulses at the clock rate from 28 us, {corner_of(record)} "
+    top.set_title(f"1 to 10 mA load pulses at the clock rate from 31 us, {corner_of(record)} "
                   "(extracted core)")
     finish(figure, out)
 

@@ -9,7 +9,8 @@ xoff out enb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4
 
 * INPUT PAIR
 * Eight 30 x 1 um fingers per side (m=2 each) for a common-centroid layout. W/L = 240 keeps the
-* pair near weak inversion up to 135 uA of tail, so the trim step in volts moves little with load.
+* pair in weak inversion at the full-load tail (inversion coefficient 0.07 at 156 uA, fast), so
+* the trim step in volts moves little with load.
 * inn (feedback) drives the output side, so the follower closes a negative loop.
 xinn1 out inn tail vss sky130_fd_pr__nfet_g5v0d10v5 w=30 l=1 m=2 mult=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xinn2 out inn tail vss sky130_fd_pr__nfet_g5v0d10v5 w=30 l=1 m=2 mult=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
@@ -25,10 +26,10 @@ xinp4 dref inp tail vss sky130_fd_pr__nfet_g5v0d10v5 w=30 l=1 m=2 mult=2 ad=8.7 
 xtail tail ntail vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 m=160 mult=160 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * MIRROR LOAD
-* W/L = 280/4 keeps the output device saturated with the gate 0.25 V below a 3.135 V supply at
-* 10 mA and code 63, where the trim cells add most of a tail to the diode side (loadreg at ss,
-* 3.135 V, 85 C and fs, 3.135 V, -40 C, schematic). Wider still slows the mirror pole and the
-* rail's recovery from clock-rate load pulses.
-xld dref dref vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 m=14 mult=14 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xlo out dref vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 m=14 mult=14 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* W/L = 280/4 a side keeps the output saturated with the gate about 0.25 V below a 3.135 V supply at
+* 10 mA; the steered trim DAC holds the mirror at 0.70 of the tail at every code. A wider mirror
+* slows its pole and the rail's recovery from clock-rate load pulses. 16 fingers of 17.5 um, so
+* each side has 8 in each of the two drawn rows.
+xld dref dref vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=17.5 l=4 m=16 mult=16 ad=5.075 as=5.075 pd=35.58 ps=35.58
+xlo out dref vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=17.5 l=4 m=16 mult=16 ad=5.075 as=5.075 pd=35.58 ps=35.58
 .ends dtr_amp

@@ -1,8 +1,9 @@
 * dtr_driver
 .subckt dtr_driver vdd vss gate vout
 * PASS DEVICE
-* 84 x 20 um: 10 mA at Vgs 1.07 V in ss and 1.12 V in fs at -40 C. The gate then stays 0.25 V
-* below vdd at 3.135 V and code 63, where the amplifier's PMOS output still holds its gain.
+* 84 x 20 um: 10 mA at Vgs 1.07 V in ss and 1.12 V in fs at -40 C. The gate then stays 0.19 V
+* below vdd at 3.135 V, fs, -40 C and code 63, with the amplifier's PMOS output at the edge of
+* saturation and a loop gain of 24 dB.
 * The body is tied to vout inside its deep n-well, so Cgs and Cgb are bootstrapped by the output.
 xpass vdd gate vout vout sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 m=84 mult=84 ad=5.8 as=5.8 pd=40.58 ps=40.58
 

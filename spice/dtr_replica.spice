@@ -31,7 +31,7 @@ xsense psense sg vout vout sky130_fd_pr__nfet_g5v0d10v5 w=14 l=0.5 ad=4.06 as=4.
 xrf gate sg vss sky130_fd_pr__res_xhigh_po_0p35 l=175 $ 500 squares of 2 kohm
 xcf sg vout sky130_fd_pr__cap_mim_m3_1 w=25 l=10 $ 0.5 pF, bottom plate on vout
 * Wide diode keeps Vsg low for the sense device's Vds. At 3.135 V and 10 mA that is still too
-* little: 75 mV at slow, so the sense device works in triode and carries less than its share.
+* little: 73 mV at slow, so the sense device works in triode and carries less than its share.
 xsd psense psense vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 m=5 mult=5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * 12:5 up, so the tail gains Iload/50 while the sense device has the driver's Vds. Its Vds is a
 * PMOS Vsg short of the driver's, so it carries less than its share at 3.135 V; the ratio is set

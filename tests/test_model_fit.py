@@ -148,7 +148,7 @@ def test_step_extremes_keep_edge_and_sign():
 
 def typical_params():
     params = fit.base_params()
-    params.update({"ispec": 5e-4, "early": 20.0, "vmid": 1.05, "vreach": 0.3, "kreach": 0.1, "vsat": 0.1,
+    params.update({"ispec": 5e-4, "early": 20.0, "vmid": 1.05, "vreach": 0.3, "vsat": 0.1,
                    "ileak": 1e-7, "kleak": -2e-6, "iknee": 2e-5, "ktail": 0.012})
     return params
 
@@ -164,6 +164,26 @@ def test_static_offset_inverts_static_vout():
     assert 0.06 < vout[2] - vout[0] < 0.12
 
 
+def test_static_offset_inverts_static_vout_with_the_mirror_short_of_headroom():
+    params = typical_params()
+    params["vos"] = np.array([-0.04, 0.0, 0.04])
+    code = np.array([0.0, 32.0, 63.0])
+    gate = 3.3 - params["vreach"] - 0.055   # lift of about a half
+    vout = fit.static_vout(params, code, 1e-3, gate, 3.3, 1.8, 27)
+    found = fit.static_offset(params, code, 1e-3, gate, 3.3, 1.8, vout, 27)
+    assert found == pytest.approx(params["vos"], abs=1e-9)
+
+
+def test_steered_cells_through_the_mirror_and_direct():
+    params = typical_params()
+    weak = 2 * fit.SLOPE * fit.thermal_voltage(27)
+    every_cell = weak * 31.5 / 80   # the offset of code 63 with an LSB of 1/80 of the tail
+    assert fit.steered(params, every_cell, 0.6, weak) == pytest.approx(63 / 160 * 0.6)
+    assert fit.steered(params, -every_cell, 0.6, weak) == pytest.approx(-63 / 160)
+    assert fit.steered(params, 0.0, 1.0, weak) == pytest.approx(0.0, abs=1e-12)
+    assert fit.steered(params, 0.0, 0.6, weak) == pytest.approx(-0.4 * 63 / 320)
+
+
 def synthetic_runs(params, temp=27, vdd=3.3):
     runs = {"curves": {}}
     load = np.arange(1e-4, 10.001e-3, 5e-5)
@@ -174,7 +194,7 @@ def synthetic_runs(params, temp=27, vdd=3.3):
     sweep = np.arange(3.0, 3.66, 0.025)
     gate = np.full(sweep.size, 2.6)
     trial = dict(params, vos=0.0005)
-    runs["supply"] = (sweep, [fit.static_vout(trial, 32, 1e-3, gate, sweep, 1.8, temp), gate])
+    runs["supply"] = (sweep, fit.static_vout(trial, 32, 1e-3, gate, sweep, 1.8, temp), gate)
     codes = np.arange(64)
     errors = 0.1 * np.sin(codes)
     trial = dict(params, vos=1e-3 + 1.3e-3 * (codes - 31.5 + errors))
@@ -272,6 +292,54 @@ def test_worst_deviation_in_either_order():
                                settle_s=1e-6) == pytest.approx(0.1)
 
 
+# LOAD RAMP
+
+def write_ramp(path, lag=1e-3, slope=-0.5, drop_falling=False):
+    """A ramp as the deck draws it, with a rail of 1.8 V + slope * load that lags by lag volts:
+    low while the load rises, high while it falls."""
+    from decks import RAMP_PAUSE_US, RAMP_START_US, RAMP_US, load_ramp
+    words = load_ramp().split()
+    knots = np.array([float(word.rstrip("u")) * 1e-6 for word in words[0::2]])
+    values = np.array([float(word) for word in words[1::2]])
+    time = np.union1d(np.linspace(0, knots[-1], 20001), knots)
+    load = np.interp(time, knots, values)
+    top = (RAMP_START_US + RAMP_US) * 1e-6
+    sign = np.where(time <= top, -1.0, 1.0)
+    vout = 1.8 + slope * load + sign * lag
+    gate = 2.6 + 10 * load
+    if drop_falling:
+        keep = time <= top + RAMP_PAUSE_US * 1e-6 / 2
+        time, load, vout, gate = time[keep], load[keep], vout[keep], gate[keep]
+    rows = np.column_stack([time, load, time, vout, time, gate])
+    np.savetxt(path, rows)
+
+
+def test_ramp_average_cancels_the_lag(tmp_path):
+    write_ramp(tmp_path / "load_0.txt")
+    points, vout, gate = fit.ramped(tmp_path, "load_0")
+    assert points[0] == pytest.approx(0.1e-3) and points[-1] == pytest.approx(10e-3)
+    assert len(points) == 199
+    assert np.allclose(vout, 1.8 - 0.5 * points, atol=2e-6)
+    assert np.allclose(gate, 2.6 + 10 * points, atol=2e-5)
+
+
+def test_ramp_keeps_the_slope_and_its_sign(tmp_path):
+    write_ramp(tmp_path / "load_0.txt", slope=-1.0)
+    write_ramp(tmp_path / "load_63.txt", slope=0.5)
+    _, falling, _ = fit.ramped(tmp_path, "load_0")
+    _, rising, _ = fit.ramped(tmp_path, "load_63")
+    assert falling[-1] - falling[0] == pytest.approx(-9.9e-3, abs=1e-5)
+    assert rising[-1] - rising[0] == pytest.approx(4.95e-3, abs=1e-5)
+
+
+def test_ramp_fails_without_its_falling_half_or_file(tmp_path):
+    write_ramp(tmp_path / "load_0.txt", drop_falling=True)
+    with pytest.raises(fit.FitError):
+        fit.ramped(tmp_path, "load_0")
+    with pytest.raises(fit.FitError):
+        fit.ramped(tmp_path, "load_32")
+
+
 def test_merge_takes_the_downward_point_where_the_upward_one_is_off():
     load = np.arange(1, 7) * 1e-3
     up = np.array([1.80, 1.799, -0.13, -0.13, 1.796, 1.795])
@@ -282,3 +350,27 @@ def test_merge_takes_the_downward_point_where_the_upward_one_is_off():
     assert merged_gate.tolist() == [0, 1, 12, 13, 4, 5]
     with pytest.raises(fit.FitError):
         fit.merge_sweeps(load, up, gate, load[::-1] * 1.5, down, gate)
+
+
+def test_merge_takes_the_downward_point_at_a_spike():
+    load = np.arange(1, 8) * 1e-3
+    up = np.array([1.800, 1.799, 1.94, 1.797, 1.796, 1.795, 1.794])
+    down = np.array([1.800, 1.799, 1.7981, 1.797, 1.796, 1.795, 1.794])[::-1]
+    vout, _ = fit.merge_sweeps(load, up, np.zeros(7), load[::-1], down, np.ones(7))
+    assert vout[2] == pytest.approx(1.7981)
+
+
+def test_merge_fills_in_a_point_that_both_sweeps_lost():
+    load = np.arange(1, 8) * 1e-3
+    up = np.array([1.800, 1.799, 1.798, 3.09, 1.796, 1.795, 1.794])
+    gate = np.arange(7.0)
+    vout, merged_gate = fit.merge_sweeps(load, up, gate, load[::-1], up[::-1], gate[::-1])
+    assert vout[3] == pytest.approx(1.797) and merged_gate[3] == pytest.approx(3.0)
+    many = up.copy()
+    many[[1, 3, 5]] = 3.09
+    with pytest.raises(fit.FitError):
+        fit.merge_sweeps(load, many, gate, load[::-1], many[::-1], gate[::-1])
+    last = up.copy()
+    last[-1] = 3.09
+    with pytest.raises(fit.FitError):
+        fit.merge_sweeps(load, last, gate, load[::-1], last[::-1], gate[::-1])

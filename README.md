@@ -4,6 +4,12 @@ diptrimrail is an on-chip converter from the 3.3 V supply to the 1.8 V core rail
 
 The technique that sets it apart is the trim DAC. Its cells are mirrored from the same tail diode as the input pair, so each LSB is a fixed share of the tail. With the pair in weak inversion the correction in volts is 2 n UT times that share, which holds while the adaptive tail moves with load.
 
+## Trim DAC
+
+The trim DAC has six binary cells of 32, 16, 8, 4, 2 and 1 units. A unit is the same 1 x 2 um NMOS as the 160 units of the tail and of the tail diode, so it carries u = T/160 of the tail T. Each cell is steered by its bit: high to the mirror's diode side of the pair (dref, which raises vout), low to the output side (the gate node). No cell is ever dumped, and there is no fixed cell. The pair's imbalance is then (2 code - 63) u, so codes 31 and 32 straddle zero and one LSB is 2u = T/80, about 1.4 mV at 27 C.
+
+At balance the PMOS mirror carries 0.5 T + 31.5 u, about 0.70 T, at every code, so the amplifier's headroom, gain and mirror pole do not move with the code. The DAC draws 63 units, 0.39 T. Each cell has two 5 V switches of 1/0.5 um (2/0.5 um for the 32-unit cell), driven from the up-shifters' complementary outputs, which act as cascodes on the side they feed. The amplifier's mirror is 280/4 on each side, drawn as 16 fingers of 17.5/4 um, two rows of 8 fingers a side.
+
 ## Adaptive bias
 
 The amplifier's tail is a standing 1.5 uA plus a share of the load current. A sense copy of the driver, one 14 um finger beside the driver's 84 fingers of 20 um with its body on vout in deep n-well as the driver's, carries 1/120 of the load, and a PMOS mirror of 5 to 12 feeds it into the tail diode, so the tail gains Iload/50 (200 uA at 10 mA) when the sense device has the driver's Vds. Its drain sits a PMOS Vsg below vdd, so at 3.135 V it has less Vds than the driver and carries less than its share (at slow and 10 mA it is left with 75 mV and works in triode, operating point of the loadreg deck in the sign-off run of 25 December 2026, extracted core); the mirror ratio was chosen for the hot, low-supply crossings, where that loss costs the most. The trim DAC's cells mirror the same tail diode, so each trim step stays a fixed share of the tail at every load.

@@ -68,11 +68,12 @@ Each note gives the case that failed, its cause and the fix. Figures are from th
   - tail gain Iload/50 with a 280/4 mirror, kept: undershoot 138.9 mV, activity -14.8 mV and load regulation 8.2 mV at ss, 85 C; activity -14.2 mV at ff, 3.6 V, 85 C; phase margin 59.5 degrees at ss, -40 C, passives low, 10 mA. With the 0.5 pF filter and Iload/50 on the 240/4 mirror the residual was 0.003 LSB at ff, 3.6 V, 85 C and 0.005 LSB at ss, 3.135 V, 85 C.
 - The activity row has under 1 mV of margin at the two hot crossings. It is the figure to watch in any later change.
 
-## Load regulation of 16.0 mV at fs, 3.135 V, 85 C (loadreg, code 63), open
+## Load regulation of 16.0 mV at fs, 3.135 V, 85 C (loadreg, code 63)
 - The crossings run judged the row load_regulation_hot at every point, and at the fs point taken to 85 C it gave 7.7, 7.5 and 16.0 mV at codes 0, 32 and 63 (`make crossings`, 25 December 2026, extracted core). This point is not among the seven crossings, and it is not yet understood why code 63 loses twice as much here as at ss, 3.135 V, 85 C (8.1 mV).
 - The same point was printed in the runs of the attempts of the previous note (schematic): 19.6 mV with Iload/50 on a 240/4 mirror, 14.6 mV with Iload/55 on 280/4, 16.0 mV with Iload/50 on 280/4 (kept), 13.4 mV with Iload/50 on 320/4 and 11.1 mV with Iload/60 on 320/4. The last left the undershoot at ss, 3.135 V, 85 C at 152.9 mV and the activity average there at -16.2 mV, so none of these met all three rows.
 - Two shorter amplifier mirrors were tried after the crossings run, at 280 um wide (`signoff sim signoff/diptrimrail.toml loadreg activity loadstep stability --schematic --corner C --samples 0`). 280/2 met this point with 9.1 mV and lifted the phase margin at ss, -40 C, passives low and 10 mA to 78 degrees, but halved the mirror's output resistance, so the loop gain fell by about 6 dB and the load regulation at fast rose to 12.1 mV. 280/3 gave 10.9 mV here and 9.4 mV at fast. The point and the fast corner pull the mirror's length in opposite directions.
-- The case is kept as the row load_regulation_fs_hot at the fs crossing corner taken to 85 C and listed in signoff/pending with its figures. A fix needs more headroom on the amplifier's output at code 63 without a slower mirror pole, for example a folded output or a trim DAC that steers current away from the diode side at high codes.
+- The case is kept as the row load_regulation_fs_hot at the fs crossing corner taken to 85 C and was listed in signoff/pending with its figures. A fix needs more headroom on the amplifier's output at code 63 without a slower mirror pole, for example a folded output or a trim DAC that steers current away from the diode side at high codes.
+- Fixed by the steered trim DAC. Every cell now goes to the mirror's diode side or to the output side, with no fixed cell and no dump, so the mirror carries 0.70 of the tail at every code instead of up to 1.09 of it at code 63. The row gives 7.0 mV at this point and load regulation is 1.2 to 7.7 mV at the five sign-off corners (`signoff sim signoff/diptrimrail.toml loadreg --corner tt,slow,fast,fs_3v135_m40c,ss_3v135_m40c_rclow`, extracted core of the steered DAC).
 
 ## First trial before the rail settled at slow (wake, slow, extracted core)
 - With the 0.5 pF filter, the tail gain of Iload/50 and the extracted core, the sign-off run put the rail 1.46 LSB from its settled value at the first trial at slow, against 0.25. The sense gate lags the driver's gate during the start-up ramp, so the tail stays small, the rail ramps at about 0.3 V/us, and rst_n is released near 1.4 V while the ramp still has 1 us to go. Only the first trial was affected (0.03 LSB at the second).
@@ -99,3 +100,20 @@ Each note gives the case that failed, its cause and the fix. Figures are from th
   - a fixed time constant: phase margin within -5.9 to +13 degrees and undershoot within -3 to +6 mV, but the mean shift under clock-rate pulses moved to -4.0 and -4.7 mV from the transistors' at slow and at ss, -40 C with passives low, against the row's 5 mV, and the overshoot at fs, 3.135 V, -40 C to 31.6 mV above;
   - the mirror's diode node with its exponential law and a fitted capacitance, so that the pole moves with current: margin within -10 to +18 degrees, but undershoot 14 to 21 mV above and the pulse shift 7.3 mV off at ss, -40 C with passives low.
 - The model is kept without the pole (pulse shift within -2.3 to +1.9 mV), since the long load record is what it is for, and stability is judged on the transistors only.
+
+## Load-regulation sweep lost its way at slow and 85 C (loadreg, steered DAC)
+- With the steered DAC the DC sweep at ss, 3.135 V, 85 C printed an overflow of the sense filter's xhigh_po body during gmin stepping at its first point, which voids the run. Source stepping alone cleared it, but then continuation failed at some 90 points of a sweep, each restarting from zero, and at tt, 85 C with a 96-finger driver trial the code-63 sweep ended on a false solution with the gate at 4.1 V.
+- Fixed by reading each load from a transient started at one operating point found by source stepping: 0.1 mA, then 10 mA from 6 us, each level averaged once settled. The figures agree with the sweep's to 0.01 mV where the sweep converged. The bench prints no figure when a level is more than 100 mV from vref. The stability, load-step and held-code pulse benches find their operating point the same way and make the same check.
+
+## Rail average moves with the code under clock-rate load pulses (pulses, codes 0 and 63), open
+- The new held-code pulse bench puts 9 mA pulses of 50 ns on the loop at each 4 MHz clock from 1 mA and compares the rail's average with its level before the pulses. At code 32 the shift is -3.3 to -5.4 mV; at code 0 it is -15.9 to -23.0 mV and at code 63 +17.5 to +28.2 mV over the five sign-off corners (`signoff sim signoff/diptrimrail.toml pulses --corner tt,slow,fast,fs_3v135_m40c,ss_3v135_m40c_rclow`, extracted core), against 15 mV.
+- The cause is the trim itself. At balance the DAC puts (2 code - 63) units, up to 0.39 of the tail, on the gate node, so while the pair is driven past its linear range the gate is pulled up by the tail plus that current and pulled down by the tail less it. Each pulse dips the rail by 150 to 230 mV, so the loop slews for much of every period and the average follows the slew ratio. The former DAC had the same net current at every code, so this is not new; no bench held a code other than 32 before.
+- Three attempts, each at tt, fast and ss, 3.135 V, -40 C with passives low, codes 0 and 63 (schematic, against -21.0/+16.0, -24.6/+18.9 and -17.9/+24.4 mV before):
+  - tail gain Iload/37 (sense mirror 5 to 16): -19.3/+17.8, -22.7/+20.3 and -16.5/+29.1 mV;
+  - sense filter of 0.25 pF: -21.5/+14.5, -25.7/+15.9 and -18.5/+24.2 mV;
+  - tail gain Iload/60 (5 to 10): -21.8/+14.6, -25.8/+17.2 and -18.6/+21.2 mV.
+- A larger tail shortens the slew at code 0 but lengthens the overshoot at code 63, and the filter moves both together, so no tuning of the tail meets both ends. The row activity_codes stays in signoff/pending. The fix is a pull-up on the gate that does not come from the tail, so that the trim current is a small part of the slew.
+
+## Undershoot of 149.9 mV at fast and code 0 (loadstep)
+- At code 0 the gate's pull-up during the step is the tail less 0.39 of it, so the 1 to 10 mA undershoot at fast is 149.93 mV against 123.2 mV at code 32 (extracted core). The row is met with 0.07 mV to spare.
+- Two changes were tried (schematic, where code 0 at fast gives 147.3 mV): a tail gain of Iload/43 gave 136.4 mV but raised load regulation at fast to 9.0 mV and at fs, 3.135 V, 85 C to 8.5 mV; a 96-finger driver with a 16 um sense finger gave 147.6 mV. Neither was kept. The same gate pull-up as in the previous note is the fix.
