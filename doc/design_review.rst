@@ -250,3 +250,88 @@ The model, the logic's own benches and the flow came last. They change no block,
      - major
      - The stock OpenROAD flow with CORNERS = slow fast (ss at -40 C and 1.6 V, ff at -40 C and 1.95 V), timing repair after the clock tree, and OpenSTA one corner a session on the routed design.
      - Rows flow_violations, flow_setup and flow_hold: 0 violations, 12.98 ns setup and 0.25 ns hold slack.
+
+Review of the steered trim DAC
+------------------------------
+
+A fresh reviewer got the specification and the README's description of the converter with the steered trim DAC (cells of 32 to 1 units of T/160 steered to the mirror's diode side or to the output side, no fixed cell, 1/0.5 um switches, a 280/4 mirror drawn as 16 fingers a side) before it was built. It worked the cases by hand and with single-device decks of the kit's 5 V devices, and ran no loop. Its four findings are below. Figures in the last column are from ``signoff sim`` runs of the extracted core of the steered DAC on 25 December 2026 unless they name another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by, and result
+   * - D1
+     - The code during the start-up ramp is not 32. With the feedback low the gate's pull-up is T (1 + (2 code - 63)/160), 0.61 T at code 0, which in the reviewer's hand model adds 1.7 to 3.3 us to the ramp at ss, -40 C and could take the wake-up past 30 us.
+     - serious
+     - None needed in this design: the up-shifters force every code line low while en is low, so every wake starts from code 0, the slowest case, until the logic's reset code reaches the shifters. The wake rows measure that start.
+     - Rows wake_time and wake_time_loads: 28.0 us at slow and 1 mA, 28.25 us at slow and 0.1 mA, 27.5 us at slow and 10 mA.
+   * - D2
+     - Unit mismatch (sigma 8 % at 1 mA for a 1 x 2 um unit, by the reviewer's deck) makes the step from code 31 to 32 err by 0.64 LSB sigma, as cells now enter from both sides; a 3 sigma gap of 2.9 LSB would leave the rail up to 4 mV from the comparator's threshold.
+     - moderate
+     - Kept as drawn: the gap is inside the main figure's 15 mV with the comparator's offset, and the units keep the tail's size and matching. The trimmed output with samples carries it.
+     - Row trimmed_mismatch, 10 samples at tt, slow and fast (figures in the README).
+   * - D3
+     - The description claimed that gain and slew do not move with the code. At codes 0 and 63 the pair splits 0.30 and 0.70 of the tail, so its transconductance falls to about 0.85 of the mid-code value, and the code's net current of up to 0.39 T is added to the gate's slew one way and taken from it the other. The switches are no cascodes at 3.6 V, ff, 85 C and 0.1 mA, where the output-side switch is in triode.
+     - moderate
+     - The README says so. The loop rows run at codes 0 and 63 as well as 32 (R18).
+     - Rows phase_margin_codes (57.6 degrees lowest, ss, -40 C, passives low, code 63, 10 mA), load_step_undershoot_codes (149.9 mV, fast, code 0), load_step_overshoot_codes, load_step_recovery_codes, and activity_codes (unmet, see R18).
+   * - D4
+     - The LSB is 1.09 mV at -40 C, 1.40 mV at 27 C and 1.67 mV at 85 C, not the "1 mV steps" of the specification's block list.
+     - minor
+     - None: a 1 mV step at 27 C would shrink the range at -40 C to about 25 mV, below the required 31 mV. The range row holds the requirement.
+     - Rows trim_range_up and trim_range_down (32.95 mV up at slow, 34.9 mV down at ss, -40 C, passives low); stretch row trim_step, 1.08 to 1.61 mV.
+
+Cases of the second and third landings
+--------------------------------------
+
+The landed design was reviewed again after the model, the logic and the drawn core were built. The cases below are those that the steered DAC and its benches close. Figures are from ``signoff sim`` runs of the extracted core of the steered DAC on 25 December 2026 unless they name another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by, and result
+   * - R15
+     - Load regulation of 16.0 mV at fs, 3.135 V, 85 C and code 63: the old DAC pushed 0.79 of the tail through the mirror's diode at code 63, so the mirror carried 1.09 of the tail and its output ran out of headroom.
+     - blocker
+     - The steered DAC: the mirror carries 0.70 of the tail at every code, and the DAC draws 0.39 of it instead of 1.18.
+     - Row load_regulation_fs_hot: 7.0 mV, out of signoff/pending. Row load_regulation: 1.2 to 7.7 mV at the five corners.
+   * - R18
+     - Every loop bench held code 32, while the gate's slew current depends on the code.
+     - serious
+     - Stability, load step and held-code pulses run at codes 0 and 63 as rows at every corner. The mirror output's Vsd at 10 mA is reported against the Vdsat of a probe finger at the mirror's bias.
+     - Phase margin 57.6 degrees and undershoot 149.9 mV lowest and highest at the end codes (met). The rail's average under clock-rate pulses moves by -23.0 mV at code 0 (fast) and +28.2 mV at code 63 (ss, -40 C, passives low) against 15 mV: the row activity_codes is unmet after three attempts and stays in signoff/pending (design failure notes). Stretch row mirror_reach: -13.5 mV at fs, 3.135 V, 85 C (Vsd 266.8 mV, Vdsat 282.4 mV) to 616 mV at fast, 8.4 mV at fs, 3.135 V, -40 C; the loop gain there is 23.9 dB at code 63 and 10 mA.
+   * - R19
+     - The activity bench's pulses started at 28.002 us, before ready at slow.
+     - moderate
+     - The pulses start at 31.002 us, after the wake-up limit, and the bench prints no figure unless ready was high at the first pulse and stayed high.
+     - Rows activity_mean (-6.8 to +1.3 mV) and activity_mean_hot (-11.0 mV at ss, 3.135 V, 85 C).
+   * - R20
+     - Size comments no longer matched the devices: the sink's follower is 1/14 of the driver, not 1/10, and the pair was said to stay near weak inversion only up to 135 uA of tail.
+     - moderate
+     - Comments corrected in dtr_sink, dtr_amp, dtr_driver and dtr_replica. The pair's operating point at the full-load tail is reported by ``make pair``.
+     - README table of the pair: inversion coefficient 0.005 to 0.074 at the full-load tail of 78 to 156 uA (``make pair``, schematic).
+   * - R21
+     - The wake rows rested on a 1 mA load.
+     - moderate
+     - Wake time and trimmed output are rows at 0.1 and 10 mA as well, at every corner. The residual at each strobe is reported at those loads.
+     - Rows trimmed_loads (-0.90 to -0.02 mV) and wake_time_loads (28.25 us at slow and 0.1 mA). Stretch row trim_residual_loads: 1.22 LSB at slow and 0.1 mA, where the small tail leaves the rail settling at the first trial; the later trials correct it and the trimmed output is -0.02 mV there.
+   * - R22
+     - ``make wake`` failed on a clean clone (no extraction), and the README's use section came last and named only the whole CI.
+     - serious
+     - Every target that simulates builds the extraction first; the README opens its use section after the block diagram with the two commands and names ``make unit``.
+     - The two README commands on a clean clone with an empty HOME.
+   * - R25
+     - The amplifier's mirror had 7 units a row on each side, so the two sides' centroids sat 1.888 um either side of the centre in y.
+     - minor
+     - 16 fingers of 17.5/4 um a side, 8 in each of the two rows, interleaved ABBA over BAAB.
+     - Measured from the GDS of ``make layout``: both sides of the mirror, both sides of the pair and every DAC cell centred to 0.000 um in x and y.

@@ -10,6 +10,7 @@ BAND = 15e-3
 FINAL_WINDOW = 0.5e-6
 FLOOR = 20e-6  # below this the two differences are the rail's ripple, not its settling
 LEAD = 0.1  # clocks before the strobe edge, ahead of the kick that the strobe itself gives the rail
+SETTLING = 0.95  # largest ratio of two successive moves that counts as a settle, not a slew
 
 
 class Failed(Exception):
@@ -75,22 +76,26 @@ def find_strobes(time, vout, cmp_clk, period):
 
 
 def residual(time, vout, strobe, period):
-    """Distance from the settled target at one strobe, signed as vout minus target."""
+    """Distance from the settled target at one strobe, signed as vout minus target. The rail is read
+    at three points 4 clocks apart; where its motion there is no geometric settle (a slow hump
+    from the tail's own settling), the three points are taken again 2 clocks apart."""
     sample = strobe - LEAD * period
     if sample - 8 * period < time[0]:
         raise Failed(f"the record starts less than 8 clocks before the strobe at {strobe:.4g} s")
-    early, middle, late = np.interp([sample - 8 * period, sample - 4 * period, sample], time, vout)
-    first, second = middle - early, late - middle
-    if max(abs(first), abs(second)) < FLOOR:
-        return second
-    if first == 0:
-        raise Failed(f"the rail starts to move just before the strobe at {strobe:.4g} s")
-    ratio = second / first
-    if ratio >= 1:
-        raise Failed(f"the rail is not settling at the strobe at {strobe:.4g} s (ratio {ratio:.3g})")
-    if ratio < 0:
-        return second
-    return -second * ratio / (1 - ratio)
+    for spacing in (4, 2):
+        early, middle, late = np.interp([sample - 2 * spacing * period, sample - spacing * period, sample],
+                                        time, vout)
+        first, second = middle - early, late - middle
+        if max(abs(first), abs(second)) < FLOOR:
+            return second
+        if first == 0:
+            raise Failed(f"the rail starts to move just before the strobe at {strobe:.4g} s")
+        ratio = second / first
+        if ratio < 0:
+            return second
+        if ratio < SETTLING:
+            return -second * ratio / (1 - ratio)
+    raise Failed(f"the rail is not settling at the strobe at {strobe:.4g} s (ratio {ratio:.3g})")
 
 
 def settle_time(time, vout, en, ready):

@@ -269,6 +269,24 @@ def test_settled_rail_with_ripple(tmp_path):
     assert figures["residual_lsb"] < 0.02
 
 
+def test_slow_hump_before_the_first_strobe(tmp_path):
+    # The rail rises and falls back slowly around the first trial, as the tail settles at full
+    # load: over 4-clock spacings its motion speeds up, over 2-clock spacings it settles.
+    wake = Wake(taus=(0.05e-6,) * 7)
+    path = wake.write(tmp_path / "wake.dat")
+    table = np.loadtxt(path)
+    sample = wake.strobes[0] - 0.1 * PERIOD
+    start = sample - 2.3e-6
+    since = np.maximum(table[:, 0] - start, 0)
+    hump = 1e-3 * (np.exp(-since / 1.5e-6) - np.exp(-since / 0.3e-6))
+    table[:, 1] += hump
+    np.savetxt(path, table, fmt="%.10e")
+    truth = 1e-3 * (math.exp(-2.3 / 1.5) - math.exp(-2.3 / 0.3)) / wake.lsb
+    result, figures = run(path)
+    assert result.returncode == 0, result.stderr
+    assert truth <= figures["residual_lsb"] <= 1.5 * truth
+
+
 def test_ready_bump_while_the_rail_rises(tmp_path):
     wake = Wake()
     path = wake.write(tmp_path / "wake.dat")

@@ -4,24 +4,6 @@ diptrimrail is an on-chip converter from the 3.3 V supply to the 1.8 V core rail
 
 The technique that sets it apart is the trim DAC. Its cells are mirrored from the same tail diode as the input pair, so each LSB is a fixed share of the tail. With the pair in weak inversion the correction in volts is 2 n UT times that share, which holds while the adaptive tail moves with load.
 
-## Trim DAC
-
-The trim DAC has six binary cells of 32, 16, 8, 4, 2 and 1 units. A unit is the same 1 x 2 um NMOS as the 160 units of the tail and of the tail diode, so it carries u = T/160 of the tail T. Each cell is steered by its bit: high to the mirror's diode side of the pair (dref, which raises vout), low to the output side (the gate node). No cell is ever dumped, and there is no fixed cell. The pair's imbalance is then (2 code - 63) u, so codes 31 and 32 straddle zero and one LSB is 2u = T/80, about 1.4 mV at 27 C.
-
-At balance the PMOS mirror carries 0.5 T + 31.5 u, about 0.70 T, at every code, so the amplifier's headroom, gain and mirror pole do not move with the code. The DAC draws 63 units, 0.39 T. Each cell has two 5 V switches of 1/0.5 um (2/0.5 um for the 32-unit cell), driven from the up-shifters' complementary outputs, which act as cascodes on the side they feed. The amplifier's mirror is 280/4 on each side, drawn as 16 fingers of 17.5/4 um, two rows of 8 fingers a side.
-
-## Adaptive bias
-
-The amplifier's tail is a standing 1.5 uA plus a share of the load current. A sense copy of the driver, one 14 um finger beside the driver's 84 fingers of 20 um with its body on vout in deep n-well as the driver's, carries 1/120 of the load, and a PMOS mirror of 5 to 12 feeds it into the tail diode, so the tail gains Iload/50 (200 uA at 10 mA) when the sense device has the driver's Vds. Its drain sits a PMOS Vsg below vdd, so at 3.135 V it has less Vds than the driver and carries less than its share (at slow and 10 mA it is left with 75 mV and works in triode, operating point of the loadreg deck in the sign-off run of 25 December 2026, extracted core); the mirror ratio was chosen for the hot, low-supply crossings, where that loss costs the most. The trim DAC's cells mirror the same tail diode, so each trim step stays a fixed share of the tail at every load.
-
-The sense copy's gate is not tied to the driver's gate. It is fed through 1 Mohm of high-resistance poly (500 squares of 0.35 um xhigh_po) and held to vout by 0.5 pF of MIM, so the sense device sees the driver's gate-to-source voltage low-passed with a 0.5 us time constant, two periods of the 4 MHz clock. The tail therefore follows the driver's Vgs averaged over a few clock periods, not each pulse. Since the sense current is convex in Vgs, under 1 to 10 mA pulses the tail stands at the level of a load below the average load. With the gate tied directly, as first built, each release of a clock-rate load pulse took the tail away just when the amplifier had to pull the gate down, so the gate rose faster than it fell and the rail's average under 1 to 10 mA pulses sat 73 to 99 mV above vref (benches/activity.sp, schematic, tt, slow and fast). With the filter and the present tail gain the average sits 0.9 to 7.6 mV below vref at the five sign-off corners and 13.9 mV below at ss, 3.135 V, 85 C (sign-off run of 25 December 2026, extracted core). The rest of that error comes from the gate's slew during the dip of each pulse, when the input pair is driven past its linear range.
-
-What it costs: after a step up in load the tail's boost arrives over about 0.5 us, and during the start-up ramp the sense gate lags, so the tail stays small and the rail ramps slowly. The search therefore holds code 32 for 12 clocks before its first trial, and the wake-up takes 28.25 us at slow against 30 us. At DC the filter carries no current, so the tail, the trim step and the trimmed output are as before. The search runs at a held load.
-
-## Gate compensation
-
-The driver's gate is loaded by 7.5 pF of MIM, which sets the loop's dominant pole at the amplifier's output. The plates hang from the gate through about 600 ohm of p+ poly (a 1.41 um high_po drawn 1 um long, 599 ohm at tt, where the end contacts set most of the value), which puts a zero near 35 MHz and lifts the phase at the loop's crossing when the output pole moves in at 10 mA. The zero moves with the passives' corner. Without it the phase margin at 10 mA fell to 54.8 degrees at the fast corner and to 51.7 degrees at ss, -40 C with passives low (stability bench, schematic, 60-finger driver). With it the lowest margin is 56.2 degrees, at ss, -40 C with passives low and 10 mA (sign-off run of 25 December 2026, extracted core). At DC the resistor carries no current, so the gate's operating point is unchanged.
-
 ## Block diagram
 
 ```
@@ -50,28 +32,77 @@ The driver's gate is loaded by 7.5 pF of MIM, which sets the loop's dominant pol
 | clk | input | 3.3 V | 4 MHz |
 | ready | output | vout | high once the trim search has ended |
 
+## Use
+
+Two commands do all the set-up on a fresh machine of this kind:
+
+```
+python3 -m pip install -r requirements.txt && make wake    # the main job: wake-up and trim at tt
+bash .ci/run                                               # the tests and the whole sign-off
+```
+
+`make wake` draws and extracts dtr_core, compiles dtr_trim for Icarus and the model for OpenVAF, and runs the nominal wake bench at tt alone, with no mismatch samples; it prints the trimmed error (error_mv) and the search figures. `make unit` runs the unit tests of the scripts and the model's fitting code alone, in a few seconds. `bash .ci/run` installs what it uses and runs `make test`: the unit tests, signoff/pending, and `signoff run` on every configuration in signoff/. CI_TIME_LINE
+
+Other targets: `make mismatch` runs the wake and comparator benches with the configuration's mismatch samples at every corner. `make layout` draws dtr_core into build/layout/, and `make extracted` extracts it and merges its parallel transistors for the benches. `make pair` prints the input pair's operating point at the five corners from the schematic. `make crossings` runs every bench once at the crossing points and rewrites doc/crossings.md; it is not part of CI. `make plots` redraws the plots. `make model` compiles the Verilog-A model and `make flow` runs the stock flow on dtr_trim. `make datasheet` runs the wake, loadstep, activity, psrr, model and stability benches at tt into build/datasheet, redraws the curves, and writes doc/datasheet.md from the last whole sign-off run's values (build/signoff/diptrimrail/spec/values.csv), which it names by date.
+
+The project needs these tools on the machine: `signoff` (the sign-off command), ngspice 45 with d_cosim and Icarus's ivlng shim, Icarus Verilog, OpenVAF, Magic, KLayout, OpenROAD with the flow scripts in `$FLOW_HOME`, and Python 3 with numpy, scipy and pytest (matplotlib for the plots, and the klayout module in `$PYTHON_EXE` for the layout plot). The SKY130 kit is read from `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is signed off.
+
+## Trim DAC
+
+The trim DAC has six binary cells of 32, 16, 8, 4, 2 and 1 units. A unit is the same 1 x 2 um NMOS as the 160 units of the tail and of the tail diode, so it carries u = T/160 of the tail T. Each cell is steered by its bit: high to the mirror's diode side of the pair (dref, which raises vout), low to the output side (the gate node). No cell is dumped, and there is no fixed cell. The pair's imbalance is then (2 code - 63) u, so codes 31 and 32 straddle zero and one LSB is 2u = T/80: 1.08 mV at slow, 1.36 mV at tt and 1.61 mV at fast (trimdac bench), proportional to absolute temperature.
+
+At balance the PMOS mirror carries 0.5 T + 31.5 u, about 0.70 T, at every code, so its headroom and its pole do not move with the code. The DAC draws 63 units, 0.39 T. The former DAC dumped the unused code cells to vdd and kept a fixed cell of 63 units on the output side, so its mirror carried up to 1.09 T at code 63 and it drew 1.18 T; at fs, 3.135 V, 85 C its load regulation reached 16.0 mV at code 63.
+
+Two things still move with the code. At codes 0 and 63 the pair's halves split 0.30 and 0.70 of the tail, which lowers its transconductance to about 0.85 of the mid-code value. The code's net current, (2 code - 63) u, is added to the gate's slew in one direction and taken from it in the other, so a part trimmed to an end code pulls the gate up with 0.61 T at code 0 and down with 0.61 T at code 63. The loop rows therefore run at codes 0 and 63 as well as at 32. Under clock-rate load pulses this moves the rail's average by -23 mV at code 0 and +28 mV at code 63 at the worst corners, against 15 mV, which stays open in signoff/pending (design failure notes).
+
+Each cell has two 5 V switches of 1/0.5 um (2/0.5 um for the 32-unit cell), driven from the up-shifters' complementary outputs. While en is low the up-shifters force every code line low, so every cell feeds the output side and each wake starts from code 0 until the logic's reset code reaches the shifters.
+
+## Adaptive bias
+
+The amplifier's tail is a standing 1.5 uA plus a share of the load current. A sense copy of the driver, one 14 um finger beside the driver's 84 fingers of 20 um with its body on vout in deep n-well as the driver's, carries 1/120 of the load, and a PMOS mirror of 5 to 12 feeds it into the tail diode, so the tail gains Iload/50 when the sense device has the driver's Vds. Its drain sits a PMOS Vsg below vdd, so at 3.135 V it has less Vds than the driver and carries less than its share; at slow and 10 mA it is left with 73 mV and works in triode. The mirror ratio was chosen for the hot, low-supply crossings, where that loss costs the most. The trim DAC's cells mirror the same tail diode, so each trim step stays a fixed share of the tail at every load.
+
+The input pair (W/L = 240 a side) stays in weak inversion at the full-load tail at every corner. Its operating point, from `make pair` (schematic, code 32), with the inversion coefficient estimated from the EKV relation and the slope factor taken from the 0.1 mA point:
+
+| corner | tail at 0.1 mA | gm/Id at 0.1 mA | tail at 10 mA | gm/Id at 10 mA | inversion coefficient at 10 mA | sense Vds at 10 mA |
+|---|---|---|---|---|---|---|
+| tt | 3.05 uA | 19.8 /V | 132.1 uA | 18.9 /V | 0.054 | 356 mV |
+| slow | 2.67 uA | 25.3 /V | 77.6 uA | 25.1 /V | 0.005 | 73 mV |
+| fast | 3.49 uA | 16.8 /V | 155.6 uA | 15.7 /V | 0.074 | 779 mV |
+| fs, 3.135 V, -40 C | 2.73 uA | 25.2 /V | 108.4 uA | 24.4 /V | 0.034 | 187 mV |
+| ss, 3.135 V, -40 C, passives low | 2.67 uA | 25.3 /V | 77.6 uA | 25.1 /V | 0.005 | 73 mV |
+
+The mirror's output carries 92.2 uA of the 132.1 uA tail at tt and 10 mA, 0.70 of it, as the steered DAC intends.
+
+The sense copy's gate is not tied to the driver's gate. It is fed through 1 Mohm of high-resistance poly (500 squares of 0.35 um xhigh_po) and held to vout by 0.5 pF of MIM, so the sense device sees the driver's gate-to-source voltage low-passed with a 0.5 us time constant, two periods of the 4 MHz clock. The tail therefore follows the driver's Vgs averaged over a few clock periods, not each pulse. Since the sense current is convex in Vgs, under 1 to 10 mA pulses the tail stands at the level of a load below the average load. With the gate tied directly, as first built, each release of a clock-rate load pulse took the tail away just when the amplifier had to pull the gate down, so the gate rose faster than it fell and the rail's average under 1 to 10 mA pulses sat 73 to 99 mV above vref (benches/activity.sp, schematic, tt, slow and fast). With the filter and the present tail gain the average sits between 6.8 mV below and 1.3 mV above vref at the five sign-off corners and 11.0 mV below at ss, 3.135 V, 85 C (activity rows, RESULTS_RUN). The rest of that error comes from the gate's slew during the dip of each pulse, when the input pair is driven past its linear range.
+
+What it costs: after a step up in load the tail's boost arrives over about 0.5 us, and during the start-up ramp the sense gate lags, so the tail stays small and the rail ramps slowly. The search therefore holds code 32 for 12 clocks before its first trial, and the wake-up takes 28.0 us at slow and 1 mA, and 28.25 us at 0.1 mA, against 30 us. At DC the filter carries no current, so the tail, the trim step and the trimmed output are as before. The search runs at a held load.
+
+## Gate compensation
+
+The driver's gate is loaded by 7.5 pF of MIM, which sets the loop's dominant pole at the amplifier's output. The plates hang from the gate through about 600 ohm of p+ poly (a 1.41 um high_po drawn 1 um long, 599 ohm at tt, where the end contacts set most of the value), which puts a zero near 35 MHz and lifts the phase at the loop's crossing when the output pole moves in at 10 mA. The zero moves with the passives' corner. Without it the phase margin at 10 mA fell to 54.8 degrees at the fast corner and to 51.7 degrees at ss, -40 C with passives low (stability bench, schematic, 60-finger driver). With it the lowest margin is 57.6 degrees, at ss, -40 C with passives low, 10 mA and code 63 (phase_margin_codes, RESULTS_RUN). At DC the resistor carries no current, so the gate's operating point is unchanged.
+
 ## Layout
 
 dtr_core (the amplifier, the replica loop and the trim DAC) is drawn by layout/dtr_core.tcl with the kit's Magic device generators, and `make layout` writes build/layout/dtr_core.gds. The drawing follows the core's matching needs:
 
 - The input pair is common-centroid (ABBA over BAAB) with dummies at the row ends. Each 30 um finger is drawn as two of 15 um, so no point of the diffusion lies more than 15 um from a tap.
-- The tail, the tail diode and the trim cells form one array of 509 units of 1 x 2 um in 15 rows. Each cell is point-symmetric about the array's centre, the odd fixed cell of 63 included, and dummies surround the array.
-- The PMOS mirror is interleaved (ABBA over BAAB) in two rows with dummies.
+- The tail, the tail diode and the trim cells form one array of 383 units of 1 x 2 um in 13 rows of 30 fingers. Each cell is point-symmetric about the array's centre. The single unit of the 1-unit cell sits at the centre, with one unit of the 2-unit cell on either side, and 124 dummies fill the rest and surround the array.
+- The PMOS mirror is interleaved (ABBA over BAAB) in two rows of 8 fingers a side, with dummies, so its two sides share their centroid in x and in y.
 - The sense copy of the driver sits in its own deep n-well with its p-well on vout. The filter's xhigh_po resistor is one straight device of 175 um.
 
-The core measures 154.2 x 261.0 um (40410 um2) and carries 3.8 pF of extracted wiring capacitance. doc/dtr_core.png shows it. `signoff run signoff/dtr_core.toml` checks DRC, LVS and the phase margin with the extracted core in its loop, and ends in SIGNOFF PASS. Its lowest phase margin is 61.9 degrees, at fast and 0.1 mA (clean-clone run of `.ci/run`, 25 December 2026, extracted core with Magic's flat netlist). In signoff/diptrimrail.toml dtr_core is listed with its layout, so every row whose bench includes the core simulates its extraction (parasitics "c"), while the driver, the sink, the comparator, the shifters and the rail-good detector stay schematic with estimated wire loads.
+Measured from the GDS of `make layout`, both sides of the mirror, both sides of the pair and every DAC cell have their centroid at their group's centre to 0.000 um. The core measures 156.4 x 229.2 um (35910 um2), against 154.2 x 261.0 um with the former DAC. doc/dtr_core.png shows it. `signoff run signoff/dtr_core.toml` checks DRC, LVS and the phase margin with the extracted core in its loop, and ends in SIGNOFF PASS. Its lowest phase margin is 60.6 degrees, at fast and 0.1 mA (extracted core with Magic's flat netlist, RESULTS_RUN). In signoff/diptrimrail.toml dtr_core is listed with its layout, so every row whose bench includes the core simulates its extraction (parasitics "c"), while the driver, the sink, the comparator, the shifters and the rail-good detector stay schematic with estimated wire loads.
 
 ## Model
 
 model/dtr_model.va is a Verilog-A model of the converter, compiled by OpenVAF (`make model`) and loaded into every simulation through the configuration's [spice] osdi list. It is written as the circuit's own equations, continuous in time:
 
 - the pair's current, Itail tanh((vref - vout)/Vlin), into the gate node, where Vlin is 2 n UT in weak inversion and grows as the tail approaches ispec;
-- the PMOS mirror's output, which loses current over vsat once the gate comes within vreach of vdd, a little further at high codes;
-- the trim current as a share of the tail, an offset vos0 plus a PTAT LSB times (code - 31.5 + e(code)) with the 64 measured code errors, the up cells passing through the mirror;
+- the PMOS mirror's output, which loses current over vsat once the gate comes within vreach of vdd;
+- the trim as steered shares of the tail: an offset vos0 plus a PTAT LSB times (code - 31.5 + e(code)) with the 64 measured code errors sets the imbalance, the up cells' share (kdac plus the imbalance, halved) passes through the mirror and so loses what the mirror loses, and the down cells' share pulls the gate directly, where kdac = 63/160 keeps its design value;
 - the adaptive tail, I0 plus ktail times the driver's current at the sense gate's voltage, which follows the driver's Vgs through the 0.5 us filter, so the tail follows the averaged Vgs and not the load;
 - an EKV driver, the sink as K over the driver's current up to its measured maximum, the gate plates behind the lead resistor, and the bootstrapped and drain capacitances of the driver.
 
-The model bench (model/model_bench.py, bench "model") runs at each corner. It simulates the core's extraction with the schematic driver and sink through signoff's header and netlist: the load curve at codes 0, 32 and 63, all 64 codes at 1 mA, a vdd sweep, the loop gain at 0.1, 1 and 10 mA, a load step, and 9 mA pulses at the clock rate. It fits the driver and sink to a gate sweep of the two blocks alone, the amplifier to the load curves and the vdd sweep, the trim to the 64 codes, and the gate capacitance and tail gain to the loop's crossing frequencies. The slope factor of the pair, the standing tail, the sense filter's time constant, the lead resistor and the driver's bootstrapped and drain capacitances keep their design values. Then it runs the model on the same conditions and on a 400 us record of microcontroller load activity (tests/cases/mcu_activity.csv, written by tests/cases/make_mcu_activity.py beside it: sleep, wake, polling, two compute bursts and a DMA transfer, one line a clock period).
+The model bench (model/model_bench.py, bench "model") runs at each corner. It simulates the core's extraction with the schematic driver and sink through signoff's header and netlist: the load curve at codes 0, 32 and 63 (from a slow exponential ramp of the load up and back down, whose two halves are averaged, since a DC sweep of this loop loses continuation and restarts from zero at many points), all 64 codes at 1 mA, a vdd sweep, the loop gain at 0.1, 1 and 10 mA, a load step, and 9 mA pulses at the clock rate. It fits the driver and sink to a gate sweep of the two blocks alone, the amplifier to the load curves and the vdd sweep, the trim to the 64 codes, and the gate capacitance and tail gain to the loop's crossing frequencies. The slope factor of the pair, the standing tail, the sense filter's time constant, the lead resistor and the driver's bootstrapped and drain capacitances keep their design values. Then it runs the model on the same conditions and on a 400 us record of microcontroller load activity (tests/cases/mcu_activity.csv, written by tests/cases/make_mcu_activity.py beside it: sleep, wake, polling, two compute bursts and a DMA transfer, one line a clock period).
 
 The model holds the static curves within about 1 mV and the rail's mean under clock-rate pulses within 2.3 mV (figures below). Its phase margin reads high, by up to 42 degrees at 10 mA, because it has no mirror pole, so it is not used for stability.
 
@@ -155,21 +186,6 @@ At tt the worst deviation over the load record comes 20 us in, at the wake from 
 Every part of the specification is built. signoff/pending holds one row, load_regulation_fs_hot, a crossing of our own that is unmet (16.0 mV at fs, 3.135 V, 85 C) after the attempts recorded in doc/failures.md, so a whole run ends in SIGNOFF OPEN, not SIGNOFF PASS. The four planted faults are caught in that run: gate_plate_length by phase_margin, trim_cell_units by model_trim_steps (-2.0 LSB), early_strobe by logic_bench, and pair_inputs_swapped by dtr_core's layout checks. `signoff run signoff/dtr_core.toml` ends in SIGNOFF PASS.
 
 Curves from `make datasheet` (runs at tt, extracted core, 25 December 2026), shown in doc/datasheet.md: doc/wake.png shows the wake-up and the six trials, doc/loadstep.png the 1 to 10 mA step and its release, doc/activity.png the clock-rate load pulses after a wake, doc/psrr.png the supply rejection at 5 mA, doc/stability.png the phase margin and loop gain against load, and doc/loadreg.png, doc/trim.png and doc/burst.png the load regulation, the trim transfer with its DNL and the load pulses on the transistors against the model. doc/dtr_core.png shows the drawn core.
-
-## Use
-
-Two commands do all the set-up on a fresh machine of this kind:
-
-```
-python3 -m pip install -r requirements.txt && make wake    # the main job: wake-up and trim at tt
-bash .ci/run                                               # the tests and the whole sign-off
-```
-
-On a clean clone with HOME unset, `bash .ci/run` took 12 min 13 s of wall time on this 8-core machine, in the last run of 25 December 2026, on commit af27fa4 (13 min 54 s on dfef681 and 13 min 15 s on ee8c69b, each with the same values to the last digit, and 10 min 46 s before the model, logic and flow benches were added). signoff/dtr_core.toml ended in SIGNOFF PASS, and signoff/diptrimrail.toml in SIGNOFF OPEN with 47 of 48 rows met, all four planted faults caught, and load_regulation_fs_hot in signoff/pending.
-
-`make wake` compiles dtr_trim for Icarus and runs the nominal wake bench at tt alone, with no mismatch samples, and says so before it starts; it prints the trimmed error (error_mv) and the search figures. `make mismatch` runs the wake and comparator benches with the configuration's mismatch samples at every corner. `make layout` draws dtr_core into build/layout/, and `make extracted` extracts it and merges its parallel transistors for the benches. `make test` runs the unit tests, prints signoff/pending and runs `signoff run` on every configuration in signoff/. `make crossings` runs every bench once at the crossing points and rewrites doc/crossings.md; it is not part of CI. `make plots` redraws the plots. `make model` compiles the Verilog-A model and `make flow` runs the stock flow on dtr_trim. `make datasheet` runs the wake, loadstep, activity, psrr, model and stability benches at tt into build/datasheet, redraws the curves, and writes doc/datasheet.md from the last whole sign-off run's values (build/signoff/diptrimrail/spec/values.csv), which it names by date.
-
-The project needs these tools on the machine: `signoff` (the sign-off command), ngspice 45 with d_cosim and Icarus's ivlng shim, Icarus Verilog, OpenVAF, Magic, KLayout, OpenROAD with the flow scripts in `$FLOW_HOME`, and Python 3 with numpy, scipy and pytest (matplotlib for the plots, and the klayout module in `$PYTHON_EXE` for the layout plot). The SKY130 kit is read from `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is signed off.
 
 ## Files
 

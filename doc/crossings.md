@@ -6,23 +6,43 @@ The sign-off corners put the slow process at the low supply and -40 C and the fa
 
 | run | point | process | vdd (V) | temperature (C) | passives | vcore (V) | date | exit | circuit | command |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 1 | ss_3v135_85c | ss | 3.135 | 85 | high | 1.6 | 2026-12-25 | 0 | b2058683 | `signoff sim crossings/crossings.toml activity wake quiescent powercut powerdown shifters railgood trimlogic startup comparator loadstep loadreg stability trimdac psrr amp driver --corner ss_3v135_85c --samples 0 -j 3 --out build/crossings/ss_3v135_85c` |
-| 2 | ff_3v6_m40c | ff | 3.6 | -40 | low | 1.6 | 2026-12-25 | 0 | b2058683 | `signoff sim crossings/crossings.toml activity wake quiescent powercut powerdown shifters railgood trimlogic startup comparator loadstep loadreg stability trimdac psrr amp driver --corner ff_3v6_m40c --samples 0 -j 3 --out build/crossings/ff_3v6_m40c` |
-| 3 | ff_3v135_85c | ff | 3.135 | 85 | low | 1.6 | 2026-12-25 | 0 | b2058683 | `signoff sim crossings/crossings.toml activity wake quiescent powercut powerdown shifters railgood trimlogic startup comparator loadstep loadreg stability trimdac psrr amp driver --corner ff_3v135_85c --samples 0 -j 3 --out build/crossings/ff_3v135_85c` |
-| 4 | ss_3v135_m40c_rclow | ss | 3.135 | -40 | low | 1.6 | 2026-12-25 | 0 | b2058683 | `signoff sim crossings/crossings.toml activity wake quiescent powercut powerdown shifters railgood trimlogic startup comparator loadstep loadreg stability trimdac psrr amp driver --corner ss_3v135_m40c_rclow --samples 0 -j 3 --out build/crossings/ss_3v135_m40c_rclow` |
-| 5 | ff_3v6_85c_rchigh | ff | 3.6 | 85 | high | 1.6 | 2026-12-25 | 0 | b2058683 | `signoff sim crossings/crossings.toml activity wake quiescent powercut powerdown shifters railgood trimlogic startup comparator loadstep loadreg stability trimdac psrr amp driver --corner ff_3v6_85c_rchigh --samples 0 -j 3 --out build/crossings/ff_3v6_85c_rchigh` |
-| 6 | sf_3v6_m40c | sf | 3.6 | -40 | nominal | 1.6 | 2026-12-25 | 0 | b2058683 | `signoff sim crossings/crossings.toml activity wake quiescent powercut powerdown shifters railgood trimlogic startup comparator loadstep loadreg stability trimdac psrr amp driver --corner sf_3v6_m40c --samples 0 -j 3 --out build/crossings/sf_3v6_m40c` |
-| 7 | fs_3v135_m40c | fs | 3.135 | -40 | nominal | 1.6 | 2026-12-25 | 1 | b2058683 | `signoff sim crossings/crossings.toml activity wake quiescent powercut powerdown shifters railgood trimlogic startup comparator loadstep loadreg stability trimdac psrr amp driver --corner fs_3v135_m40c --samples 0 -j 3 --out build/crossings/fs_3v135_m40c` |
+| 1 | ss_3v135_85c | ss | 3.135 | 85 | high | 1.6 | 2026-12-25 | 1 | bcf3154c | `signoff sim crossings/crossings.toml activity wake quiescent powercut powerdown shifters railgood trimlogic startup comparator loadstep loadreg stability trimdac psrr amp driver pulses --corner ss_3v135_85c --samples 0 -j 3 --out build/crossings/ss_3v135_85c` |
+| 2 | ff_3v6_m40c | ff | 3.6 | -40 | low | 1.6 | 2026-12-25 | 1 | bcf3154c | `signoff sim crossings/crossings.toml activity wake quiescent powercut powerdown shifters railgood trimlogic startup comparator loadstep loadreg stability trimdac psrr amp driver pulses --corner ff_3v6_m40c --samples 0 -j 3 --out build/crossings/ff_3v6_m40c` |
+| 3 | ff_3v135_85c | ff | 3.135 | 85 | low | 1.6 | 2026-12-25 | 1 | bcf3154c | `signoff sim crossings/crossings.toml activity wake quiescent powercut powerdown shifters railgood trimlogic startup comparator loadstep loadreg stability trimdac psrr amp driver pulses --corner ff_3v135_85c --samples 0 -j 3 --out build/crossings/ff_3v135_85c` |
+| 4 | ss_3v135_m40c_rclow | ss | 3.135 | -40 | low | 1.6 | 2026-12-25 | 1 | bcf3154c | `signoff sim crossings/crossings.toml activity wake quiescent powercut powerdown shifters railgood trimlogic startup comparator loadstep loadreg stability trimdac psrr amp driver pulses --corner ss_3v135_m40c_rclow --samples 0 -j 3 --out build/crossings/ss_3v135_m40c_rclow` |
+| 5 | ff_3v6_85c_rchigh | ff | 3.6 | 85 | high | 1.6 | 2026-12-25 | 1 | bcf3154c | `signoff sim crossings/crossings.toml activity wake quiescent powercut powerdown shifters railgood trimlogic startup comparator loadstep loadreg stability trimdac psrr amp driver pulses --corner ff_3v6_85c_rchigh --samples 0 -j 3 --out build/crossings/ff_3v6_85c_rchigh` |
+| 6 | sf_3v6_m40c | sf | 3.6 | -40 | nominal | 1.6 | 2026-12-25 | 1 | bcf3154c | `signoff sim crossings/crossings.toml activity wake quiescent powercut powerdown shifters railgood trimlogic startup comparator loadstep loadreg stability trimdac psrr amp driver pulses --corner sf_3v6_m40c --samples 0 -j 3 --out build/crossings/sf_3v6_m40c` |
+| 7 | fs_3v135_m40c | fs | 3.135 | -40 | nominal | 1.6 | 2026-12-25 | 1 | 18ff5b7e | `signoff sim crossings/crossings.toml activity wake quiescent powercut powerdown shifters railgood trimlogic startup comparator loadstep loadreg stability trimdac psrr amp driver pulses --corner fs_3v135_m40c --samples 0 -j 3 --out build/crossings/fs_3v135_m40c` |
 
 The netlist column gives where each figure's cells come from. A row marked "extracted" simulates the named cells as extracted from their drawn layout, beside the schematics of the other cells of its bench. A row marked schematic has no drawn cell in its bench.
 
-Each table names the run of every figure by its number above. A row with several conditions gives its worst one, or for a reported row its range. A bench that crashed or printed nothing and a row without a value are written as FAILED. The rows trimmed_typical, quiescent, power_down, load_regulation_hot, load_step_undershoot_hot, load_step_undershoot_low_supply, activity_mean_hot, trim_residual_hot, power_down_cut are stated at fewer corners in the specification, and are judged here at every point against the same limit, under their own conditions where they name any.
+Each table names the run of every figure by its number above. A row with several conditions gives its worst one, or for a reported row its range. A bench that crashed or printed nothing and a row without a value are written as FAILED. The rows trimmed_typical, quiescent, power_down, load_regulation_hot, load_regulation_fs_hot, load_step_undershoot_hot, load_step_undershoot_low_supply, activity_mean_hot, trim_residual_hot, power_down_cut are stated at fewer corners in the specification, and are judged here at every point against the same limit, under their own conditions where they name any.
 
 ## Failures
 
 | row | point | limit | figure | condition | netlist | status | run |
 |---|---|---|---|---|---|---|---|
-| load_regulation_hot | fs_3v135_m40c | at most 10 mV | 15.98 mV | temp=85 | extracted dtr_core | not met | 7 |
+| load_step_undershoot_codes | ss_3v135_85c | at most 150 mV | 171.8 mV | code=0 | extracted dtr_core | not met | 1 |
+| activity_codes | ss_3v135_85c | -15 to 15 mV | -23.46 mV | code=0 | extracted dtr_core | not met | 1 |
+| activity_codes | ff_3v6_m40c | -15 to 15 mV | 18.35 mV | code=63 | extracted dtr_core | not met | 2 |
+| load_step_undershoot_codes | ff_3v135_85c | at most 150 mV | 158.8 mV | code=0 | extracted dtr_core | not met | 3 |
+| activity_codes | ff_3v135_85c | -15 to 15 mV | 24.65 mV | code=63 | extracted dtr_core | not met | 3 |
+| activity_codes | ss_3v135_m40c_rclow | -15 to 15 mV | 28.16 mV | code=63 | extracted dtr_core | not met | 4 |
+| load_step_undershoot_codes | ff_3v6_85c_rchigh | at most 150 mV | 156.4 mV | code=0 | extracted dtr_core | not met | 5 |
+| activity_codes | ff_3v6_85c_rchigh | -15 to 15 mV | -22.03 mV | code=0 | extracted dtr_core | not met | 5 |
+| activity_codes | sf_3v6_m40c | -15 to 15 mV | 17.34 mV | code=63 | extracted dtr_core | not met | 6 |
+| activity_codes | fs_3v135_m40c | -15 to 15 mV | 17.49 mV | code=63 | extracted dtr_core | not met | 7 |
+| trim_residual_loads | fs_3v135_m40c | reported |  |  |  | FAILED: not measured: 1 of 2 runs gave no value: at fs_3v135_m40c iload=10m, residual_lsb has no value: its measure found nothing, or it is not one finite real number; see build/crossings/fs_3v135_m40c/spec/wake/fs_3v135_m40c_iload_10m/run.log | 7 |
+
+These runs failed as a whole:
+
+- run 1 (ss_3v135_85c): the sources have changed since this run, so its rows may not be those of the configuration; run it again
+- run 2 (ff_3v6_m40c): the sources have changed since this run, so its rows may not be those of the configuration; run it again
+- run 3 (ff_3v135_85c): the sources have changed since this run, so its rows may not be those of the configuration; run it again
+- run 4 (ss_3v135_m40c_rclow): the sources have changed since this run, so its rows may not be those of the configuration; run it again
+- run 5 (ff_3v6_85c_rchigh): the sources have changed since this run, so its rows may not be those of the configuration; run it again
+- run 6 (sf_3v6_m40c): the sources changed while the run was simulating, so it must be run again
+- run 7 (fs_3v135_m40c): simulated circuit 18ff5b7e, not circuit bcf3154c of ss_3v135_85c; the design changed during make crossings, so it must be run again
 
 ## Results by point
 
@@ -30,34 +50,35 @@ Each table names the run of every figure by its number above. A row with several
 
 | row | limit | figure | condition | netlist | status | run |
 |---|---|---|---|---|---|---|
-| trimmed_typical | -15 to 15 mV | -1.483 mV | nominal | extracted dtr_core | met | 1 |
-| trimmed_corners | -15 to 15 mV | -1.483 mV | nominal | extracted dtr_core | met | 1 |
-| wake_time | at most 30 us | 27.25 us | nominal | extracted dtr_core | met | 1 |
-| trim_range_up | at least 31 mV | 48.41 mV | nominal | extracted dtr_core | met | 1 |
-| trim_range_down | at least 31 mV | 51.19 mV | nominal | extracted dtr_core | met | 1 |
-| trim_step | reported | 1.581 mV | nominal | extracted dtr_core | reported | 1 |
-| load_regulation | at most 10 mV | 8.119 mV | nominal | extracted dtr_core | met | 1 |
-| phase_margin | at least 55 deg | 63.87 deg | iload=0.1m | extracted dtr_core | met | 1 |
-| load_step_undershoot | at most 150 mV | 144.3 mV | nominal | extracted dtr_core | met | 1 |
-| load_step_overshoot | at most 150 mV | 46.41 mV | nominal | extracted dtr_core | met | 1 |
-| load_step_recovery | at most 5 us | 0.2575 us | nominal | extracted dtr_core | met | 1 |
-| supply_rejection | at least 30 dB (stretch) | 40.84 dB | nominal | extracted dtr_core | met | 1 |
-| replica_startup | at most 30 us | 5.76 us | iload=0.1m | extracted dtr_core | met | 1 |
-| quiescent | at most 60 uA | 16.19 uA | nominal | extracted dtr_core | met | 1 |
-| power_down | at most 2 uA | 1.072 uA | nominal | extracted dtr_core | met | 1 |
-| amp_reach | at most 150 mV | 109.9 mV | nominal | extracted dtr_core | met | 1 |
+| trimmed_typical | -15 to 15 mV | -0.315 mV | nominal | extracted dtr_core | met | 1 |
+| trimmed_corners | -15 to 15 mV | -0.315 mV | nominal | extracted dtr_core | met | 1 |
+| wake_time | at most 30 us | 27 us | nominal | extracted dtr_core | met | 1 |
+| trim_range_up | at least 31 mV | 49.34 mV | nominal | extracted dtr_core | met | 1 |
+| trim_range_down | at least 31 mV | 51.62 mV | nominal | extracted dtr_core | met | 1 |
+| trim_step | reported | 1.603 mV | nominal | extracted dtr_core | reported | 1 |
+| load_regulation | at most 10 mV | 5.856 mV | nominal | extracted dtr_core | met | 1 |
+| phase_margin | at least 55 deg | 61.93 deg | iload=0.1m | extracted dtr_core | met | 1 |
+| load_step_undershoot | at most 150 mV | 141.7 mV | nominal | extracted dtr_core | met | 1 |
+| load_step_overshoot | at most 150 mV | 44.63 mV | nominal | extracted dtr_core | met | 1 |
+| load_step_recovery | at most 5 us | 0.2475 us | nominal | extracted dtr_core | met | 1 |
+| supply_rejection | at least 30 dB (stretch) | 42.6 dB | nominal | extracted dtr_core | met | 1 |
+| replica_startup | at most 30 us | 5.601 us | iload=0.1m | extracted dtr_core | met | 1 |
+| quiescent | at most 60 uA | 13.66 uA | nominal | extracted dtr_core | met | 1 |
+| power_down | at most 2 uA | 1.052 uA | nominal | extracted dtr_core | met | 1 |
+| amp_reach | at most 150 mV | 73.31 mV | nominal | extracted dtr_core | met | 1 |
 | driver_headroom | at least 0 mV | 211.1 mV | nominal | schematic | met | 1 |
 | trim_strobes | exactly 6 | 6 | nominal | extracted dtr_core | met | 1 |
-| trim_residual | at most 0.25 LSB | 0.05855 LSB | nominal | extracted dtr_core | met | 1 |
+| trim_residual | at most 0.25 LSB | 0.06183 LSB | nominal | extracted dtr_core | met | 1 |
 | comparator_mean | -1 to 1 mV | 0.03005 mV | nominal | schematic | met | 1 |
-| activity_mean | -15 to 15 mV | -13.85 mV | nominal | extracted dtr_core | met | 1 |
-| load_regulation_hot | at most 10 mV | 8.119 mV | temp=85 | extracted dtr_core | met | 1 |
-| load_step_undershoot_hot | at most 150 mV | 144.3 mV | temp=85 | extracted dtr_core | met | 1 |
-| load_step_undershoot_low_supply | at most 150 mV | 144.3 mV | vdd=3.135 | extracted dtr_core | met | 1 |
-| activity_mean_hot | -15 to 15 mV | -13.85 mV | temp=85 | extracted dtr_core | met | 1 |
-| trim_residual_hot | at most 0.25 LSB | 0.05855 LSB | temp=85 | extracted dtr_core | met | 1 |
-| loop_gain | reported | 32.91 to 41.86 dB | iload=10m to iload=1m | extracted dtr_core | reported | 1 |
-| power_down_cut | at most 2 uA | 1.132 uA | nominal | extracted dtr_core | met | 1 |
+| activity_mean | -15 to 15 mV | -11.04 mV | nominal | extracted dtr_core | met | 1 |
+| load_regulation_hot | at most 10 mV | 5.856 mV | temp=85 | extracted dtr_core | met | 1 |
+| load_regulation_fs_hot | at most 10 mV | 5.856 mV | temp=85 | extracted dtr_core | met | 1 |
+| load_step_undershoot_hot | at most 150 mV | 141.7 mV | temp=85 | extracted dtr_core | met | 1 |
+| load_step_undershoot_low_supply | at most 150 mV | 141.7 mV | vdd=3.135 | extracted dtr_core | met | 1 |
+| activity_mean_hot | -15 to 15 mV | -11.04 mV | temp=85 | extracted dtr_core | met | 1 |
+| trim_residual_hot | at most 0.25 LSB | 0.06183 LSB | temp=85 | extracted dtr_core | met | 1 |
+| loop_gain | reported | 37.97 to 44.14 dB | iload=10m to iload=1m | extracted dtr_core | reported | 1 |
+| power_down_cut | at most 2 uA | 1.097 uA | nominal | extracted dtr_core | met | 1 |
 | shifter_up_rise | at most 5 ns | 1.643 ns | nominal | schematic | met | 1 |
 | shifter_up_fall | at most 5 ns | 1.489 ns | nominal | schematic | met | 1 |
 | shifter_forced | at most 0.1 V | 3.927e-05 V | nominal | schematic | met | 1 |
@@ -69,41 +90,51 @@ Each table names the run of every figure by its number above. A row with several
 | logic_strobes | exactly 6 | 6 | nominal | schematic | met | 1 |
 | logic_code | exactly 37 | 37 | nominal | schematic | met | 1 |
 | logic_unknowns | at most 0 | 0 | nominal | schematic | met | 1 |
-| pulse_low | reported | -231.5 mV | nominal | extracted dtr_core | reported | 1 |
-| pulse_high | reported | 74.8 mV | nominal | extracted dtr_core | reported | 1 |
+| phase_margin_codes | at least 55 deg | 65.58 deg | code=0 iload=0.1m | extracted dtr_core | met | 1 |
+| load_step_undershoot_codes | at most 150 mV | 171.8 mV | code=0 | extracted dtr_core | not met | 1 |
+| load_step_overshoot_codes | at most 150 mV | 56.67 mV | code=63 | extracted dtr_core | met | 1 |
+| load_step_recovery_codes | at most 5 us | 0.3125 us | code=0 | extracted dtr_core | met | 1 |
+| activity_codes | -15 to 15 mV | -23.46 mV | code=0 | extracted dtr_core | not met | 1 |
+| mirror_reach | reported | 51.14 mV | nominal | extracted dtr_core | reported | 1 |
+| trimmed_loads | -15 to 15 mV | -0.613 mV | iload=0.1m | extracted dtr_core | met | 1 |
+| wake_time_loads | at most 30 us | 27.25 us | iload=0.1m | extracted dtr_core | met | 1 |
+| trim_residual_loads | reported | 0.005007 to 1.509 LSB | iload=10m to iload=0.1m | extracted dtr_core | reported | 1 |
+| pulse_low | reported | -233.1 mV | nominal | extracted dtr_core | reported | 1 |
+| pulse_high | reported | 79.89 mV | nominal | extracted dtr_core | reported | 1 |
 
 ### ff_3v6_m40c
 
 | row | limit | figure | condition | netlist | status | run |
 |---|---|---|---|---|---|---|
-| trimmed_typical | -15 to 15 mV | -0.579 mV | nominal | extracted dtr_core | met | 2 |
-| trimmed_corners | -15 to 15 mV | -0.579 mV | nominal | extracted dtr_core | met | 2 |
-| wake_time | at most 30 us | 26.5 us | nominal | extracted dtr_core | met | 2 |
-| trim_range_up | at least 31 mV | 33.19 mV | nominal | extracted dtr_core | met | 2 |
-| trim_range_down | at least 31 mV | 34.6 mV | nominal | extracted dtr_core | met | 2 |
-| trim_step | reported | 1.076 mV | nominal | extracted dtr_core | reported | 2 |
-| load_regulation | at most 10 mV | 3.3 mV | nominal | extracted dtr_core | met | 2 |
-| phase_margin | at least 55 deg | 63.42 deg | iload=0.1m | extracted dtr_core | met | 2 |
-| load_step_undershoot | at most 150 mV | 76.94 mV | nominal | extracted dtr_core | met | 2 |
-| load_step_overshoot | at most 150 mV | 22.57 mV | nominal | extracted dtr_core | met | 2 |
-| load_step_recovery | at most 5 us | 0.1625 us | nominal | extracted dtr_core | met | 2 |
-| supply_rejection | at least 30 dB (stretch) | 46.92 dB | nominal | extracted dtr_core | met | 2 |
-| replica_startup | at most 30 us | 5.163 us | iload=0.1m | extracted dtr_core | met | 2 |
-| quiescent | at most 60 uA | 16.57 uA | nominal | extracted dtr_core | met | 2 |
-| power_down | at most 2 uA | 1.012 uA | nominal | extracted dtr_core | met | 2 |
-| amp_reach | at most 150 mV | 24.67 mV | nominal | extracted dtr_core | met | 2 |
+| trimmed_typical | -15 to 15 mV | -0.212 mV | nominal | extracted dtr_core | met | 2 |
+| trimmed_corners | -15 to 15 mV | -0.212 mV | nominal | extracted dtr_core | met | 2 |
+| wake_time | at most 30 us | 26.25 us | nominal | extracted dtr_core | met | 2 |
+| trim_range_up | at least 31 mV | 33.5 mV | nominal | extracted dtr_core | met | 2 |
+| trim_range_down | at least 31 mV | 34.75 mV | nominal | extracted dtr_core | met | 2 |
+| trim_step | reported | 1.083 mV | nominal | extracted dtr_core | reported | 2 |
+| load_regulation | at most 10 mV | 3.031 mV | nominal | extracted dtr_core | met | 2 |
+| phase_margin | at least 55 deg | 61.26 deg | iload=0.1m | extracted dtr_core | met | 2 |
+| load_step_undershoot | at most 150 mV | 75.92 mV | nominal | extracted dtr_core | met | 2 |
+| load_step_overshoot | at most 150 mV | 21.79 mV | nominal | extracted dtr_core | met | 2 |
+| load_step_recovery | at most 5 us | 0.1575 us | nominal | extracted dtr_core | met | 2 |
+| supply_rejection | at least 30 dB (stretch) | 47.92 dB | nominal | extracted dtr_core | met | 2 |
+| replica_startup | at most 30 us | 4.943 us | iload=0.1m | extracted dtr_core | met | 2 |
+| quiescent | at most 60 uA | 13.89 uA | nominal | extracted dtr_core | met | 2 |
+| power_down | at most 2 uA | 1.003 uA | nominal | extracted dtr_core | met | 2 |
+| amp_reach | at most 150 mV | 17.3 mV | nominal | extracted dtr_core | met | 2 |
 | driver_headroom | at least 0 mV | 691.7 mV | nominal | schematic | met | 2 |
 | trim_strobes | exactly 6 | 6 | nominal | extracted dtr_core | met | 2 |
-| trim_residual | at most 0.25 LSB | 0.02414 LSB | nominal | extracted dtr_core | met | 2 |
+| trim_residual | at most 0.25 LSB | 0.0188 LSB | nominal | extracted dtr_core | met | 2 |
 | comparator_mean | -1 to 1 mV | 0.07437 mV | nominal | schematic | met | 2 |
-| activity_mean | -15 to 15 mV | -2.135 mV | nominal | extracted dtr_core | met | 2 |
-| load_regulation_hot | at most 10 mV | 8.117 mV | temp=85 | extracted dtr_core | met | 2 |
-| load_step_undershoot_hot | at most 150 mV | 124.1 mV | temp=85 | extracted dtr_core | met | 2 |
-| load_step_undershoot_low_supply | at most 150 mV | 88.24 mV | vdd=3.135 | extracted dtr_core | met | 2 |
-| activity_mean_hot | -15 to 15 mV | -7.56 mV | temp=85 | extracted dtr_core | met | 2 |
-| trim_residual_hot | at most 0.25 LSB | 0.02283 LSB | temp=85 | extracted dtr_core | met | 2 |
-| loop_gain | reported | 42.84 to 47.23 dB | iload=0.1m to iload=10m | extracted dtr_core | reported | 2 |
-| power_down_cut | at most 2 uA | 1.078 uA | nominal | extracted dtr_core | met | 2 |
+| activity_mean | -15 to 15 mV | -0.623 mV | nominal | extracted dtr_core | met | 2 |
+| load_regulation_hot | at most 10 mV | 7.716 mV | temp=85 | extracted dtr_core | met | 2 |
+| load_regulation_fs_hot | at most 10 mV | 7.716 mV | temp=85 | extracted dtr_core | met | 2 |
+| load_step_undershoot_hot | at most 150 mV | 123.2 mV | temp=85 | extracted dtr_core | met | 2 |
+| load_step_undershoot_low_supply | at most 150 mV | 86.58 mV | vdd=3.135 | extracted dtr_core | met | 2 |
+| activity_mean_hot | -15 to 15 mV | -5.924 mV | temp=85 | extracted dtr_core | met | 2 |
+| trim_residual_hot | at most 0.25 LSB | 0.0191 LSB | temp=85 | extracted dtr_core | met | 2 |
+| loop_gain | reported | 44.88 to 49.44 dB | iload=0.1m to iload=10m | extracted dtr_core | reported | 2 |
+| power_down_cut | at most 2 uA | 1.054 uA | nominal | extracted dtr_core | met | 2 |
 | shifter_up_rise | at most 5 ns | 1.192 ns | nominal | schematic | met | 2 |
 | shifter_up_fall | at most 5 ns | 1.102 ns | nominal | schematic | met | 2 |
 | shifter_forced | at most 0.1 V | 3.665e-05 V | nominal | schematic | met | 2 |
@@ -115,41 +146,51 @@ Each table names the run of every figure by its number above. A row with several
 | logic_strobes | exactly 6 | 6 | nominal | schematic | met | 2 |
 | logic_code | exactly 37 | 37 | nominal | schematic | met | 2 |
 | logic_unknowns | at most 0 | 0 | nominal | schematic | met | 2 |
-| pulse_low | reported | -143.5 mV | nominal | extracted dtr_core | reported | 2 |
-| pulse_high | reported | 90.19 mV | nominal | extracted dtr_core | reported | 2 |
+| phase_margin_codes | at least 55 deg | 65.07 deg | code=0 iload=0.1m | extracted dtr_core | met | 2 |
+| load_step_undershoot_codes | at most 150 mV | 93.36 mV | code=0 | extracted dtr_core | met | 2 |
+| load_step_overshoot_codes | at most 150 mV | 26.02 mV | code=63 | extracted dtr_core | met | 2 |
+| load_step_recovery_codes | at most 5 us | 0.1975 us | code=0 | extracted dtr_core | met | 2 |
+| activity_codes | -15 to 15 mV | 18.35 mV | code=63 | extracted dtr_core | not met | 2 |
+| mirror_reach | reported | 630.9 mV | nominal | extracted dtr_core | reported | 2 |
+| trimmed_loads | -15 to 15 mV | -1.022 mV | iload=10m | extracted dtr_core | met | 2 |
+| wake_time_loads | at most 30 us | 26.5 us | iload=0.1m | extracted dtr_core | met | 2 |
+| trim_residual_loads | reported | 0.00302 to 0.003197 LSB | iload=0.1m to iload=10m | extracted dtr_core | reported | 2 |
+| pulse_low | reported | -144.2 mV | nominal | extracted dtr_core | reported | 2 |
+| pulse_high | reported | 94.21 mV | nominal | extracted dtr_core | reported | 2 |
 
 ### ff_3v135_85c
 
 | row | limit | figure | condition | netlist | status | run |
 |---|---|---|---|---|---|---|
-| trimmed_typical | -15 to 15 mV | -0.314 mV | nominal | extracted dtr_core | met | 3 |
-| trimmed_corners | -15 to 15 mV | -0.314 mV | nominal | extracted dtr_core | met | 3 |
-| wake_time | at most 30 us | 25.75 us | nominal | extracted dtr_core | met | 3 |
-| trim_range_up | at least 31 mV | 48.62 mV | nominal | extracted dtr_core | met | 3 |
-| trim_range_down | at least 31 mV | 51.01 mV | nominal | extracted dtr_core | met | 3 |
-| trim_step | reported | 1.581 mV | nominal | extracted dtr_core | reported | 3 |
-| load_regulation | at most 10 mV | 6.667 mV | nominal | extracted dtr_core | met | 3 |
-| phase_margin | at least 55 deg | 63.31 deg | iload=0.1m | extracted dtr_core | met | 3 |
-| load_step_undershoot | at most 150 mV | 132.1 mV | nominal | extracted dtr_core | met | 3 |
-| load_step_overshoot | at most 150 mV | 42.18 mV | nominal | extracted dtr_core | met | 3 |
-| load_step_recovery | at most 5 us | 0.2075 us | nominal | extracted dtr_core | met | 3 |
-| supply_rejection | at least 30 dB (stretch) | 42.14 dB | nominal | extracted dtr_core | met | 3 |
-| replica_startup | at most 30 us | 4.613 us | iload=0.1m | extracted dtr_core | met | 3 |
-| quiescent | at most 60 uA | 17.13 uA | nominal | extracted dtr_core | met | 3 |
-| power_down | at most 2 uA | 1.144 uA | nominal | extracted dtr_core | met | 3 |
-| amp_reach | at most 150 mV | 100 mV | nominal | extracted dtr_core | met | 3 |
+| trimmed_typical | -15 to 15 mV | -0.982 mV | nominal | extracted dtr_core | met | 3 |
+| trimmed_corners | -15 to 15 mV | -0.982 mV | nominal | extracted dtr_core | met | 3 |
+| wake_time | at most 30 us | 25.5 us | nominal | extracted dtr_core | met | 3 |
+| trim_range_up | at least 31 mV | 49.33 mV | nominal | extracted dtr_core | met | 3 |
+| trim_range_down | at least 31 mV | 51.36 mV | nominal | extracted dtr_core | met | 3 |
+| trim_step | reported | 1.598 mV | nominal | extracted dtr_core | reported | 3 |
+| load_regulation | at most 10 mV | 6.013 mV | nominal | extracted dtr_core | met | 3 |
+| phase_margin | at least 55 deg | 61.08 deg | iload=0.1m | extracted dtr_core | met | 3 |
+| load_step_undershoot | at most 150 mV | 130.1 mV | nominal | extracted dtr_core | met | 3 |
+| load_step_overshoot | at most 150 mV | 40.63 mV | nominal | extracted dtr_core | met | 3 |
+| load_step_recovery | at most 5 us | 0.1975 us | nominal | extracted dtr_core | met | 3 |
+| supply_rejection | at least 30 dB (stretch) | 43.55 dB | nominal | extracted dtr_core | met | 3 |
+| replica_startup | at most 30 us | 4.477 us | iload=0.1m | extracted dtr_core | met | 3 |
+| quiescent | at most 60 uA | 14.33 uA | nominal | extracted dtr_core | met | 3 |
+| power_down | at most 2 uA | 1.127 uA | nominal | extracted dtr_core | met | 3 |
+| amp_reach | at most 150 mV | 67.04 mV | nominal | extracted dtr_core | met | 3 |
 | driver_headroom | at least 0 mV | 318.8 mV | nominal | schematic | met | 3 |
 | trim_strobes | exactly 6 | 6 | nominal | extracted dtr_core | met | 3 |
-| trim_residual | at most 0.25 LSB | 0.02754 LSB | nominal | extracted dtr_core | met | 3 |
+| trim_residual | at most 0.25 LSB | 0.02246 LSB | nominal | extracted dtr_core | met | 3 |
 | comparator_mean | -1 to 1 mV | 0.04835 mV | nominal | schematic | met | 3 |
-| activity_mean | -15 to 15 mV | -6.143 mV | nominal | extracted dtr_core | met | 3 |
-| load_regulation_hot | at most 10 mV | 6.667 mV | temp=85 | extracted dtr_core | met | 3 |
-| load_step_undershoot_hot | at most 150 mV | 132.1 mV | temp=85 | extracted dtr_core | met | 3 |
-| load_step_undershoot_low_supply | at most 150 mV | 132.1 mV | vdd=3.135 | extracted dtr_core | met | 3 |
-| activity_mean_hot | -15 to 15 mV | -6.143 mV | temp=85 | extracted dtr_core | met | 3 |
-| trim_residual_hot | at most 0.25 LSB | 0.02754 LSB | temp=85 | extracted dtr_core | met | 3 |
-| loop_gain | reported | 39.77 to 41.94 dB | iload=10m to iload=1m | extracted dtr_core | reported | 3 |
-| power_down_cut | at most 2 uA | 1.199 uA | nominal | extracted dtr_core | met | 3 |
+| activity_mean | -15 to 15 mV | -5.347 mV | nominal | extracted dtr_core | met | 3 |
+| load_regulation_hot | at most 10 mV | 6.013 mV | temp=85 | extracted dtr_core | met | 3 |
+| load_regulation_fs_hot | at most 10 mV | 6.013 mV | temp=85 | extracted dtr_core | met | 3 |
+| load_step_undershoot_hot | at most 150 mV | 130.1 mV | temp=85 | extracted dtr_core | met | 3 |
+| load_step_undershoot_low_supply | at most 150 mV | 130.1 mV | vdd=3.135 | extracted dtr_core | met | 3 |
+| activity_mean_hot | -15 to 15 mV | -5.347 mV | temp=85 | extracted dtr_core | met | 3 |
+| trim_residual_hot | at most 0.25 LSB | 0.02246 LSB | temp=85 | extracted dtr_core | met | 3 |
+| loop_gain | reported | 42.64 to 44.09 dB | iload=0.1m to iload=1m | extracted dtr_core | reported | 3 |
+| power_down_cut | at most 2 uA | 1.165 uA | nominal | extracted dtr_core | met | 3 |
 | shifter_up_rise | at most 5 ns | 1.204 ns | nominal | schematic | met | 3 |
 | shifter_up_fall | at most 5 ns | 1.116 ns | nominal | schematic | met | 3 |
 | shifter_forced | at most 0.1 V | 7.508e-05 V | nominal | schematic | met | 3 |
@@ -161,41 +202,51 @@ Each table names the run of every figure by its number above. A row with several
 | logic_strobes | exactly 6 | 6 | nominal | schematic | met | 3 |
 | logic_code | exactly 37 | 37 | nominal | schematic | met | 3 |
 | logic_unknowns | at most 0 | 0 | nominal | schematic | met | 3 |
-| pulse_low | reported | -210.5 mV | nominal | extracted dtr_core | reported | 3 |
-| pulse_high | reported | 105 mV | nominal | extracted dtr_core | reported | 3 |
+| phase_margin_codes | at least 55 deg | 64.62 deg | code=0 iload=0.1m | extracted dtr_core | met | 3 |
+| load_step_undershoot_codes | at most 150 mV | 158.8 mV | code=0 | extracted dtr_core | not met | 3 |
+| load_step_overshoot_codes | at most 150 mV | 48.66 mV | code=63 | extracted dtr_core | met | 3 |
+| load_step_recovery_codes | at most 5 us | 0.2475 us | code=0 | extracted dtr_core | met | 3 |
+| activity_codes | -15 to 15 mV | 24.65 mV | code=63 | extracted dtr_core | not met | 3 |
+| mirror_reach | reported | 157.9 mV | nominal | extracted dtr_core | reported | 3 |
+| trimmed_loads | -15 to 15 mV | -1.437 mV | iload=10m | extracted dtr_core | met | 3 |
+| wake_time_loads | at most 30 us | 25.75 us | iload=0.1m | extracted dtr_core | met | 3 |
+| trim_residual_loads | reported | 0.002148 to 0.01782 LSB | iload=10m to iload=0.1m | extracted dtr_core | reported | 3 |
+| pulse_low | reported | -213 mV | nominal | extracted dtr_core | reported | 3 |
+| pulse_high | reported | 109.7 mV | nominal | extracted dtr_core | reported | 3 |
 
 ### ss_3v135_m40c_rclow
 
 | row | limit | figure | condition | netlist | status | run |
 |---|---|---|---|---|---|---|
-| trimmed_typical | -15 to 15 mV | -0.617 mV | nominal | extracted dtr_core | met | 4 |
-| trimmed_corners | -15 to 15 mV | -0.617 mV | nominal | extracted dtr_core | met | 4 |
-| wake_time | at most 30 us | 27 us | nominal | extracted dtr_core | met | 4 |
-| trim_range_up | at least 31 mV | 32.05 mV | nominal | extracted dtr_core | met | 4 |
-| trim_range_down | at least 31 mV | 34.48 mV | nominal | extracted dtr_core | met | 4 |
-| trim_step | reported | 1.056 mV | nominal | extracted dtr_core | reported | 4 |
-| load_regulation | at most 10 mV | 2.037 mV | nominal | extracted dtr_core | met | 4 |
-| phase_margin | at least 55 deg | 56.22 deg | iload=10m | extracted dtr_core | met | 4 |
-| load_step_undershoot | at most 150 mV | 93.57 mV | nominal | extracted dtr_core | met | 4 |
-| load_step_overshoot | at most 150 mV | 35.1 mV | nominal | extracted dtr_core | met | 4 |
-| load_step_recovery | at most 5 us | 0.1975 us | nominal | extracted dtr_core | met | 4 |
-| supply_rejection | at least 30 dB (stretch) | 41.98 dB | nominal | extracted dtr_core | met | 4 |
-| replica_startup | at most 30 us | 5.546 us | iload=0.1m | extracted dtr_core | met | 4 |
-| quiescent | at most 60 uA | 15.3 uA | nominal | extracted dtr_core | met | 4 |
-| power_down | at most 2 uA | 1.005 uA | nominal | extracted dtr_core | met | 4 |
-| amp_reach | at most 150 mV | 26.12 mV | nominal | extracted dtr_core | met | 4 |
+| trimmed_typical | -15 to 15 mV | -0.286 mV | nominal | extracted dtr_core | met | 4 |
+| trimmed_corners | -15 to 15 mV | -0.286 mV | nominal | extracted dtr_core | met | 4 |
+| wake_time | at most 30 us | 26.75 us | nominal | extracted dtr_core | met | 4 |
+| trim_range_up | at least 31 mV | 32.95 mV | nominal | extracted dtr_core | met | 4 |
+| trim_range_down | at least 31 mV | 34.91 mV | nominal | extracted dtr_core | met | 4 |
+| trim_step | reported | 1.077 mV | nominal | extracted dtr_core | reported | 4 |
+| load_regulation | at most 10 mV | 1.166 mV | nominal | extracted dtr_core | met | 4 |
+| phase_margin | at least 55 deg | 57.78 deg | iload=10m | extracted dtr_core | met | 4 |
+| load_step_undershoot | at most 150 mV | 91.43 mV | nominal | extracted dtr_core | met | 4 |
+| load_step_overshoot | at most 150 mV | 33.99 mV | nominal | extracted dtr_core | met | 4 |
+| load_step_recovery | at most 5 us | 0.1875 us | nominal | extracted dtr_core | met | 4 |
+| supply_rejection | at least 30 dB (stretch) | 43.44 dB | nominal | extracted dtr_core | met | 4 |
+| replica_startup | at most 30 us | 5.344 us | iload=0.1m | extracted dtr_core | met | 4 |
+| quiescent | at most 60 uA | 12.92 uA | nominal | extracted dtr_core | met | 4 |
+| power_down | at most 2 uA | 1.002 uA | nominal | extracted dtr_core | met | 4 |
+| amp_reach | at most 150 mV | 18.22 mV | nominal | extracted dtr_core | met | 4 |
 | driver_headroom | at least 0 mV | 119.2 mV | nominal | schematic | met | 4 |
 | trim_strobes | exactly 6 | 6 | nominal | extracted dtr_core | met | 4 |
-| trim_residual | at most 0.25 LSB | 0.04402 LSB | nominal | extracted dtr_core | met | 4 |
+| trim_residual | at most 0.25 LSB | 0.03227 LSB | nominal | extracted dtr_core | met | 4 |
 | comparator_mean | -1 to 1 mV | 0.02476 mV | nominal | schematic | met | 4 |
-| activity_mean | -15 to 15 mV | -0.944 mV | nominal | extracted dtr_core | met | 4 |
-| load_regulation_hot | at most 10 mV | 8.119 mV | temp=85 | extracted dtr_core | met | 4 |
-| load_step_undershoot_hot | at most 150 mV | 138.4 mV | temp=85 | extracted dtr_core | met | 4 |
-| load_step_undershoot_low_supply | at most 150 mV | 93.57 mV | vdd=3.135 | extracted dtr_core | met | 4 |
-| activity_mean_hot | -15 to 15 mV | -6.237 mV | temp=85 | extracted dtr_core | met | 4 |
-| trim_residual_hot | at most 0.25 LSB | 0.02644 LSB | temp=85 | extracted dtr_core | met | 4 |
-| loop_gain | reported | 40.42 to 42.54 dB | iload=10m to iload=1m | extracted dtr_core | reported | 4 |
-| power_down_cut | at most 2 uA | 1.075 uA | nominal | extracted dtr_core | met | 4 |
+| activity_mean | -15 to 15 mV | 1.316 mV | nominal | extracted dtr_core | met | 4 |
+| load_regulation_hot | at most 10 mV | 5.867 mV | temp=85 | extracted dtr_core | met | 4 |
+| load_regulation_fs_hot | at most 10 mV | 5.867 mV | temp=85 | extracted dtr_core | met | 4 |
+| load_step_undershoot_hot | at most 150 mV | 135.9 mV | temp=85 | extracted dtr_core | met | 4 |
+| load_step_undershoot_low_supply | at most 150 mV | 91.43 mV | vdd=3.135 | extracted dtr_core | met | 4 |
+| activity_mean_hot | -15 to 15 mV | -4.784 mV | temp=85 | extracted dtr_core | met | 4 |
+| trim_residual_hot | at most 0.25 LSB | 0.02106 LSB | temp=85 | extracted dtr_core | met | 4 |
+| loop_gain | reported | 42.8 to 44.77 dB | iload=10m to iload=1m | extracted dtr_core | reported | 4 |
+| power_down_cut | at most 2 uA | 1.051 uA | nominal | extracted dtr_core | met | 4 |
 | shifter_up_rise | at most 5 ns | 1.568 ns | nominal | schematic | met | 4 |
 | shifter_up_fall | at most 5 ns | 1.524 ns | nominal | schematic | met | 4 |
 | shifter_forced | at most 0.1 V | 2.253e-05 V | nominal | schematic | met | 4 |
@@ -207,41 +258,51 @@ Each table names the run of every figure by its number above. A row with several
 | logic_strobes | exactly 6 | 6 | nominal | schematic | met | 4 |
 | logic_code | exactly 37 | 37 | nominal | schematic | met | 4 |
 | logic_unknowns | at most 0 | 0 | nominal | schematic | met | 4 |
-| pulse_low | reported | -150.4 mV | nominal | extracted dtr_core | reported | 4 |
-| pulse_high | reported | 83.4 mV | nominal | extracted dtr_core | reported | 4 |
+| phase_margin_codes | at least 55 deg | 57.63 deg | code=63 iload=10m | extracted dtr_core | met | 4 |
+| load_step_undershoot_codes | at most 150 mV | 114.2 mV | code=0 | extracted dtr_core | met | 4 |
+| load_step_overshoot_codes | at most 150 mV | 53.01 mV | code=63 | extracted dtr_core | met | 4 |
+| load_step_recovery_codes | at most 5 us | 0.2475 us | code=0 | extracted dtr_core | met | 4 |
+| activity_codes | -15 to 15 mV | 28.16 mV | code=63 | extracted dtr_core | not met | 4 |
+| mirror_reach | reported | 96.52 mV | nominal | extracted dtr_core | reported | 4 |
+| trimmed_loads | -15 to 15 mV | -0.739 mV | iload=10m | extracted dtr_core | met | 4 |
+| wake_time_loads | at most 30 us | 27 us | iload=0.1m | extracted dtr_core | met | 4 |
+| trim_residual_loads | reported | 0.001058 to 0.001076 LSB | iload=0.1m to iload=10m | extracted dtr_core | reported | 4 |
+| pulse_low | reported | -151.7 mV | nominal | extracted dtr_core | reported | 4 |
+| pulse_high | reported | 88.17 mV | nominal | extracted dtr_core | reported | 4 |
 
 ### ff_3v6_85c_rchigh
 
 | row | limit | figure | condition | netlist | status | run |
 |---|---|---|---|---|---|---|
-| trimmed_typical | -15 to 15 mV | -1.132 mV | nominal | extracted dtr_core | met | 5 |
-| trimmed_corners | -15 to 15 mV | -1.132 mV | nominal | extracted dtr_core | met | 5 |
-| wake_time | at most 30 us | 26.5 us | nominal | extracted dtr_core | met | 5 |
-| trim_range_up | at least 31 mV | 49.88 mV | nominal | extracted dtr_core | met | 5 |
-| trim_range_down | at least 31 mV | 51.48 mV | nominal | extracted dtr_core | met | 5 |
-| trim_step | reported | 1.609 mV | nominal | extracted dtr_core | reported | 5 |
-| load_regulation | at most 10 mV | 8.117 mV | nominal | extracted dtr_core | met | 5 |
-| phase_margin | at least 55 deg | 62.66 deg | iload=0.1m | extracted dtr_core | met | 5 |
-| load_step_undershoot | at most 150 mV | 128.7 mV | nominal | extracted dtr_core | met | 5 |
-| load_step_overshoot | at most 150 mV | 39.55 mV | nominal | extracted dtr_core | met | 5 |
-| load_step_recovery | at most 5 us | 0.2325 us | nominal | extracted dtr_core | met | 5 |
-| supply_rejection | at least 30 dB (stretch) | 45.33 dB | nominal | extracted dtr_core | met | 5 |
-| replica_startup | at most 30 us | 5.398 us | iload=0.1m | extracted dtr_core | met | 5 |
-| quiescent | at most 60 uA | 16.83 uA | nominal | extracted dtr_core | met | 5 |
-| power_down | at most 2 uA | 1.159 uA | nominal | extracted dtr_core | met | 5 |
-| amp_reach | at most 150 mV | 102 mV | nominal | extracted dtr_core | met | 5 |
+| trimmed_typical | -15 to 15 mV | -1.081 mV | nominal | extracted dtr_core | met | 5 |
+| trimmed_corners | -15 to 15 mV | -1.081 mV | nominal | extracted dtr_core | met | 5 |
+| wake_time | at most 30 us | 26.25 us | nominal | extracted dtr_core | met | 5 |
+| trim_range_up | at least 31 mV | 50.05 mV | nominal | extracted dtr_core | met | 5 |
+| trim_range_down | at least 31 mV | 51.52 mV | nominal | extracted dtr_core | met | 5 |
+| trim_step | reported | 1.612 mV | nominal | extracted dtr_core | reported | 5 |
+| load_regulation | at most 10 mV | 7.704 mV | nominal | extracted dtr_core | met | 5 |
+| phase_margin | at least 55 deg | 61.56 deg | iload=0.1m | extracted dtr_core | met | 5 |
+| load_step_undershoot | at most 150 mV | 127.7 mV | nominal | extracted dtr_core | met | 5 |
+| load_step_overshoot | at most 150 mV | 38.52 mV | nominal | extracted dtr_core | met | 5 |
+| load_step_recovery | at most 5 us | 0.2225 us | nominal | extracted dtr_core | met | 5 |
+| supply_rejection | at least 30 dB (stretch) | 46.35 dB | nominal | extracted dtr_core | met | 5 |
+| replica_startup | at most 30 us | 5.298 us | iload=0.1m | extracted dtr_core | met | 5 |
+| quiescent | at most 60 uA | 14.16 uA | nominal | extracted dtr_core | met | 5 |
+| power_down | at most 2 uA | 1.141 uA | nominal | extracted dtr_core | met | 5 |
+| amp_reach | at most 150 mV | 68.01 mV | nominal | extracted dtr_core | met | 5 |
 | driver_headroom | at least 0 mV | 783.8 mV | nominal | schematic | met | 5 |
 | trim_strobes | exactly 6 | 6 | nominal | extracted dtr_core | met | 5 |
-| trim_residual | at most 0.25 LSB | 0.04251 LSB | nominal | extracted dtr_core | met | 5 |
+| trim_residual | at most 0.25 LSB | 0.0435 LSB | nominal | extracted dtr_core | met | 5 |
 | comparator_mean | -1 to 1 mV | 0.07069 mV | nominal | schematic | met | 5 |
-| activity_mean | -15 to 15 mV | -13.19 mV | nominal | extracted dtr_core | met | 5 |
-| load_regulation_hot | at most 10 mV | 8.117 mV | temp=85 | extracted dtr_core | met | 5 |
-| load_step_undershoot_hot | at most 150 mV | 128.7 mV | temp=85 | extracted dtr_core | met | 5 |
-| load_step_undershoot_low_supply | at most 150 mV | 137.3 mV | vdd=3.135 | extracted dtr_core | met | 5 |
-| activity_mean_hot | -15 to 15 mV | -13.19 mV | temp=85 | extracted dtr_core | met | 5 |
-| trim_residual_hot | at most 0.25 LSB | 0.04251 LSB | temp=85 | extracted dtr_core | met | 5 |
-| loop_gain | reported | 41.24 to 44.6 dB | iload=0.1m to iload=10m | extracted dtr_core | reported | 5 |
-| power_down_cut | at most 2 uA | 1.217 uA | nominal | extracted dtr_core | met | 5 |
+| activity_mean | -15 to 15 mV | -12.08 mV | nominal | extracted dtr_core | met | 5 |
+| load_regulation_hot | at most 10 mV | 7.704 mV | temp=85 | extracted dtr_core | met | 5 |
+| load_regulation_fs_hot | at most 10 mV | 7.704 mV | temp=85 | extracted dtr_core | met | 5 |
+| load_step_undershoot_hot | at most 150 mV | 127.7 mV | temp=85 | extracted dtr_core | met | 5 |
+| load_step_undershoot_low_supply | at most 150 mV | 135.1 mV | vdd=3.135 | extracted dtr_core | met | 5 |
+| activity_mean_hot | -15 to 15 mV | -12.08 mV | temp=85 | extracted dtr_core | met | 5 |
+| trim_residual_hot | at most 0.25 LSB | 0.0435 LSB | temp=85 | extracted dtr_core | met | 5 |
+| loop_gain | reported | 42.73 to 47.02 dB | iload=0.1m to iload=10m | extracted dtr_core | reported | 5 |
+| power_down_cut | at most 2 uA | 1.182 uA | nominal | extracted dtr_core | met | 5 |
 | shifter_up_rise | at most 5 ns | 1.296 ns | nominal | schematic | met | 5 |
 | shifter_up_fall | at most 5 ns | 1.148 ns | nominal | schematic | met | 5 |
 | shifter_forced | at most 0.1 V | 6.631e-05 V | nominal | schematic | met | 5 |
@@ -253,41 +314,51 @@ Each table names the run of every figure by its number above. A row with several
 | logic_strobes | exactly 6 | 6 | nominal | schematic | met | 5 |
 | logic_code | exactly 37 | 37 | nominal | schematic | met | 5 |
 | logic_unknowns | at most 0 | 0 | nominal | schematic | met | 5 |
-| pulse_low | reported | -227.7 mV | nominal | extracted dtr_core | reported | 5 |
-| pulse_high | reported | 78.9 mV | nominal | extracted dtr_core | reported | 5 |
+| phase_margin_codes | at least 55 deg | 64.81 deg | code=0 iload=0.1m | extracted dtr_core | met | 5 |
+| load_step_undershoot_codes | at most 150 mV | 156.4 mV | code=0 | extracted dtr_core | not met | 5 |
+| load_step_overshoot_codes | at most 150 mV | 45.55 mV | code=63 | extracted dtr_core | met | 5 |
+| load_step_recovery_codes | at most 5 us | 0.2775 us | code=0 | extracted dtr_core | met | 5 |
+| activity_codes | -15 to 15 mV | -22.03 mV | code=0 | extracted dtr_core | not met | 5 |
+| mirror_reach | reported | 616.7 mV | nominal | extracted dtr_core | reported | 5 |
+| trimmed_loads | -15 to 15 mV | -0.667 mV | iload=0.1m | extracted dtr_core | met | 5 |
+| wake_time_loads | at most 30 us | 26.25 us | iload=0.1m | extracted dtr_core | met | 5 |
+| trim_residual_loads | reported | 0.01081 to 2.577 LSB | iload=10m to iload=0.1m | extracted dtr_core | reported | 5 |
+| pulse_low | reported | -229.3 mV | nominal | extracted dtr_core | reported | 5 |
+| pulse_high | reported | 81.44 mV | nominal | extracted dtr_core | reported | 5 |
 
 ### sf_3v6_m40c
 
 | row | limit | figure | condition | netlist | status | run |
 |---|---|---|---|---|---|---|
-| trimmed_typical | -15 to 15 mV | -0.794 mV | nominal | extracted dtr_core | met | 6 |
-| trimmed_corners | -15 to 15 mV | -0.794 mV | nominal | extracted dtr_core | met | 6 |
-| wake_time | at most 30 us | 26.75 us | nominal | extracted dtr_core | met | 6 |
-| trim_range_up | at least 31 mV | 32.95 mV | nominal | extracted dtr_core | met | 6 |
-| trim_range_down | at least 31 mV | 34.42 mV | nominal | extracted dtr_core | met | 6 |
-| trim_step | reported | 1.069 mV | nominal | extracted dtr_core | reported | 6 |
-| load_regulation | at most 10 mV | 3.044 mV | nominal | extracted dtr_core | met | 6 |
-| phase_margin | at least 55 deg | 64.23 deg | iload=0.1m | extracted dtr_core | met | 6 |
-| load_step_undershoot | at most 150 mV | 83.08 mV | nominal | extracted dtr_core | met | 6 |
-| load_step_overshoot | at most 150 mV | 23.56 mV | nominal | extracted dtr_core | met | 6 |
-| load_step_recovery | at most 5 us | 0.1875 us | nominal | extracted dtr_core | met | 6 |
-| supply_rejection | at least 30 dB (stretch) | 46.52 dB | nominal | extracted dtr_core | met | 6 |
-| replica_startup | at most 30 us | 5.805 us | iload=0.1m | extracted dtr_core | met | 6 |
-| quiescent | at most 60 uA | 15.45 uA | nominal | extracted dtr_core | met | 6 |
-| power_down | at most 2 uA | 1.014 uA | nominal | extracted dtr_core | met | 6 |
-| amp_reach | at most 150 mV | 22.81 mV | nominal | extracted dtr_core | met | 6 |
+| trimmed_typical | -15 to 15 mV | -0.463 mV | nominal | extracted dtr_core | met | 6 |
+| trimmed_corners | -15 to 15 mV | -0.463 mV | nominal | extracted dtr_core | met | 6 |
+| wake_time | at most 30 us | 26.5 us | nominal | extracted dtr_core | met | 6 |
+| trim_range_up | at least 31 mV | 33.32 mV | nominal | extracted dtr_core | met | 6 |
+| trim_range_down | at least 31 mV | 34.63 mV | nominal | extracted dtr_core | met | 6 |
+| trim_step | reported | 1.079 mV | nominal | extracted dtr_core | reported | 6 |
+| load_regulation | at most 10 mV | 2.775 mV | nominal | extracted dtr_core | met | 6 |
+| phase_margin | at least 55 deg | 62.56 deg | iload=0.1m | extracted dtr_core | met | 6 |
+| load_step_undershoot | at most 150 mV | 82 mV | nominal | extracted dtr_core | met | 6 |
+| load_step_overshoot | at most 150 mV | 22.85 mV | nominal | extracted dtr_core | met | 6 |
+| load_step_recovery | at most 5 us | 0.1775 us | nominal | extracted dtr_core | met | 6 |
+| supply_rejection | at least 30 dB (stretch) | 47.58 dB | nominal | extracted dtr_core | met | 6 |
+| replica_startup | at most 30 us | 5.679 us | iload=0.1m | extracted dtr_core | met | 6 |
+| quiescent | at most 60 uA | 13.05 uA | nominal | extracted dtr_core | met | 6 |
+| power_down | at most 2 uA | 1.003 uA | nominal | extracted dtr_core | met | 6 |
+| amp_reach | at most 150 mV | 16.28 mV | nominal | extracted dtr_core | met | 6 |
 | driver_headroom | at least 0 mV | 744.3 mV | nominal | schematic | met | 6 |
 | trim_strobes | exactly 6 | 6 | nominal | extracted dtr_core | met | 6 |
-| trim_residual | at most 0.25 LSB | 0.02728 LSB | nominal | extracted dtr_core | met | 6 |
+| trim_residual | at most 0.25 LSB | 0.03332 LSB | nominal | extracted dtr_core | met | 6 |
 | comparator_mean | -1 to 1 mV | 0.05756 mV | nominal | schematic | met | 6 |
-| activity_mean | -15 to 15 mV | -5.132 mV | nominal | extracted dtr_core | met | 6 |
-| load_regulation_hot | at most 10 mV | 7.759 mV | temp=85 | extracted dtr_core | met | 6 |
-| load_step_undershoot_hot | at most 150 mV | 131.6 mV | temp=85 | extracted dtr_core | met | 6 |
-| load_step_undershoot_low_supply | at most 150 mV | 98.57 mV | vdd=3.135 | extracted dtr_core | met | 6 |
-| activity_mean_hot | -15 to 15 mV | -9.784 mV | temp=85 | extracted dtr_core | met | 6 |
-| trim_residual_hot | at most 0.25 LSB | 0.05246 LSB | temp=85 | extracted dtr_core | met | 6 |
-| loop_gain | reported | 42.96 to 47.63 dB | iload=0.1m to iload=10m | extracted dtr_core | reported | 6 |
-| power_down_cut | at most 2 uA | 1.078 uA | nominal | extracted dtr_core | met | 6 |
+| activity_mean | -15 to 15 mV | -3.582 mV | nominal | extracted dtr_core | met | 6 |
+| load_regulation_hot | at most 10 mV | 7.441 mV | temp=85 | extracted dtr_core | met | 6 |
+| load_regulation_fs_hot | at most 10 mV | 7.441 mV | temp=85 | extracted dtr_core | met | 6 |
+| load_step_undershoot_hot | at most 150 mV | 130.9 mV | temp=85 | extracted dtr_core | met | 6 |
+| load_step_undershoot_low_supply | at most 150 mV | 96.49 mV | vdd=3.135 | extracted dtr_core | met | 6 |
+| activity_mean_hot | -15 to 15 mV | -8.402 mV | temp=85 | extracted dtr_core | met | 6 |
+| trim_residual_hot | at most 0.25 LSB | 0.05113 LSB | temp=85 | extracted dtr_core | met | 6 |
+| loop_gain | reported | 44.79 to 49.82 dB | iload=0.1m to iload=10m | extracted dtr_core | reported | 6 |
+| power_down_cut | at most 2 uA | 1.054 uA | nominal | extracted dtr_core | met | 6 |
 | shifter_up_rise | at most 5 ns | 1.419 ns | nominal | schematic | met | 6 |
 | shifter_up_fall | at most 5 ns | 1.441 ns | nominal | schematic | met | 6 |
 | shifter_forced | at most 0.1 V | 3.111e-05 V | nominal | schematic | met | 6 |
@@ -299,41 +370,51 @@ Each table names the run of every figure by its number above. A row with several
 | logic_strobes | exactly 6 | 6 | nominal | schematic | met | 6 |
 | logic_code | exactly 37 | 37 | nominal | schematic | met | 6 |
 | logic_unknowns | at most 0 | 0 | nominal | schematic | met | 6 |
-| pulse_low | reported | -152.3 mV | nominal | extracted dtr_core | reported | 6 |
-| pulse_high | reported | 76.18 mV | nominal | extracted dtr_core | reported | 6 |
+| phase_margin_codes | at least 55 deg | 66.65 deg | code=0 iload=0.1m | extracted dtr_core | met | 6 |
+| load_step_undershoot_codes | at most 150 mV | 101.7 mV | code=0 | extracted dtr_core | met | 6 |
+| load_step_overshoot_codes | at most 150 mV | 27.41 mV | code=63 | extracted dtr_core | met | 6 |
+| load_step_recovery_codes | at most 5 us | 0.2325 us | code=0 | extracted dtr_core | met | 6 |
+| activity_codes | -15 to 15 mV | 17.34 mV | code=63 | extracted dtr_core | not met | 6 |
+| mirror_reach | reported | 683.5 mV | nominal | extracted dtr_core | reported | 6 |
+| trimmed_loads | -15 to 15 mV | -0.77 mV | iload=0.1m | extracted dtr_core | met | 6 |
+| wake_time_loads | at most 30 us | 26.75 us | iload=0.1m | extracted dtr_core | met | 6 |
+| trim_residual_loads | reported | 0.008629 to 0.9554 LSB | iload=10m to iload=0.1m | extracted dtr_core | reported | 6 |
+| pulse_low | reported | -153.1 mV | nominal | extracted dtr_core | reported | 6 |
+| pulse_high | reported | 80.22 mV | nominal | extracted dtr_core | reported | 6 |
 
 ### fs_3v135_m40c
 
 | row | limit | figure | condition | netlist | status | run |
 |---|---|---|---|---|---|---|
-| trimmed_typical | -15 to 15 mV | -0.46 mV | nominal | extracted dtr_core | met | 7 |
-| trimmed_corners | -15 to 15 mV | -0.46 mV | nominal | extracted dtr_core | met | 7 |
-| wake_time | at most 30 us | 28 us | nominal | extracted dtr_core | met | 7 |
-| trim_range_up | at least 31 mV | 32.14 mV | nominal | extracted dtr_core | met | 7 |
-| trim_range_down | at least 31 mV | 34.6 mV | nominal | extracted dtr_core | met | 7 |
-| trim_step | reported | 1.059 mV | nominal | extracted dtr_core | reported | 7 |
-| load_regulation | at most 10 mV | 7.177 mV | nominal | extracted dtr_core | met | 7 |
-| phase_margin | at least 55 deg | 65.9 deg | iload=0.1m | extracted dtr_core | met | 7 |
-| load_step_undershoot | at most 150 mV | 89.15 mV | nominal | extracted dtr_core | met | 7 |
-| load_step_overshoot | at most 150 mV | 28.18 mV | nominal | extracted dtr_core | met | 7 |
-| load_step_recovery | at most 5 us | 0.1975 us | nominal | extracted dtr_core | met | 7 |
-| supply_rejection | at least 30 dB (stretch) | 39.42 dB | nominal | extracted dtr_core | met | 7 |
-| replica_startup | at most 30 us | 6.261 us | iload=0.1m | extracted dtr_core | met | 7 |
-| quiescent | at most 60 uA | 15.29 uA | nominal | extracted dtr_core | met | 7 |
-| power_down | at most 2 uA | 1.003 uA | nominal | extracted dtr_core | met | 7 |
-| amp_reach | at most 150 mV | 71.67 mV | nominal | extracted dtr_core | met | 7 |
+| trimmed_typical | -15 to 15 mV | -0.06 mV | nominal | extracted dtr_core | met | 7 |
+| trimmed_corners | -15 to 15 mV | -0.06 mV | nominal | extracted dtr_core | met | 7 |
+| wake_time | at most 30 us | 27.75 us | nominal | extracted dtr_core | met | 7 |
+| trim_range_up | at least 31 mV | 33.05 mV | nominal | extracted dtr_core | met | 7 |
+| trim_range_down | at least 31 mV | 34.98 mV | nominal | extracted dtr_core | met | 7 |
+| trim_step | reported | 1.08 mV | nominal | extracted dtr_core | reported | 7 |
+| load_regulation | at most 10 mV | 2.156 mV | nominal | extracted dtr_core | met | 7 |
+| phase_margin | at least 55 deg | 63.86 deg | iload=0.1m | extracted dtr_core | met | 7 |
+| load_step_undershoot | at most 150 mV | 87.27 mV | nominal | extracted dtr_core | met | 7 |
+| load_step_overshoot | at most 150 mV | 26.46 mV | nominal | extracted dtr_core | met | 7 |
+| load_step_recovery | at most 5 us | 0.1925 us | nominal | extracted dtr_core | met | 7 |
+| supply_rejection | at least 30 dB (stretch) | 41.77 dB | nominal | extracted dtr_core | met | 7 |
+| replica_startup | at most 30 us | 6.049 us | iload=0.1m | extracted dtr_core | met | 7 |
+| quiescent | at most 60 uA | 12.98 uA | nominal | extracted dtr_core | met | 7 |
+| power_down | at most 2 uA | 1.002 uA | nominal | extracted dtr_core | met | 7 |
+| amp_reach | at most 150 mV | 46.58 mV | nominal | extracted dtr_core | met | 7 |
 | driver_headroom | at least 0 mV | 66.27 mV | nominal | schematic | met | 7 |
 | trim_strobes | exactly 6 | 6 | nominal | extracted dtr_core | met | 7 |
-| trim_residual | at most 0.25 LSB | 0.07432 LSB | nominal | extracted dtr_core | met | 7 |
+| trim_residual | at most 0.25 LSB | 0.06775 LSB | nominal | extracted dtr_core | met | 7 |
 | comparator_mean | -1 to 1 mV | 0.03518 mV | nominal | schematic | met | 7 |
-| activity_mean | -15 to 15 mV | -3.976 mV | nominal | extracted dtr_core | met | 7 |
-| load_regulation_hot | at most 10 mV | 15.98 mV | temp=85 | extracted dtr_core | not met | 7 |
-| load_step_undershoot_hot | at most 150 mV | 135.5 mV | temp=85 | extracted dtr_core | met | 7 |
-| load_step_undershoot_low_supply | at most 150 mV | 89.15 mV | vdd=3.135 | extracted dtr_core | met | 7 |
-| activity_mean_hot | -15 to 15 mV | -10.62 mV | temp=85 | extracted dtr_core | met | 7 |
-| trim_residual_hot | at most 0.25 LSB | 0.06332 LSB | temp=85 | extracted dtr_core | met | 7 |
-| loop_gain | reported | 26.44 to 42.16 dB | iload=10m to iload=1m | extracted dtr_core | reported | 7 |
-| power_down_cut | at most 2 uA | 1.076 uA | nominal | extracted dtr_core | met | 7 |
+| activity_mean | -15 to 15 mV | -2.266 mV | nominal | extracted dtr_core | met | 7 |
+| load_regulation_hot | at most 10 mV | 7.009 mV | temp=85 | extracted dtr_core | met | 7 |
+| load_regulation_fs_hot | at most 10 mV | 7.009 mV | temp=85 | extracted dtr_core | met | 7 |
+| load_step_undershoot_hot | at most 150 mV | 133.1 mV | temp=85 | extracted dtr_core | met | 7 |
+| load_step_undershoot_low_supply | at most 150 mV | 87.27 mV | vdd=3.135 | extracted dtr_core | met | 7 |
+| activity_mean_hot | -15 to 15 mV | -7.371 mV | temp=85 | extracted dtr_core | met | 7 |
+| trim_residual_hot | at most 0.25 LSB | 0.05397 LSB | temp=85 | extracted dtr_core | met | 7 |
+| loop_gain | reported | 31.85 to 44.4 dB | iload=10m to iload=1m | extracted dtr_core | reported | 7 |
+| power_down_cut | at most 2 uA | 1.052 uA | nominal | extracted dtr_core | met | 7 |
 | shifter_up_rise | at most 5 ns | 1.462 ns | nominal | schematic | met | 7 |
 | shifter_up_fall | at most 5 ns | 1.324 ns | nominal | schematic | met | 7 |
 | shifter_forced | at most 0.1 V | 4.467e-05 V | nominal | schematic | met | 7 |
@@ -345,13 +426,26 @@ Each table names the run of every figure by its number above. A row with several
 | logic_strobes | exactly 6 | 6 | nominal | schematic | met | 7 |
 | logic_code | exactly 37 | 37 | nominal | schematic | met | 7 |
 | logic_unknowns | at most 0 | 0 | nominal | schematic | met | 7 |
-| pulse_low | reported | -153.5 mV | nominal | extracted dtr_core | reported | 7 |
-| pulse_high | reported | 74.1 mV | nominal | extracted dtr_core | reported | 7 |
+| phase_margin_codes | at least 55 deg | 67.8 deg | code=0 iload=0.1m | extracted dtr_core | met | 7 |
+| load_step_undershoot_codes | at most 150 mV | 109.5 mV | code=0 | extracted dtr_core | met | 7 |
+| load_step_overshoot_codes | at most 150 mV | 33.62 mV | code=63 | extracted dtr_core | met | 7 |
+| load_step_recovery_codes | at most 5 us | 0.2525 us | code=0 | extracted dtr_core | met | 7 |
+| activity_codes | -15 to 15 mV | 17.49 mV | code=63 | extracted dtr_core | not met | 7 |
+| mirror_reach | reported | 8.401 mV | nominal | extracted dtr_core | reported | 7 |
+| trimmed_loads | -15 to 15 mV | -0.774 mV | iload=0.1m | extracted dtr_core | met | 7 |
+| wake_time_loads | at most 30 us | 28 us | iload=0.1m | extracted dtr_core | met | 7 |
+| trim_residual_loads | reported |  |  |  | FAILED: not measured: 1 of 2 runs gave no value: at fs_3v135_m40c iload=10m, residual_lsb has no value: its measure found nothing, or it is not one finite real number; see build/crossings/fs_3v135_m40c/spec/wake/fs_3v135_m40c_iload_10m/run.log | 7 |
+| pulse_low | reported | -154.3 mV | nominal | extracted dtr_core | reported | 7 |
+| pulse_high | reported | 78.11 mV | nominal | extracted dtr_core | reported | 7 |
 
 ## Left out
 
-Every run holds the benches activity, wake, quiescent, powercut, powerdown, shifters, railgood, trimlogic, startup, comparator, loadstep, loadreg, stability, trimdac, psrr, amp, driver.
+Every run holds the benches activity, wake, quiescent, powercut, powerdown, shifters, railgood, trimlogic, startup, comparator, loadstep, loadreg, stability, trimdac, psrr, amp, driver, pulses.
 
+- The model bench is left out, because it fits the model at the sign-off corners, where the model's figures are stated; the transistor benches that it fits to run at every crossing point.
+- The logic bench is left out, because it runs once with no analog corner: the logic in Icarus, and around the model at its default parameters.
+- The flow bench is left out, because the stock flow runs once and times its own slow and fast corners of the logic library.
+- The pair bench is left out, because it reads device parameters by name, which only the schematic has, and reports the pair's operating point for the README at the sign-off corners.
+- The cmpnoise bench is left out, because the comparator's noise estimate was added after the crossings run of 25 December 2026 and has not been run at these points.
 - The powerup bench is left out, because its supply ramp is simulated for 150 us against 34 us for the wake bench, and at tt it took 235 s of wall time against 95 s for wake (`signoff sim signoff/diptrimrail.toml powerup --corner tt --samples 0 -j 1`, then the same for wake, 25 December 2026, with the 60-finger driver). Its one row is stated at tt alone. The search after a supply ramp with enable high is therefore not covered at these points.
 - The rows trimmed_mismatch, trimmed_stretch, untrimmed, comparator_offset are judged over mismatch samples, which these runs do not draw.
-- The rows model_agreement, model_activity, model_trim_dnl, logic_bench, logic_reset, flow_violations, flow_setup, flow_hold have no bench yet.

@@ -114,6 +114,14 @@ Each note gives the case that failed, its cause and the fix. Figures are from th
   - tail gain Iload/60 (5 to 10): -21.8/+14.6, -25.8/+17.2 and -18.6/+21.2 mV.
 - A larger tail shortens the slew at code 0 but lengthens the overshoot at code 63, and the filter moves both together, so no tuning of the tail meets both ends. The row activity_codes stays in signoff/pending. The fix is a pull-up on the gate that does not come from the tail, so that the trim current is a small part of the slew.
 
-## Undershoot of 149.9 mV at fast and code 0 (loadstep)
-- At code 0 the gate's pull-up during the step is the tail less 0.39 of it, so the 1 to 10 mA undershoot at fast is 149.93 mV against 123.2 mV at code 32 (extracted core). The row is met with 0.07 mV to spare.
-- Two changes were tried (schematic, where code 0 at fast gives 147.3 mV): a tail gain of Iload/43 gave 136.4 mV but raised load regulation at fast to 9.0 mV and at fs, 3.135 V, 85 C to 8.5 mV; a 96-finger driver with a 16 um sense finger gave 147.6 mV. Neither was kept. The same gate pull-up as in the previous note is the fix.
+## Undershoot at code 0: 149.9 mV at fast, 171.8 mV at ss, 3.135 V, 85 C (loadstep), open
+- At code 0 the gate's pull-up during the step is the tail less 0.39 of it, so the 1 to 10 mA undershoot at fast is 149.93 mV against 123.2 mV at code 32 (extracted core, `signoff sim signoff/diptrimrail.toml loadstep --corner fast`). The row load_step_undershoot_codes is met there with 0.07 mV to spare. The crossings run after the steered DAC found code 0 missed at three points: 171.8 mV at ss, 3.135 V, 85 C, 158.8 mV at ff, 3.135 V, 85 C and 156.4 mV at ff, 3.6 V, 85 C with passives high (`make crossings`, 25 December 2026, extracted core). The first two are now the rows load_step_undershoot_codes_hot and load_step_undershoot_codes_low_supply. The third needs a corner of its own, which would add a sixth corner to every row of CI; it is the same case and stays recorded in doc/crossings.md.
+- Three changes were tried at code 0 (schematic, where the base gives 147.3 mV at fast, 170.4 mV at ss, 3.135 V, 85 C and 157.1 mV at ff, 3.135 V, 85 C):
+  - tail gain Iload/43 (sense mirror 5 to 14): 136.4, 161.0 and 145.7 mV, but load regulation rose to 9.0 mV at fast and 8.5 mV at fs, 3.135 V, 85 C;
+  - a 96-finger driver with a 16 um sense finger: 147.6 mV at fast;
+  - a sense filter of 0.25 pF: 146.2, 169.5 and 155.3 mV.
+- None was kept, and the two rows stay in signoff/pending. The fix is the same gate pull-up as in the previous note, which does not come from the tail.
+
+## Residual not measured at fs, 3.135 V, -40 C and 10 mA (wake)
+- scripts/wake_measure.py reads the rail three times, 4 clocks apart, before each strobe and extrapolates a geometric settle. At fs, 3.135 V, -40 C and 10 mA the rail rose by 0.1 mV and fell back over the 2 us before the first trial while the tail settled, so the second move was 3.8 times the first and the script printed no residual.
+- The script now takes the three points again 2 clocks apart when the 4-clock moves do not settle, and counts a move as settling only when the ratio of two moves is below 0.95, so a steady slew still fails. The residual there is 0.071 LSB; the other 19 wake records of that run gave the same figures as before. A test with a slow hump before the first strobe holds the new case.
