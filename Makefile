@@ -74,13 +74,13 @@ clean:
 	rm -rf build
 
 # PLOTS
-# Runs the two benches at tt into their own folders and draws doc/wake.png and doc/loadstep.png,
-# then draws doc/dtr_core.png from the built layout with the Python that carries the klayout module.
+# Runs the two benches at tt into their own folders, the load step at code 32 alone, and draws
+# doc/wake.png and doc/loadstep.png, then draws doc/dtr_core.png from the built layout with the Python that carries the klayout module.
 plots: logic model extracted
 	signoff sim signoff/diptrimrail.toml wake --corner tt --samples 0 --out build/plots/wake
-	signoff sim signoff/diptrimrail.toml loadstep --corner tt --out build/plots/loadstep
+	signoff sim signoff/diptrimrail.toml loadstep --corner tt --at code=32 --out build/plots/loadstep
 	$(PYTHON) scripts/plot_curves.py --wake build/plots/wake/spec/wake/tt/wake.dat \
-		--loadstep build/plots/loadstep/spec/loadstep/tt/loadstep.dat
+		--loadstep build/plots/loadstep/spec/loadstep/tt_code_32.0/loadstep.dat
 	$(PYTHON_EXE) scripts/plot_layout.py build/layout/dtr_core.gds doc/dtr_core.png
 
 # CROSSING POINTS
@@ -94,7 +94,7 @@ flow:
 	$(PYTHON) flow/run.py
 
 # DATASHEET
-# Curves from runs at tt in build/datasheet, and tables from the last whole sign-off run, which the
+# Curves from runs at tt in build/datasheet, the load step at code 32, and tables from the last whole sign-off run, which the
 # datasheet names by the date of its values file.
 SIGNOFF_VALUES := build/signoff/diptrimrail/spec/values.csv
 SHEET_RUN ?= sign-off run of $(shell date -r $(SIGNOFF_VALUES) '+%-d %B %Y' 2>/dev/null)
@@ -105,7 +105,7 @@ DOC ?= doc
 datasheet: logic model extracted
 	test -s $(SIGNOFF_VALUES)
 	signoff sim signoff/diptrimrail.toml wake --corner tt --samples 0 -j 2 --out $(SHEET_OUT)/wake
-	signoff sim signoff/diptrimrail.toml loadstep --corner tt -j 2 --out $(SHEET_OUT)/loadstep
+	signoff sim signoff/diptrimrail.toml loadstep --corner tt --at code=32 -j 2 --out $(SHEET_OUT)/loadstep
 	signoff sim signoff/diptrimrail.toml activity --corner tt -j 2 --out $(SHEET_OUT)/activity
 	signoff sim signoff/diptrimrail.toml psrr --corner tt -j 2 --out $(SHEET_OUT)/psrr
 	signoff sim signoff/diptrimrail.toml model --corner tt -j 2 --out $(SHEET_OUT)/model
@@ -113,7 +113,7 @@ datasheet: logic model extracted
 		-j 2 --out $(SHEET_OUT)/stability
 	$(PYTHON) scripts/plot_curves.py --out $(DOC) \
 		--wake $(SHEET_OUT)/wake/spec/wake/tt/wake.dat \
-		--loadstep $(SHEET_OUT)/loadstep/spec/loadstep/tt/loadstep.dat
+		--loadstep $(SHEET_OUT)/loadstep/spec/loadstep/tt_code_32.0/loadstep.dat
 	$(PYTHON) scripts/plot_datasheet.py --out $(DOC) \
 		--activity $(SHEET_OUT)/activity/spec/activity/tt/activity.dat \
 		--psrr $(SHEET_OUT)/psrr/spec/psrr/tt/psrr.dat \

@@ -2,7 +2,7 @@
 
 diptrimrail converts the 3.3 V supply to the 1.8 V core rail of a microcontroller, on SKY130 with 5 V devices only. An NMOS source follower drives the rail into 200 pF of MIM, so the output stage has no Miller capacitor and its phase margin holds from 0.1 to 10 mA. A single-stage error amplifier in weak inversion sets the follower's gate, and a sense copy of the driver adds a share of the load current to the amplifier's tail.
 
-At every wake-up, logic running on the new rail trims the amplifier's offset with a 6-bit successive-approximation search, judged by a StrongARM comparator behind a preamplifier. The trim DAC's cells are mirrored from the tail diode, so each step is a fixed share of the tail and the correction holds while the tail moves with load. `ready` is asserted once the search has ended. The search runs at a held load.
+At every wake-up, logic running on the new rail trims the amplifier's offset with a 6-bit successive-approximation search, judged by a StrongARM comparator behind a preamplifier. The trim DAC's cells are mirrored from the tail diode and each is steered to one side of the input pair or the other, so each step is a fixed share of the tail, the correction holds while the tail moves with load, and the amplifier's mirror carries the same current at every code. `ready` is asserted once the search has ended. The search runs at a held load.
 
 ## Ports
 
