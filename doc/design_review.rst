@@ -254,7 +254,7 @@ The model, the logic's own benches and the flow came last. They change no block,
 Review of the steered trim DAC
 ------------------------------
 
-A fresh reviewer got the specification and the README's description of the converter with the steered trim DAC (cells of 32 to 1 units of T/160 steered to the mirror's diode side or to the output side, no fixed cell, 1/0.5 um switches, a 280/4 mirror drawn as 16 fingers a side) before it was built. It worked the cases by hand and with single-device decks of the kit's 5 V devices, and ran no loop. Its four findings are below. Figures in the last column are from ``signoff sim`` runs of the extracted core of the steered DAC on 25 December 2026 unless they name another run.
+A fresh reviewer got the specification and the README's description of the converter with the steered trim DAC (cells of 32 to 1 units of T/160 steered to the mirror's diode side or to the output side, no fixed cell, 1/0.5 um switches, a 280/4 mirror drawn as 16 fingers a side) before it was built. It worked the cases by hand and with single-device decks of the kit's 5 V devices, and ran no loop. Its four findings are below. Figures in the last column are from the sign-off run of ``make test`` of 25 December 2026 on commit a496258 (extracted core of the steered DAC) unless they name another run.
 
 .. list-table::
    :header-rows: 1
@@ -289,7 +289,7 @@ A fresh reviewer got the specification and the README's description of the conve
 Cases of the second and third landings
 --------------------------------------
 
-The landed design was reviewed again after the model, the logic and the drawn core were built. The cases below are those that the steered DAC and its benches close. Figures are from ``signoff sim`` runs of the extracted core of the steered DAC on 25 December 2026 unless they name another run.
+The landed design was reviewed again after the model, the logic and the drawn core were built. The cases below are those that the steered DAC and its benches close. Figures are from the sign-off run of ``make test`` of 25 December 2026 on commit a496258 (extracted core of the steered DAC) unless they name another run.
 
 .. list-table::
    :header-rows: 1
@@ -309,7 +309,7 @@ The landed design was reviewed again after the model, the logic and the drawn co
      - Every loop bench held code 32, while the gate's slew current depends on the code.
      - serious
      - Stability, load step and held-code pulses run at codes 0 and 63 as rows at every corner. The mirror output's Vsd at 10 mA is reported against the Vdsat of a probe finger at the mirror's bias.
-     - Phase margin 57.6 degrees and undershoot 149.9 mV lowest and highest at the end codes (met). The rail's average under clock-rate pulses moves by -23.0 mV at code 0 (fast) and +28.2 mV at code 63 (ss, -40 C, passives low) against 15 mV: the row activity_codes is unmet after three attempts and stays in signoff/pending (design failure notes). Stretch row mirror_reach: -13.5 mV at fs, 3.135 V, 85 C (Vsd 266.8 mV, Vdsat 282.4 mV) to 616 mV at fast, 8.4 mV at fs, 3.135 V, -40 C; the loop gain there is 23.9 dB at code 63 and 10 mA.
+     - Phase margin 57.6 degrees and undershoot 149.9 mV lowest and highest at the end codes at the five corners (met). At code 0 the undershoot misses at ss, 3.135 V, 85 C (171.8 mV) and ff, 3.135 V, 85 C (158.8 mV), now the rows load_step_undershoot_codes_hot and load_step_undershoot_codes_low_supply, unmet after three attempts and in signoff/pending. The rail's average under clock-rate pulses moves by -23.0 mV at code 0 (fast) and +28.2 mV at code 63 (ss, -40 C, passives low) against 15 mV: the row activity_codes is unmet after three attempts and stays in signoff/pending (design failure notes). Stretch row mirror_reach: 8.4 mV at fs, 3.135 V, -40 C to 616 mV at fast, where the loop gain at code 63 and 10 mA is 23.9 dB. The loadreg run of row load_regulation_fs_hot prints -13.5 mV at fs, 3.135 V, 85 C (Vsd 266.8 mV against Vdsat 282.4 mV), with load regulation still 7.0 mV.
    * - R19
      - The activity bench's pulses started at 28.002 us, before ready at slow.
      - moderate

@@ -73,13 +73,13 @@ The input pair (W/L = 240 a side) stays in weak inversion at the full-load tail 
 
 The mirror's output carries 92.2 uA of the 132.1 uA tail at tt and 10 mA, 0.70 of it, as the steered DAC intends.
 
-The sense copy's gate is not tied to the driver's gate. It is fed through 1 Mohm of high-resistance poly (500 squares of 0.35 um xhigh_po) and held to vout by 0.5 pF of MIM, so the sense device sees the driver's gate-to-source voltage low-passed with a 0.5 us time constant, two periods of the 4 MHz clock. The tail therefore follows the driver's Vgs averaged over a few clock periods, not each pulse. Since the sense current is convex in Vgs, under 1 to 10 mA pulses the tail stands at the level of a load below the average load. With the gate tied directly, as first built, each release of a clock-rate load pulse took the tail away just when the amplifier had to pull the gate down, so the gate rose faster than it fell and the rail's average under 1 to 10 mA pulses sat 73 to 99 mV above vref (benches/activity.sp, schematic, tt, slow and fast). With the filter and the present tail gain the average sits between 6.8 mV below and 1.3 mV above vref at the five sign-off corners and 11.0 mV below at ss, 3.135 V, 85 C (activity rows, RESULTS_RUN). The rest of that error comes from the gate's slew during the dip of each pulse, when the input pair is driven past its linear range.
+The sense copy's gate is not tied to the driver's gate. It is fed through 1 Mohm of high-resistance poly (500 squares of 0.35 um xhigh_po) and held to vout by 0.5 pF of MIM, so the sense device sees the driver's gate-to-source voltage low-passed with a 0.5 us time constant, two periods of the 4 MHz clock. The tail therefore follows the driver's Vgs averaged over a few clock periods, not each pulse. Since the sense current is convex in Vgs, under 1 to 10 mA pulses the tail stands at the level of a load below the average load. With the gate tied directly, as first built, each release of a clock-rate load pulse took the tail away just when the amplifier had to pull the gate down, so the gate rose faster than it fell and the rail's average under 1 to 10 mA pulses sat 73 to 99 mV above vref (benches/activity.sp, schematic, tt, slow and fast). With the filter and the present tail gain the average sits between 6.8 mV below and 1.3 mV above vref at the five sign-off corners and 11.0 mV below at ss, 3.135 V, 85 C (activity rows, sign-off run of 25 December 2026 on commit a496258, extracted core). The rest of that error comes from the gate's slew during the dip of each pulse, when the input pair is driven past its linear range.
 
 What it costs: after a step up in load the tail's boost arrives over about 0.5 us, and during the start-up ramp the sense gate lags, so the tail stays small and the rail ramps slowly. The search therefore holds code 32 for 12 clocks before its first trial, and the wake-up takes 28.0 us at slow and 1 mA, and 28.25 us at 0.1 mA, against 30 us. At DC the filter carries no current, so the tail, the trim step and the trimmed output are as before. The search runs at a held load.
 
 ## Gate compensation
 
-The driver's gate is loaded by 7.5 pF of MIM, which sets the loop's dominant pole at the amplifier's output. The plates hang from the gate through about 600 ohm of p+ poly (a 1.41 um high_po drawn 1 um long, 599 ohm at tt, where the end contacts set most of the value), which puts a zero near 35 MHz and lifts the phase at the loop's crossing when the output pole moves in at 10 mA. The zero moves with the passives' corner. Without it the phase margin at 10 mA fell to 54.8 degrees at the fast corner and to 51.7 degrees at ss, -40 C with passives low (stability bench, schematic, 60-finger driver). With it the lowest margin is 57.6 degrees, at ss, -40 C with passives low, 10 mA and code 63 (phase_margin_codes, RESULTS_RUN). At DC the resistor carries no current, so the gate's operating point is unchanged.
+The driver's gate is loaded by 7.5 pF of MIM, which sets the loop's dominant pole at the amplifier's output. The plates hang from the gate through about 600 ohm of p+ poly (a 1.41 um high_po drawn 1 um long, 599 ohm at tt, where the end contacts set most of the value), which puts a zero near 35 MHz and lifts the phase at the loop's crossing when the output pole moves in at 10 mA. The zero moves with the passives' corner. Without it the phase margin at 10 mA fell to 54.8 degrees at the fast corner and to 51.7 degrees at ss, -40 C with passives low (stability bench, schematic, 60-finger driver). With it the lowest margin is 57.6 degrees, at ss, -40 C with passives low, 10 mA and code 63 (phase_margin_codes, sign-off run of 25 December 2026 on commit a496258, extracted core). At DC the resistor carries no current, so the gate's operating point is unchanged.
 
 ## Layout
 
@@ -90,7 +90,7 @@ dtr_core (the amplifier, the replica loop and the trim DAC) is drawn by layout/d
 - The PMOS mirror is interleaved (ABBA over BAAB) in two rows of 8 fingers a side, with dummies, so its two sides share their centroid in x and in y.
 - The sense copy of the driver sits in its own deep n-well with its p-well on vout. The filter's xhigh_po resistor is one straight device of 175 um.
 
-Measured from the GDS of `make layout`, both sides of the mirror, both sides of the pair and every DAC cell have their centroid at their group's centre to 0.000 um. The core measures 156.4 x 229.2 um (35910 um2), against 154.2 x 261.0 um with the former DAC. doc/dtr_core.png shows it. `signoff run signoff/dtr_core.toml` checks DRC, LVS and the phase margin with the extracted core in its loop, and ends in SIGNOFF PASS. Its lowest phase margin is 60.6 degrees, at fast and 0.1 mA (extracted core with Magic's flat netlist, RESULTS_RUN). In signoff/diptrimrail.toml dtr_core is listed with its layout, so every row whose bench includes the core simulates its extraction (parasitics "c"), while the driver, the sink, the comparator, the shifters and the rail-good detector stay schematic with estimated wire loads.
+Measured from the GDS of `make layout`, both sides of the mirror, both sides of the pair and every DAC cell have their centroid at their group's centre to 0.000 um. The core measures 156.4 x 229.2 um (35910 um2), against 154.2 x 261.0 um with the former DAC. doc/dtr_core.png shows it. `signoff run signoff/dtr_core.toml` checks DRC, LVS and the phase margin with the extracted core in its loop, and ends in SIGNOFF PASS. Its lowest phase margin is 60.6 degrees, at fast and 0.1 mA (extracted core with Magic's flat netlist, sign-off run of 25 December 2026 on commit a496258). In signoff/diptrimrail.toml dtr_core is listed with its layout, so every row whose bench includes the core simulates its extraction (parasitics "c"), while the driver, the sink, the comparator, the shifters and the rail-good detector stay schematic with estimated wire loads.
 
 ## Model
 
@@ -116,32 +116,32 @@ dtr_trim is placed and routed by the stock OpenROAD flow on sky130hd (`make flow
 
 The sign-off corners leave most crossings of the supply, temperature and process ranges untried. `make crossings` runs every bench but powerup once, nominal, at seven more points: ss at 3.135 V and 85 C, ff at 3.6 V and -40 C, ff at 3.135 V and 85 C, ss at -40 C with passives low, ff at 85 C with passives high, sf at 3.6 V and -40 C, and fs at 3.135 V and -40 C. Two of them are corners of the sign-off configuration as well. It writes doc/crossings.md, where every figure names its run and says whether its bench simulated the extracted core. The target fails while a row is not met.
 
-In the run of 25 December 2026 (extracted dtr_core, 25 minutes on three cores) every row was met except load_regulation_hot judged at fs, 3.135 V and 85 C: 15.98 mV against 10 mV. That case is now the row load_regulation_fs_hot and stands in signoff/pending as unmet, with its attempts in the design failure notes.
+In the run of 25 December 2026 after the steered DAC (commit e8d1406, extracted dtr_core, 26 minutes on three cores) load_regulation_fs_hot was met at every point, 7.0 mV at its own, and every row was met except those of the three rows in signoff/pending. At code 0 the 1 to 10 mA undershoot reaches 156.4 to 171.8 mV at the hot points (ss at 3.135 V, ff at 3.135 V, ff at 3.6 V with passives high), and with the rows' own conditions 160 to 167 mV at the other points taken to 85 C. The rail's average under clock-rate pulses at codes 0 and 63 moves by 17.3 to 28.2 mV at every point. The same points at code 32 meet every row.
 
 ## Results
 
-The figures below come from the clean-clone run of `.ci/run` on 25 December 2026, on commit ee8c69b, whose transistor figures are the same to the last digit as those of the sign-off run of the commit that first added this table. Every bench that includes dtr_core simulates its extraction, with parallel transistors merged (`make extracted`); the driver, sink, comparator, shifters and rail-good detector are schematic with estimated wire loads. The run covers five corners: tt, slow and fast of the specification, and two crossings of our own, fs at 3.135 V and -40 C and ss at 3.135 V and -40 C with passives low. Mismatch rows use the kit's mismatch models with signoff's fixed seeds. doc/datasheet.md holds every row with its range over corners and samples, written by scripts/datasheet.py from the same run's values.
+The figures below come from the sign-off run of `make test` on 25 December 2026, on commit a496258. Every bench that includes dtr_core simulates its extraction, with parallel transistors merged (`make extracted`); the driver, sink, comparator, shifters and rail-good detector are schematic with estimated wire loads. The run covers five corners: tt, slow and fast of the specification, and two crossings of our own, fs at 3.135 V and -40 C and ss at 3.135 V and -40 C with passives low. Mismatch rows use the kit's mismatch models with signoff's fixed seeds. doc/datasheet.md holds every row with its range over corners and samples, written by scripts/datasheet.py from the same run's values.
 
 | row | limit | worst figure | bench and point |
 |---|---|---|---|
-| trimmed output, tt | within 15 mV | -0.72 mV | wake, tt |
-| trimmed output, every corner | within 15 mV | -1.43 mV | wake, fast (five corners from -1.43 to -0.46) |
-| trimmed output, corners with mismatch | within 15 mV | -3.55 mV | wake, fast sample 9 (10 samples a corner) |
-| trimmed output, stretch | within 8 mV | -3.55 mV | wake, fast sample 9 |
-| untrimmed output, reported | | -6.38 to 3.48 mV | wake, 30 mismatch samples |
-| wake-up time | at most 30 us | 28.25 us | wake, slow |
-| trim range up / down | at least 31 mV | 32.05 / 34.48 mV | trimdac, slow / ss at -40 C with passives low |
-| trim step, reported | | 1.06 to 1.61 mV | trimdac, slow to fast |
-| load regulation, 0.1 to 10 mA | at most 10 mV | 8.12 mV | loadreg, fast |
-| phase margin, 0.1 to 10 mA | at least 55 degrees | 56.2 degrees | stability, ss at -40 C with passives low, 10 mA |
-| load-step undershoot | at most 150 mV | 124.1 mV | loadstep, fast |
-| load-step overshoot | at most 150 mV | 38.6 mV | loadstep, fast |
-| load-step recovery | at most 5 us | 0.24 us | loadstep, slow |
-| supply rejection at 100 kHz, 5 mA (stretch) | at least 30 dB | 39.4 dB | psrr, fs at 3.135 V and -40 C |
-| replica start-up, code held | at most 30 us | 6.84 us | startup, slow, 0.1 mA |
-| quiescent current at 0.1 mA | at most 60 uA | 16.0 uA | quiescent, tt |
-| power-down current | at most 2 uA | 1.16 uA | powerdown, fast (1 uA of it is the bench's bias current) |
-| amplifier reach | at most 150 mV | 102.0 mV | amp, fast |
+| trimmed output, tt | within 15 mV | -1.20 mV | wake, tt |
+| trimmed output, every corner | within 15 mV | -1.32 mV | wake, fast (five corners from -1.32 to -0.06) |
+| trimmed output, corners with mismatch | within 15 mV | -2.66 mV | wake, tt sample 3 (10 samples a corner) |
+| trimmed output, stretch | within 8 mV | -2.66 mV | wake, tt sample 3 |
+| untrimmed output, reported | | -5.23 to 3.39 mV | wake, 30 mismatch samples |
+| wake-up time | at most 30 us | 28.0 us | wake, slow |
+| trim range up / down | at least 31 mV | 32.95 / 34.91 mV | trimdac, slow / ss at -40 C with passives low |
+| trim step, reported | | 1.08 to 1.61 mV | trimdac, slow to fast |
+| load regulation, 0.1 to 10 mA | at most 10 mV | 7.72 mV | loadreg, fast |
+| phase margin, 0.1 to 10 mA | at least 55 degrees | 57.8 degrees | stability, ss at -40 C with passives low, 10 mA |
+| load-step undershoot | at most 150 mV | 123.2 mV | loadstep, fast |
+| load-step overshoot | at most 150 mV | 37.4 mV | loadstep, fast |
+| load-step recovery | at most 5 us | 0.23 us | loadstep, slow |
+| supply rejection at 100 kHz, 5 mA (stretch) | at least 30 dB | 41.8 dB | psrr, fs at 3.135 V and -40 C |
+| replica start-up, code held | at most 30 us | 6.63 us | startup, slow, 0.1 mA |
+| quiescent current at 0.1 mA | at most 60 uA | 13.5 uA | quiescent, tt |
+| power-down current | at most 2 uA | 1.14 uA | powerdown, fast (1 uA of it is the bench's bias current) |
+| amplifier reach | at most 150 mV | 68.0 mV | amp, fast |
 | driver headroom | at least 0 mV | 66.3 mV | driver, fs at 3.135 V and -40 C |
 | comparator offset sigma | at most 2.5 mV | 1.10 mV | comparator, fast, 30 samples |
 
@@ -150,30 +150,41 @@ Rows of our own, from the design reviews and the crossings:
 | row | limit | worst figure | bench and point |
 |---|---|---|---|
 | strobes per search | exactly 6 | 6 | wake, every corner |
-| rail residual at each strobe | at most 0.25 LSB | 0.074 LSB | wake, fs at 3.135 V and -40 C |
-| same at ss, 3.135 V, 85 C | at most 0.25 LSB | 0.059 LSB | wake, slow at 85 C |
+| rail residual at each strobe | at most 0.25 LSB | 0.068 LSB | wake, fs at 3.135 V and -40 C |
+| same at ss, 3.135 V, 85 C | at most 0.25 LSB | 0.062 LSB | wake, slow at 85 C |
+| rail residual at 0.1 and 10 mA, reported | | 0.001 to 1.22 LSB | wake, slow at 0.1 mA |
+| trimmed output at 0.1 and 10 mA | within 15 mV | -0.90 mV | wake, tt at 10 mA |
+| wake-up time at 0.1 and 10 mA | at most 30 us | 28.25 us | wake, slow at 0.1 mA |
 | comparator mean offset | within 1 mV | 0.085 mV | comparator, fast |
-| rail average under clock-rate load pulses | within 15 mV | -7.56 mV | activity, fast |
-| same at ss, 3.135 V, 85 C | within 15 mV | -13.85 mV | activity, slow at 85 C |
-| load regulation at ss, 3.135 V, 85 C | at most 10 mV | 8.12 mV | loadreg, slow at 85 C |
-| undershoot at ss, 3.135 V, 85 C | at most 150 mV | 144.3 mV | loadstep, slow at 85 C |
-| undershoot at ff, 3.135 V, 85 C | at most 150 mV | 132.1 mV | loadstep, fast at 3.135 V |
-| trimmed output after a supply ramp with en high | within 15 mV | -0.72 mV | powerup, tt |
-| power-down current after a search cut short at 10 mA | at most 2 uA | 1.21 uA | powercut, fast |
+| rail average under clock-rate load pulses after a wake | within 15 mV | -6.76 mV | activity, tt |
+| same at ss, 3.135 V, 85 C | within 15 mV | -11.04 mV | activity, slow at 85 C |
+| shift of the rail's average under the same pulses, codes 0 and 63 held | within 15 mV | +28.2 mV, unmet | pulses, ss at -40 C with passives low, code 63 (-23.0 mV at fast, code 0) |
+| phase margin at codes 0 and 63 | at least 55 degrees | 57.6 degrees | stability, ss at -40 C with passives low, code 63, 10 mA |
+| load-step undershoot at codes 0 and 63 | at most 150 mV | 149.9 mV | loadstep, fast, code 0 |
+| same at ss, 3.135 V, 85 C | at most 150 mV | 171.8 mV, unmet | loadstep, slow at 85 C, code 0 |
+| same at ff, 3.135 V, 85 C | at most 150 mV | 158.8 mV, unmet | loadstep, fast at 3.135 V, code 0 |
+| load-step overshoot and recovery at codes 0 and 63 | at most 150 mV, 5 us | 58.6 mV, 0.31 us | loadstep, slow, code 63 and code 0 |
+| load regulation at ss, 3.135 V, 85 C | at most 10 mV | 5.86 mV | loadreg, slow at 85 C |
+| load regulation at fs, 3.135 V, 85 C | at most 10 mV | 7.01 mV | loadreg, fs at 3.135 V and 85 C |
+| mirror output's Vsd less the probe's Vdsat at 10 mA, reported | | 8.4 to 616 mV | loadreg, fs at 3.135 V and -40 C to fast |
+| undershoot at ss, 3.135 V, 85 C | at most 150 mV | 141.7 mV | loadstep, slow at 85 C |
+| undershoot at ff, 3.135 V, 85 C | at most 150 mV | 130.1 mV | loadstep, fast at 3.135 V |
+| trimmed output after a supply ramp with en high | within 15 mV | -1.20 mV | powerup, tt |
+| power-down current after a search cut short at 10 mA | at most 2 uA | 1.18 uA | powercut, fast |
 | rst_n release, supply minus gate | 100 to 220 mV | 110.6 to 161.1 mV | railgood, fs at 3.135 V and -40 C to fast |
-| loop gain at 100 Hz, reported | | 26.4 to 44.6 dB | stability, every corner and load |
+| loop gain at 100 Hz, reported | | 31.8 to 47.0 dB | stability, every corner and load at code 32 |
 
-The thinnest margins are the activity average at ss, 3.135 V and 85 C (1.1 mV), the phase margin at ss, -40 C with passives low and 10 mA (1.2 degrees) and the trim range up at slow (1.05 mV). Against the plan's budgets, which are design targets and not limits, the loop gain falls to 26.4 dB against at least 46 dB, and the load regulation is 8.12 mV at fast against 3 mV. The power-down current is 1.16 uA against 1 uA, with the bench's 1 uA bias counted in it.
+The thinnest margins on rows that are met are the load-step undershoot at fast and code 0 (0.07 mV), the trim range up at slow (1.95 mV), the phase margin at ss, -40 C with passives low and code 63 (2.6 degrees) and the activity average at ss, 3.135 V and 85 C (4.0 mV). The three unmet rows share one cause, the code's net trim current in the gate's slew, and stand in signoff/pending with their attempts in doc/failures.md. The mirror's reach is thin at the fs corner: 8.4 mV of Vsd above the probe's Vdsat at -40 C, and -13.5 mV at 85 C (loadreg at fs, 3.135 V, 85 C, same run), where the loop gain at code 63 and 10 mA is 23.9 dB; load regulation there is still 7.0 mV. Against the plan's budgets, which are design targets and not limits, the loop gain falls to 31.8 dB at code 32 against at least 46 dB, the load regulation is 7.72 mV at fast against 3 mV, and the mirror's Vsd misses its Vdsat plus 50 mV at fs, 3.135 V. The power-down current is 1.14 uA against 1 uA, with the bench's 1 uA bias counted in it.
 
 Model, logic and flow, from the same run:
 
 | row | limit | worst figure | bench and point |
 |---|---|---|---|
-| model against the transistors' load curve, 0.1 to 10 mA | at most 3 mV | 1.04 mV | model, fs at 3.135 V and -40 C |
-| model's mean rail shift under clock-rate pulses, less the transistors' (our own) | within 5 mV | -2.30 mV | model, ss at -40 C with passives low |
-| trim DNL of the 64 codes on the model (our own, binding) | within 0.5 LSB | 0.176 LSB | model, slow |
-| trim DNL on the model, reported | | 0.132 to 0.176 LSB | model, every corner |
-| worst deviation over the 400 us load record on the model, reported | | -248.4 mV | model, fast |
+| model against the transistors' load curve, 0.1 to 10 mA | at most 3 mV | 1.21 mV | model, fast |
+| model's mean rail shift under clock-rate pulses, less the transistors' (our own) | within 5 mV | -4.34 mV | model, ss at -40 C with passives low |
+| trim DNL of the 64 codes on the model (our own, binding) | within 0.5 LSB | 0.162 LSB | model, slow |
+| trim DNL on the model, reported | | 0.130 to 0.162 LSB | model, every corner |
+| worst deviation over the 400 us load record on the model, reported | | -247.7 mV | model, fast |
 | failed checks of the search around the model | 0 | 0 | logic, 67 searches |
 | outputs unknown after reset in Icarus | 0 | 0 | logic |
 | routing and DRC violations of dtr_trim | 0 | 0 | flow |
@@ -183,9 +194,9 @@ Model, logic and flow, from the same run:
 
 At tt the worst deviation over the load record comes 20 us in, at the wake from sleep, where the load jumps from 0.1 mA to a burst of pulses while the tail is at its smallest (model_activity.txt of the model bench in the datasheet runs). It is a figure of the model, and the specification sets no limit on it.
 
-Every part of the specification is built. signoff/pending holds one row, load_regulation_fs_hot, a crossing of our own that is unmet (16.0 mV at fs, 3.135 V, 85 C) after the attempts recorded in doc/failures.md, so a whole run ends in SIGNOFF OPEN, not SIGNOFF PASS. The four planted faults are caught in that run: gate_plate_length by phase_margin, trim_cell_units by model_trim_steps (-2.0 LSB), early_strobe by logic_bench, and pair_inputs_swapped by dtr_core's layout checks. `signoff run signoff/dtr_core.toml` ends in SIGNOFF PASS.
+Every part of the specification is built. signoff/pending holds three rows of our own, activity_codes, load_step_undershoot_codes_hot and load_step_undershoot_codes_low_supply, each unmet after the attempts recorded in doc/failures.md, so a whole run of signoff/diptrimrail.toml ends in SIGNOFF OPEN, not SIGNOFF PASS. The four planted faults are caught in that run: gate_plate_length by phase_margin, trim_cell_units (the 16- and 8-unit cells given 15 and 9 units) by model_trim_steps, early_strobe by logic_bench, and pair_inputs_swapped by dtr_core's layout checks. `signoff run signoff/dtr_core.toml` ends in SIGNOFF PASS.
 
-Curves from `make datasheet` (runs at tt, extracted core, 25 December 2026), shown in doc/datasheet.md: doc/wake.png shows the wake-up and the six trials, doc/loadstep.png the 1 to 10 mA step and its release, doc/activity.png the clock-rate load pulses after a wake, doc/psrr.png the supply rejection at 5 mA, doc/stability.png the phase margin and loop gain against load, and doc/loadreg.png, doc/trim.png and doc/burst.png the load regulation, the trim transfer with its DNL and the load pulses on the transistors against the model. doc/dtr_core.png shows the drawn core.
+Curves from `make datasheet` (runs at tt, extracted core, 25 December 2026), shown in doc/datasheet.md: doc/wake.png shows the wake-up and the six trials, doc/loadstep.png the 1 to 10 mA step and its release at code 32, doc/activity.png the clock-rate load pulses after a wake, doc/psrr.png the supply rejection at 5 mA, doc/stability.png the phase margin and loop gain against load, and doc/loadreg.png, doc/trim.png and doc/burst.png the load regulation, the trim transfer with its DNL and the load pulses on the transistors against the model. doc/dtr_core.png shows the drawn core.
 
 ## Files
 

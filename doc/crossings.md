@@ -6,43 +6,41 @@ The sign-off corners put the slow process at the low supply and -40 C and the fa
 
 | run | point | process | vdd (V) | temperature (C) | passives | vcore (V) | date | exit | circuit | command |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 1 | ss_3v135_85c | ss | 3.135 | 85 | high | 1.6 | 2026-12-25 | 1 | bcf3154c | `signoff sim crossings/crossings.toml activity wake quiescent powercut powerdown shifters railgood trimlogic startup comparator loadstep loadreg stability trimdac psrr amp driver pulses --corner ss_3v135_85c --samples 0 -j 3 --out build/crossings/ss_3v135_85c` |
-| 2 | ff_3v6_m40c | ff | 3.6 | -40 | low | 1.6 | 2026-12-25 | 1 | bcf3154c | `signoff sim crossings/crossings.toml activity wake quiescent powercut powerdown shifters railgood trimlogic startup comparator loadstep loadreg stability trimdac psrr amp driver pulses --corner ff_3v6_m40c --samples 0 -j 3 --out build/crossings/ff_3v6_m40c` |
-| 3 | ff_3v135_85c | ff | 3.135 | 85 | low | 1.6 | 2026-12-25 | 1 | bcf3154c | `signoff sim crossings/crossings.toml activity wake quiescent powercut powerdown shifters railgood trimlogic startup comparator loadstep loadreg stability trimdac psrr amp driver pulses --corner ff_3v135_85c --samples 0 -j 3 --out build/crossings/ff_3v135_85c` |
-| 4 | ss_3v135_m40c_rclow | ss | 3.135 | -40 | low | 1.6 | 2026-12-25 | 1 | bcf3154c | `signoff sim crossings/crossings.toml activity wake quiescent powercut powerdown shifters railgood trimlogic startup comparator loadstep loadreg stability trimdac psrr amp driver pulses --corner ss_3v135_m40c_rclow --samples 0 -j 3 --out build/crossings/ss_3v135_m40c_rclow` |
-| 5 | ff_3v6_85c_rchigh | ff | 3.6 | 85 | high | 1.6 | 2026-12-25 | 1 | bcf3154c | `signoff sim crossings/crossings.toml activity wake quiescent powercut powerdown shifters railgood trimlogic startup comparator loadstep loadreg stability trimdac psrr amp driver pulses --corner ff_3v6_85c_rchigh --samples 0 -j 3 --out build/crossings/ff_3v6_85c_rchigh` |
-| 6 | sf_3v6_m40c | sf | 3.6 | -40 | nominal | 1.6 | 2026-12-25 | 1 | bcf3154c | `signoff sim crossings/crossings.toml activity wake quiescent powercut powerdown shifters railgood trimlogic startup comparator loadstep loadreg stability trimdac psrr amp driver pulses --corner sf_3v6_m40c --samples 0 -j 3 --out build/crossings/sf_3v6_m40c` |
-| 7 | fs_3v135_m40c | fs | 3.135 | -40 | nominal | 1.6 | 2026-12-25 | 1 | 18ff5b7e | `signoff sim crossings/crossings.toml activity wake quiescent powercut powerdown shifters railgood trimlogic startup comparator loadstep loadreg stability trimdac psrr amp driver pulses --corner fs_3v135_m40c --samples 0 -j 3 --out build/crossings/fs_3v135_m40c` |
+| 1 | ss_3v135_85c | ss | 3.135 | 85 | high | 1.6 | 2026-12-25 | 1 | bf5a5f3b | `signoff sim crossings/crossings.toml activity wake quiescent powercut powerdown shifters railgood trimlogic startup comparator loadstep loadreg stability trimdac psrr amp driver pulses --corner ss_3v135_85c --samples 0 -j 3 --out build/crossings/ss_3v135_85c` |
+| 2 | ff_3v6_m40c | ff | 3.6 | -40 | low | 1.6 | 2026-12-25 | 1 | bf5a5f3b | `signoff sim crossings/crossings.toml activity wake quiescent powercut powerdown shifters railgood trimlogic startup comparator loadstep loadreg stability trimdac psrr amp driver pulses --corner ff_3v6_m40c --samples 0 -j 3 --out build/crossings/ff_3v6_m40c` |
+| 3 | ff_3v135_85c | ff | 3.135 | 85 | low | 1.6 | 2026-12-25 | 1 | bf5a5f3b | `signoff sim crossings/crossings.toml activity wake quiescent powercut powerdown shifters railgood trimlogic startup comparator loadstep loadreg stability trimdac psrr amp driver pulses --corner ff_3v135_85c --samples 0 -j 3 --out build/crossings/ff_3v135_85c` |
+| 4 | ss_3v135_m40c_rclow | ss | 3.135 | -40 | low | 1.6 | 2026-12-25 | 1 | bf5a5f3b | `signoff sim crossings/crossings.toml activity wake quiescent powercut powerdown shifters railgood trimlogic startup comparator loadstep loadreg stability trimdac psrr amp driver pulses --corner ss_3v135_m40c_rclow --samples 0 -j 3 --out build/crossings/ss_3v135_m40c_rclow` |
+| 5 | ff_3v6_85c_rchigh | ff | 3.6 | 85 | high | 1.6 | 2026-12-25 | 1 | bf5a5f3b | `signoff sim crossings/crossings.toml activity wake quiescent powercut powerdown shifters railgood trimlogic startup comparator loadstep loadreg stability trimdac psrr amp driver pulses --corner ff_3v6_85c_rchigh --samples 0 -j 3 --out build/crossings/ff_3v6_85c_rchigh` |
+| 6 | sf_3v6_m40c | sf | 3.6 | -40 | nominal | 1.6 | 2026-12-25 | 1 | bf5a5f3b | `signoff sim crossings/crossings.toml activity wake quiescent powercut powerdown shifters railgood trimlogic startup comparator loadstep loadreg stability trimdac psrr amp driver pulses --corner sf_3v6_m40c --samples 0 -j 3 --out build/crossings/sf_3v6_m40c` |
+| 7 | fs_3v135_m40c | fs | 3.135 | -40 | nominal | 1.6 | 2026-12-25 | 1 | bf5a5f3b | `signoff sim crossings/crossings.toml activity wake quiescent powercut powerdown shifters railgood trimlogic startup comparator loadstep loadreg stability trimdac psrr amp driver pulses --corner fs_3v135_m40c --samples 0 -j 3 --out build/crossings/fs_3v135_m40c` |
 
 The netlist column gives where each figure's cells come from. A row marked "extracted" simulates the named cells as extracted from their drawn layout, beside the schematics of the other cells of its bench. A row marked schematic has no drawn cell in its bench.
 
-Each table names the run of every figure by its number above. A row with several conditions gives its worst one, or for a reported row its range. A bench that crashed or printed nothing and a row without a value are written as FAILED. The rows trimmed_typical, quiescent, power_down, load_regulation_hot, load_regulation_fs_hot, load_step_undershoot_hot, load_step_undershoot_low_supply, activity_mean_hot, trim_residual_hot, power_down_cut are stated at fewer corners in the specification, and are judged here at every point against the same limit, under their own conditions where they name any.
+Each table names the run of every figure by its number above. A row with several conditions gives its worst one, or for a reported row its range. A bench that crashed or printed nothing and a row without a value are written as FAILED. The rows trimmed_typical, quiescent, power_down, load_regulation_hot, load_regulation_fs_hot, load_step_undershoot_hot, load_step_undershoot_low_supply, activity_mean_hot, trim_residual_hot, power_down_cut, load_step_undershoot_codes_hot, load_step_undershoot_codes_low_supply are stated at fewer corners in the specification, and are judged here at every point against the same limit, under their own conditions where they name any.
 
 ## Failures
 
 | row | point | limit | figure | condition | netlist | status | run |
 |---|---|---|---|---|---|---|---|
 | load_step_undershoot_codes | ss_3v135_85c | at most 150 mV | 171.8 mV | code=0 | extracted dtr_core | not met | 1 |
+| load_step_undershoot_codes_hot | ss_3v135_85c | at most 150 mV | 171.8 mV | code=0 temp=85 | extracted dtr_core | not met | 1 |
+| load_step_undershoot_codes_low_supply | ss_3v135_85c | at most 150 mV | 171.8 mV | code=0 vdd=3.135 | extracted dtr_core | not met | 1 |
 | activity_codes | ss_3v135_85c | -15 to 15 mV | -23.46 mV | code=0 | extracted dtr_core | not met | 1 |
 | activity_codes | ff_3v6_m40c | -15 to 15 mV | 18.35 mV | code=63 | extracted dtr_core | not met | 2 |
 | load_step_undershoot_codes | ff_3v135_85c | at most 150 mV | 158.8 mV | code=0 | extracted dtr_core | not met | 3 |
+| load_step_undershoot_codes_hot | ff_3v135_85c | at most 150 mV | 158.8 mV | code=0 temp=85 | extracted dtr_core | not met | 3 |
+| load_step_undershoot_codes_low_supply | ff_3v135_85c | at most 150 mV | 158.8 mV | code=0 vdd=3.135 | extracted dtr_core | not met | 3 |
 | activity_codes | ff_3v135_85c | -15 to 15 mV | 24.65 mV | code=63 | extracted dtr_core | not met | 3 |
+| load_step_undershoot_codes_hot | ss_3v135_m40c_rclow | at most 150 mV | 167.1 mV | code=0 temp=85 | extracted dtr_core | not met | 4 |
 | activity_codes | ss_3v135_m40c_rclow | -15 to 15 mV | 28.16 mV | code=63 | extracted dtr_core | not met | 4 |
 | load_step_undershoot_codes | ff_3v6_85c_rchigh | at most 150 mV | 156.4 mV | code=0 | extracted dtr_core | not met | 5 |
+| load_step_undershoot_codes_hot | ff_3v6_85c_rchigh | at most 150 mV | 156.4 mV | code=0 temp=85 | extracted dtr_core | not met | 5 |
+| load_step_undershoot_codes_low_supply | ff_3v6_85c_rchigh | at most 150 mV | 163.9 mV | code=0 vdd=3.135 | extracted dtr_core | not met | 5 |
 | activity_codes | ff_3v6_85c_rchigh | -15 to 15 mV | -22.03 mV | code=0 | extracted dtr_core | not met | 5 |
+| load_step_undershoot_codes_hot | sf_3v6_m40c | at most 150 mV | 160 mV | code=0 temp=85 | extracted dtr_core | not met | 6 |
 | activity_codes | sf_3v6_m40c | -15 to 15 mV | 17.34 mV | code=63 | extracted dtr_core | not met | 6 |
+| load_step_undershoot_codes_hot | fs_3v135_m40c | at most 150 mV | 163.6 mV | code=0 temp=85 | extracted dtr_core | not met | 7 |
 | activity_codes | fs_3v135_m40c | -15 to 15 mV | 17.49 mV | code=63 | extracted dtr_core | not met | 7 |
-| trim_residual_loads | fs_3v135_m40c | reported |  |  |  | FAILED: not measured: 1 of 2 runs gave no value: at fs_3v135_m40c iload=10m, residual_lsb has no value: its measure found nothing, or it is not one finite real number; see build/crossings/fs_3v135_m40c/spec/wake/fs_3v135_m40c_iload_10m/run.log | 7 |
-
-These runs failed as a whole:
-
-- run 1 (ss_3v135_85c): the sources have changed since this run, so its rows may not be those of the configuration; run it again
-- run 2 (ff_3v6_m40c): the sources have changed since this run, so its rows may not be those of the configuration; run it again
-- run 3 (ff_3v135_85c): the sources have changed since this run, so its rows may not be those of the configuration; run it again
-- run 4 (ss_3v135_m40c_rclow): the sources have changed since this run, so its rows may not be those of the configuration; run it again
-- run 5 (ff_3v6_85c_rchigh): the sources have changed since this run, so its rows may not be those of the configuration; run it again
-- run 6 (sf_3v6_m40c): the sources changed while the run was simulating, so it must be run again
-- run 7 (fs_3v135_m40c): simulated circuit 18ff5b7e, not circuit bcf3154c of ss_3v135_85c; the design changed during make crossings, so it must be run again
 
 ## Results by point
 
@@ -94,6 +92,8 @@ These runs failed as a whole:
 | load_step_undershoot_codes | at most 150 mV | 171.8 mV | code=0 | extracted dtr_core | not met | 1 |
 | load_step_overshoot_codes | at most 150 mV | 56.67 mV | code=63 | extracted dtr_core | met | 1 |
 | load_step_recovery_codes | at most 5 us | 0.3125 us | code=0 | extracted dtr_core | met | 1 |
+| load_step_undershoot_codes_hot | at most 150 mV | 171.8 mV | code=0 temp=85 | extracted dtr_core | not met | 1 |
+| load_step_undershoot_codes_low_supply | at most 150 mV | 171.8 mV | code=0 vdd=3.135 | extracted dtr_core | not met | 1 |
 | activity_codes | -15 to 15 mV | -23.46 mV | code=0 | extracted dtr_core | not met | 1 |
 | mirror_reach | reported | 51.14 mV | nominal | extracted dtr_core | reported | 1 |
 | trimmed_loads | -15 to 15 mV | -0.613 mV | iload=0.1m | extracted dtr_core | met | 1 |
@@ -150,6 +150,8 @@ These runs failed as a whole:
 | load_step_undershoot_codes | at most 150 mV | 93.36 mV | code=0 | extracted dtr_core | met | 2 |
 | load_step_overshoot_codes | at most 150 mV | 26.02 mV | code=63 | extracted dtr_core | met | 2 |
 | load_step_recovery_codes | at most 5 us | 0.1975 us | code=0 | extracted dtr_core | met | 2 |
+| load_step_undershoot_codes_hot | at most 150 mV | 149.9 mV | code=0 temp=85 | extracted dtr_core | met | 2 |
+| load_step_undershoot_codes_low_supply | at most 150 mV | 107.3 mV | code=0 vdd=3.135 | extracted dtr_core | met | 2 |
 | activity_codes | -15 to 15 mV | 18.35 mV | code=63 | extracted dtr_core | not met | 2 |
 | mirror_reach | reported | 630.9 mV | nominal | extracted dtr_core | reported | 2 |
 | trimmed_loads | -15 to 15 mV | -1.022 mV | iload=10m | extracted dtr_core | met | 2 |
@@ -206,6 +208,8 @@ These runs failed as a whole:
 | load_step_undershoot_codes | at most 150 mV | 158.8 mV | code=0 | extracted dtr_core | not met | 3 |
 | load_step_overshoot_codes | at most 150 mV | 48.66 mV | code=63 | extracted dtr_core | met | 3 |
 | load_step_recovery_codes | at most 5 us | 0.2475 us | code=0 | extracted dtr_core | met | 3 |
+| load_step_undershoot_codes_hot | at most 150 mV | 158.8 mV | code=0 temp=85 | extracted dtr_core | not met | 3 |
+| load_step_undershoot_codes_low_supply | at most 150 mV | 158.8 mV | code=0 vdd=3.135 | extracted dtr_core | not met | 3 |
 | activity_codes | -15 to 15 mV | 24.65 mV | code=63 | extracted dtr_core | not met | 3 |
 | mirror_reach | reported | 157.9 mV | nominal | extracted dtr_core | reported | 3 |
 | trimmed_loads | -15 to 15 mV | -1.437 mV | iload=10m | extracted dtr_core | met | 3 |
@@ -262,6 +266,8 @@ These runs failed as a whole:
 | load_step_undershoot_codes | at most 150 mV | 114.2 mV | code=0 | extracted dtr_core | met | 4 |
 | load_step_overshoot_codes | at most 150 mV | 53.01 mV | code=63 | extracted dtr_core | met | 4 |
 | load_step_recovery_codes | at most 5 us | 0.2475 us | code=0 | extracted dtr_core | met | 4 |
+| load_step_undershoot_codes_hot | at most 150 mV | 167.1 mV | code=0 temp=85 | extracted dtr_core | not met | 4 |
+| load_step_undershoot_codes_low_supply | at most 150 mV | 114.2 mV | code=0 vdd=3.135 | extracted dtr_core | met | 4 |
 | activity_codes | -15 to 15 mV | 28.16 mV | code=63 | extracted dtr_core | not met | 4 |
 | mirror_reach | reported | 96.52 mV | nominal | extracted dtr_core | reported | 4 |
 | trimmed_loads | -15 to 15 mV | -0.739 mV | iload=10m | extracted dtr_core | met | 4 |
@@ -318,6 +324,8 @@ These runs failed as a whole:
 | load_step_undershoot_codes | at most 150 mV | 156.4 mV | code=0 | extracted dtr_core | not met | 5 |
 | load_step_overshoot_codes | at most 150 mV | 45.55 mV | code=63 | extracted dtr_core | met | 5 |
 | load_step_recovery_codes | at most 5 us | 0.2775 us | code=0 | extracted dtr_core | met | 5 |
+| load_step_undershoot_codes_hot | at most 150 mV | 156.4 mV | code=0 temp=85 | extracted dtr_core | not met | 5 |
+| load_step_undershoot_codes_low_supply | at most 150 mV | 163.9 mV | code=0 vdd=3.135 | extracted dtr_core | not met | 5 |
 | activity_codes | -15 to 15 mV | -22.03 mV | code=0 | extracted dtr_core | not met | 5 |
 | mirror_reach | reported | 616.7 mV | nominal | extracted dtr_core | reported | 5 |
 | trimmed_loads | -15 to 15 mV | -0.667 mV | iload=0.1m | extracted dtr_core | met | 5 |
@@ -374,6 +382,8 @@ These runs failed as a whole:
 | load_step_undershoot_codes | at most 150 mV | 101.7 mV | code=0 | extracted dtr_core | met | 6 |
 | load_step_overshoot_codes | at most 150 mV | 27.41 mV | code=63 | extracted dtr_core | met | 6 |
 | load_step_recovery_codes | at most 5 us | 0.2325 us | code=0 | extracted dtr_core | met | 6 |
+| load_step_undershoot_codes_hot | at most 150 mV | 160 mV | code=0 temp=85 | extracted dtr_core | not met | 6 |
+| load_step_undershoot_codes_low_supply | at most 150 mV | 117.1 mV | code=0 vdd=3.135 | extracted dtr_core | met | 6 |
 | activity_codes | -15 to 15 mV | 17.34 mV | code=63 | extracted dtr_core | not met | 6 |
 | mirror_reach | reported | 683.5 mV | nominal | extracted dtr_core | reported | 6 |
 | trimmed_loads | -15 to 15 mV | -0.77 mV | iload=0.1m | extracted dtr_core | met | 6 |
@@ -430,11 +440,13 @@ These runs failed as a whole:
 | load_step_undershoot_codes | at most 150 mV | 109.5 mV | code=0 | extracted dtr_core | met | 7 |
 | load_step_overshoot_codes | at most 150 mV | 33.62 mV | code=63 | extracted dtr_core | met | 7 |
 | load_step_recovery_codes | at most 5 us | 0.2525 us | code=0 | extracted dtr_core | met | 7 |
+| load_step_undershoot_codes_hot | at most 150 mV | 163.6 mV | code=0 temp=85 | extracted dtr_core | not met | 7 |
+| load_step_undershoot_codes_low_supply | at most 150 mV | 109.5 mV | code=0 vdd=3.135 | extracted dtr_core | met | 7 |
 | activity_codes | -15 to 15 mV | 17.49 mV | code=63 | extracted dtr_core | not met | 7 |
 | mirror_reach | reported | 8.401 mV | nominal | extracted dtr_core | reported | 7 |
 | trimmed_loads | -15 to 15 mV | -0.774 mV | iload=0.1m | extracted dtr_core | met | 7 |
 | wake_time_loads | at most 30 us | 28 us | iload=0.1m | extracted dtr_core | met | 7 |
-| trim_residual_loads | reported |  |  |  | FAILED: not measured: 1 of 2 runs gave no value: at fs_3v135_m40c iload=10m, residual_lsb has no value: its measure found nothing, or it is not one finite real number; see build/crossings/fs_3v135_m40c/spec/wake/fs_3v135_m40c_iload_10m/run.log | 7 |
+| trim_residual_loads | reported | 0.03251 to 0.07068 LSB | iload=0.1m to iload=10m | extracted dtr_core | reported | 7 |
 | pulse_low | reported | -154.3 mV | nominal | extracted dtr_core | reported | 7 |
 | pulse_high | reported | 78.11 mV | nominal | extracted dtr_core | reported | 7 |
 
