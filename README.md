@@ -106,7 +106,7 @@ model/dtr_model.va is a Verilog-A model of the converter, compiled by OpenVAF (`
 
 The model bench (model/model_bench.py, bench "model") runs at each corner. It simulates the core's extraction with the schematic driver and sink through signoff's header and netlist: the load curve at codes 0, 32 and 63 (from a slow exponential ramp of the load up and back down, whose two halves are averaged, since a DC sweep of this loop loses continuation and restarts from zero at many points), all 64 codes at 1 mA, a vdd sweep, the loop gain at 0.1, 1 and 10 mA, a load step, and 9 mA pulses at the clock rate. It fits the driver and sink to a gate sweep of the two blocks alone, the amplifier to the load curves and the vdd sweep, the trim to the 64 codes, and the gate capacitance and tail gain to the loop's crossing frequencies. The slope factor of the pair, the standing tail, the sense filter's time constant, the lead resistor and the driver's bootstrapped and drain capacitances keep their design values. Then it runs the model on the same conditions and on a 400 us record of microcontroller load activity (tests/cases/mcu_activity.csv, written by tests/cases/make_mcu_activity.py beside it: sleep, wake, polling, two compute bursts and a DMA transfer, one line a clock period).
 
-The model holds the static curves within about 1 mV and the rail's mean under clock-rate pulses within 2.3 mV (figures below). Its phase margin reads high, by up to 42 degrees at 10 mA, because it has no mirror pole, so it is not used for stability.
+The model holds the static curves within about 1.2 mV and the rail's mean under clock-rate pulses within 4.4 mV (figures below). Its phase margin reads 4.9 to 39.0 degrees high, most at 10 mA, because it has no mirror pole, and its load-step undershoot is 4.1 to 11.7 mV smaller than the transistors' (figures pm_error_deg and undershoot_error_mv of the model bench at the five corners, same run), so it is not used for stability or for the load step.
 
 ## Logic benches and flow
 

@@ -81,7 +81,7 @@ The last three come from the model bench at tt. Each shows the transistors (loop
 
 ## Model
 
-model/dtr_model.va is a Verilog-A model of the converter, compiled by OpenVAF and written as the circuit's own equations: the pair's tanh into the gate capacitance with the mirror's loss of headroom near vdd, the adaptive tail fed from the driver's Vgs through the sense filter, the trim offset as a share of the tail with a PTAT LSB and the 64 measured code errors, an EKV driver, the sink as K over the driver's current up to its measured maximum, and capacitive feedthrough from vdd. The model bench (model/model_bench.py) fits it at each corner to runs of the core, driver and sink in the same sign-off run, then runs it on the same conditions. The model is good for load regulation (row model_agreement), for trim linearity and for averages under load activity (row model_burst). Its phase margin reads 4 to 42 degrees high, most at 10 mA, and its load-step undershoot is 6 to 14 mV smaller than the transistors' (figures pm_error_deg and undershoot_error_mv of the model bench at the five corners, in the clean-clone run of .ci/run of 25 December 2026 on commit ee8c69b), so the model is not used for stability or for the load step.
+model/dtr_model.va is a Verilog-A model of the converter, compiled by OpenVAF and written as the circuit's own equations: the pair's tanh into the gate capacitance with the mirror's loss of headroom near vdd, the adaptive tail fed from the driver's Vgs through the sense filter, the trim as steered shares of the tail with a PTAT LSB and the 64 measured code errors, an EKV driver, the sink as K over the driver's current up to its measured maximum, and capacitive feedthrough from vdd. The model bench (model/model_bench.py) fits it at each corner to runs of the core, driver and sink in the same sign-off run, then runs it on the same conditions. The model is good for load regulation (row model_agreement), for trim linearity and for averages under load activity (row model_burst). Its phase margin reads 4.9 to 39.0 degrees high, most at 10 mA, and its load-step undershoot is 4.1 to 11.7 mV smaller than the transistors' (figures pm_error_deg and undershoot_error_mv of the model bench at the five corners, in the sign-off run of 25 December 2026 on commit a496258), so the model is not used for stability or for the load step.
 
 ## Results
 
