@@ -75,7 +75,8 @@ clean:
 
 # PLOTS
 # Runs the two benches at tt into their own folders, the load step at code 32 alone, and draws
-# doc/wake.png and doc/loadstep.png, then draws doc/dtr_core.png from the built layout with the Python that carries the klayout module.
+# doc/wake.png and doc/loadstep.png, then draws doc/dtr_core.png from the built layout with the
+# Python that carries the klayout module.
 plots: logic model extracted
 	signoff sim signoff/diptrimrail.toml wake --corner tt --samples 0 --out build/plots/wake
 	signoff sim signoff/diptrimrail.toml loadstep --corner tt --at code=32 --out build/plots/loadstep
@@ -94,8 +95,8 @@ flow:
 	$(PYTHON) flow/run.py
 
 # DATASHEET
-# Curves from runs at tt in build/datasheet, the load step at code 32, and tables from the last whole sign-off run, which the
-# datasheet names by the date of its values file.
+# Curves from runs at tt in build/datasheet, the load step at code 32, and tables from the last
+# whole sign-off run, which the datasheet names by the date of its values file.
 SIGNOFF_VALUES := build/signoff/diptrimrail/spec/values.csv
 SHEET_RUN ?= sign-off run of $(shell date -r $(SIGNOFF_VALUES) '+%-d %B %Y' 2>/dev/null)
 CURVES_RUN ?= datasheet runs at tt of $(shell date '+%-d %B %Y')

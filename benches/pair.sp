@@ -22,6 +22,7 @@ set num_threads=1
 op
 let gmid_light = @m.xcore.xamp.xinn1.msky130_fd_pr__nfet_g5v0d10v5[gm] / @m.xcore.xamp.xinn1.msky130_fd_pr__nfet_g5v0d10v5[id]
 let tail_light_ua = @m.xcore.xamp.xtail.msky130_fd_pr__nfet_g5v0d10v5[id] * 1e6
+let sink_light_ua = @m.xsink.xsink.msky130_fd_pr__pfet_g5v0d10v5[id] * 1e6
 
 * FULL LOAD
 alter iload dc=10m
@@ -30,6 +31,7 @@ let gmid_full = @m.xcore.xamp.xinn1.msky130_fd_pr__nfet_g5v0d10v5[gm] / @m.xcore
 let tail_full_ua = @m.xcore.xamp.xtail.msky130_fd_pr__nfet_g5v0d10v5[id] * 1e6
 let sense_vds_mv = (v(xcore.xreplica.psense) - v(vout)) * 1000
 let mirror_out_ua = @m.xcore.xamp.xlo.msky130_fd_pr__pfet_g5v0d10v5[id] * 1e6
+let sink_full_ua = @m.xsink.xsink.msky130_fd_pr__pfet_g5v0d10v5[id] * 1e6
 
 * INVERSION COEFFICIENT
 * EKV: gm n UT / Id = 2 / (1 + sqrt(1 + 4 IC)), with n from the light-load point taken as weak inversion
@@ -37,6 +39,7 @@ let ratio = gmid_full / op1.gmid_light
 let ic_full = ((2 / ratio - 1)^2 - 1) / 4
 let gmid_light = op1.gmid_light
 let tail_light_ua = op1.tail_light_ua
-print tail_light_ua gmid_light tail_full_ua gmid_full ic_full sense_vds_mv mirror_out_ua
+let sink_light_ua = op1.sink_light_ua
+print tail_light_ua gmid_light tail_full_ua gmid_full ic_full sense_vds_mv mirror_out_ua sink_light_ua sink_full_ua
 .endc
 .end

@@ -38,5 +38,6 @@ if abs(rest - reference) < 0.1
 else
   echo "pulses: the rail starts off regulation"
 end
+wrdata pulses.dat v(vout) v(gate)
 .endc
 .end

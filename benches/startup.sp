@@ -25,5 +25,6 @@ let t = time
 let away = (abs(v(vout) - final) gt 0.015) * (t lt 30u)
 let settle_us = (vecmax(away * t) - enabled) * 1e6
 print settle_us
+wrdata startup.dat v(vout) v(gate) v(en)
 .endc
 .end

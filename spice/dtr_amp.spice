@@ -26,10 +26,11 @@ xinp4 dref inp tail vss sky130_fd_pr__nfet_g5v0d10v5 w=30 l=1 m=2 mult=2 ad=8.7 
 xtail tail ntail vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 m=160 mult=160 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * MIRROR LOAD
-* W/L = 280/4 a side keeps the output saturated with the gate about 0.25 V below a 3.135 V supply at
-* 10 mA; the steered trim DAC holds the mirror at 0.70 of the tail at every code. A wider mirror
-* slows its pole and the rail's recovery from clock-rate load pulses. 16 fingers of 17.5 um, so
-* each side has 8 in each of the two drawn rows.
+* W/L = 280/4 a side; the steered trim DAC holds the mirror at 0.70 of the tail at every code. At
+* 3.135 V and 10 mA the output's Vsd is 97 mV above a probe finger's Vdsat at slow, 8 mV at fs,
+* -40 C, and 13 mV short of it at fs, 85 C (loadreg). A wider mirror slows its pole and the rail's
+* recovery from clock-rate load pulses. 16 fingers of 17.5 um, so each side has 8 in each of the
+* two drawn rows.
 xld dref dref vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=17.5 l=4 m=16 mult=16 ad=5.075 as=5.075 pd=35.58 ps=35.58
 xlo out dref vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=17.5 l=4 m=16 mult=16 ad=5.075 as=5.075 pd=35.58 ps=35.58
 .ends dtr_amp

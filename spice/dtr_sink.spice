@@ -2,8 +2,9 @@
 .subckt dtr_sink vdd vss gate vout ibias
 * LEVEL SHIFT
 * NMOS follower at 1/14 of the driver's width and a PMOS diode at 1/4 of the sink's form a
-* translinear loop with the driver and the sink: Id x Isink = 56 x Ishift^2, so the sink stands at
-* 0.56 uA with 0.1 mA of load and takes over as the driver turns off, with no integrator of its own.
+* translinear loop with the driver and the sink, Id x Isink of about 56 x Ishift^2 by geometry, so
+* the sink takes over as the driver turns off, with no integrator of its own. At tt it stands at
+* 0.82 uA with 0.1 mA of load and 2 nA with 10 mA (make pair, schematic).
 xfol vdd gate sh1 sh1 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 m=6 mult=6 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xdio sgate sgate sh1 sh1 sky130_fd_pr__pfet_g5v0d10v5 w=25 l=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
 * 1 uA from ibias; it also pulls the sink's gate down when the driver turns off

@@ -3,10 +3,10 @@
 * CODE CELLS
 * Unit 1 x 2 um as the tail, so a unit carries 1/160 of the tail. Every cell is steered, to up (the
 * mirror diode, raising vout) when its bit is high and to dn (the output side) when it is low, so
-* the pair sees (2 code - 63) units: an LSB of 1/80 of the tail, about 1.4 mV at 27 C with the
-* pair's measured gm/Id of 17.5 per volt, and the mirror carries 0.70 of the tail at every code.
-* Switches of 1/0.5 um (2/0.5 um for the 32-unit cell, 40 uA at the full-load tail) drop a few mV
-* at 3.3 V gate drive and add little drain capacitance to either side.
+* the pair sees (2 code - 63) units: an LSB of 1/80 of the tail, 1.36 mV at tt (trimdac), and the
+* mirror carries 0.70 of the tail at every code. Switches of 1/0.5 um (2/0.5 um for the 32-unit
+* cell, 31 uA at the 156 uA full-load tail of fast) drop a few mV at 3.3 V gate drive and add
+* little drain capacitance to either side.
 xi5 n5 ntail vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 m=32 mult=32 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xu5 up c5 n5 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xd5 dn c5b n5 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58

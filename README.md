@@ -51,17 +51,17 @@ The project needs these tools on the machine: `signoff` (the sign-off command), 
 
 ## Trim DAC
 
-The trim DAC has six binary cells of 32, 16, 8, 4, 2 and 1 units. A unit is the same 1 x 2 um NMOS as the 160 units of the tail and of the tail diode, so it carries u = T/160 of the tail T. Each cell is steered by its bit: high to the mirror's diode side of the pair (dref, which raises vout), low to the output side (the gate node). No cell is dumped, and there is no fixed cell. The pair's imbalance is then (2 code - 63) u, so codes 31 and 32 straddle zero and one LSB is 2u = T/80: 1.08 mV at slow, 1.36 mV at tt and 1.61 mV at fast (trimdac bench), proportional to absolute temperature.
+The trim DAC has six binary cells of 32, 16, 8, 4, 2 and 1 units. A unit is the same 1 x 2 um NMOS as the 160 units of the tail and of the tail diode, so it carries u = T/160 of the tail T. Each cell is steered by its bit: high to the mirror's diode side of the pair (dref, which raises vout), low to the output side (the gate node). No cell is dumped, and there is no fixed cell. The pair's imbalance is then (2 code - 63) u, so codes 31 and 32 straddle zero and one LSB is 2u = T/80: 1.08 mV at slow, 1.36 mV at tt and 1.61 mV at fast (trimdac bench, sign-off run of 25 December 2026 on commit a496258, extracted core), proportional to absolute temperature.
 
 At balance the PMOS mirror carries 0.5 T + 31.5 u, about 0.70 T, at every code, so its headroom and its pole do not move with the code. The DAC draws 63 units, 0.39 T. The former DAC dumped the unused code cells to vdd and kept a fixed cell of 63 units on the output side, so its mirror carried up to 1.09 T at code 63 and it drew 1.18 T; at fs, 3.135 V, 85 C its load regulation reached 16.0 mV at code 63.
 
-Two things still move with the code. At codes 0 and 63 the pair's halves split 0.30 and 0.70 of the tail, which lowers its transconductance to about 0.85 of the mid-code value. The code's net current, (2 code - 63) u, is added to the gate's slew in one direction and taken from it in the other, so a part trimmed to an end code pulls the gate up with 0.61 T at code 0 and down with 0.61 T at code 63. The loop rows therefore run at codes 0 and 63 as well as at 32. Under clock-rate load pulses this moves the rail's average by -23 mV at code 0 and +28 mV at code 63 at the worst corners, against 15 mV, which stays open in signoff/pending (design failure notes).
+Two things still move with the code. At codes 0 and 63 the pair's halves split 0.30 and 0.70 of the tail, which lowers its transconductance to about 0.85 of the mid-code value. The code's net current, (2 code - 63) u, is added to the gate's slew in one direction and taken from it in the other, so a part trimmed to an end code pulls the gate up with 0.61 T at code 0 and down with 0.61 T at code 63. The loop rows therefore run at codes 0 and 63 as well as at 32. Under clock-rate load pulses this moves the rail's average by -23 mV at code 0 and +28 mV at code 63 at the worst corners (pulses bench, same run, extracted core), against 15 mV, which stays open in signoff/pending (design failure notes).
 
 Each cell has two 5 V switches of 1/0.5 um (2/0.5 um for the 32-unit cell), driven from the up-shifters' complementary outputs. While en is low the up-shifters force every code line low, so every cell feeds the output side and each wake starts from code 0 until the logic's reset code reaches the shifters.
 
 ## Adaptive bias
 
-The amplifier's tail is a standing 1.5 uA plus a share of the load current. A sense copy of the driver, one 14 um finger beside the driver's 84 fingers of 20 um with its body on vout in deep n-well as the driver's, carries 1/120 of the load, and a PMOS mirror of 5 to 12 feeds it into the tail diode, so the tail gains Iload/50 when the sense device has the driver's Vds. Its drain sits a PMOS Vsg below vdd, so at 3.135 V it has less Vds than the driver and carries less than its share; at slow and 10 mA it is left with 73 mV and works in triode. The mirror ratio was chosen for the hot, low-supply crossings, where that loss costs the most. The trim DAC's cells mirror the same tail diode, so each trim step stays a fixed share of the tail at every load.
+The amplifier's tail is a standing 1.5 uA plus a share of the load current. A sense copy of the driver, one 14 um finger beside the driver's 84 fingers of 20 um with its body on vout in deep n-well as the driver's, carries 1/120 of the load, and a PMOS mirror of 5 to 12 feeds it into the tail diode, so the tail gains Iload/50 when the sense device has the driver's Vds. Its drain sits a PMOS Vsg below vdd, so at 3.135 V it has less Vds than the driver and carries less than its share; at slow and 10 mA it is left with 73 mV and works in triode (`make pair`, schematic). The mirror ratio was chosen for the hot, low-supply crossings, where that loss costs the most. The trim DAC's cells mirror the same tail diode, so each trim step stays a fixed share of the tail at every load.
 
 The input pair (W/L = 240 a side) stays in weak inversion at the full-load tail at every corner. Its operating point, from `make pair` (schematic, code 32), with the inversion coefficient estimated from the EKV relation and the slope factor taken from the 0.1 mA point:
 
@@ -73,7 +73,7 @@ The input pair (W/L = 240 a side) stays in weak inversion at the full-load tail 
 | fs, 3.135 V, -40 C | 2.73 uA | 25.2 /V | 108.4 uA | 24.4 /V | 0.034 | 187 mV |
 | ss, 3.135 V, -40 C, passives low | 2.67 uA | 25.3 /V | 77.6 uA | 25.1 /V | 0.005 | 73 mV |
 
-The mirror's output carries 92.2 uA of the 132.1 uA tail at tt and 10 mA, 0.70 of it, as the steered DAC intends.
+In the same run the mirror's output carries 92.2 uA of the 132.1 uA tail at tt and 10 mA, 0.70 of it, as the steered DAC intends, and the sink stands at 0.79 to 0.92 uA with 0.1 mA of load, above the plan's 0.5 uA budget for it, and near 2 nA with 10 mA.
 
 The sense copy's gate is not tied to the driver's gate. It is fed through 1 Mohm of high-resistance poly (500 squares of 0.35 um xhigh_po) and held to vout by 0.5 pF of MIM, so the sense device sees the driver's gate-to-source voltage low-passed with a 0.5 us time constant, two periods of the 4 MHz clock. The tail therefore follows the driver's Vgs averaged over a few clock periods, not each pulse. Since the sense current is convex in Vgs, under 1 to 10 mA pulses the tail stands at the level of a load below the average load. With the gate tied directly, as first built, each release of a clock-rate load pulse took the tail away just when the amplifier had to pull the gate down, so the gate rose faster than it fell and the rail's average under 1 to 10 mA pulses sat 73 to 99 mV above vref (benches/activity.sp, schematic, tt, slow and fast). With the filter and the present tail gain the average sits between 6.8 mV below and 1.3 mV above vref at the five sign-off corners and 11.0 mV below at ss, 3.135 V, 85 C (activity rows, sign-off run of 25 December 2026 on commit a496258, extracted core). The rest of that error comes from the gate's slew during the dip of each pulse, when the input pair is driven past its linear range.
 
@@ -176,7 +176,7 @@ Rows of our own, from the design reviews and the crossings:
 | rst_n release, supply minus gate | 100 to 220 mV | 110.6 to 161.1 mV | railgood, fs at 3.135 V and -40 C to fast |
 | loop gain at 100 Hz, reported | | 31.8 to 47.0 dB | stability, every corner and load at code 32 |
 
-The thinnest margins on rows that are met are the load-step undershoot at fast and code 0 (0.07 mV), the trim range up at slow (1.95 mV), the phase margin at ss, -40 C with passives low and code 63 (2.6 degrees) and the activity average at ss, 3.135 V and 85 C (4.0 mV). The three unmet rows share one cause, the code's net trim current in the gate's slew, and stand in signoff/pending with their attempts in doc/failures.md. The mirror's reach is thin at the fs corner: 8.4 mV of Vsd above the probe's Vdsat at -40 C, and -13.5 mV at 85 C (loadreg at fs, 3.135 V, 85 C, same run), where the loop gain at code 63 and 10 mA is 23.9 dB; load regulation there is still 7.0 mV. Against the plan's budgets, which are design targets and not limits, the loop gain falls to 31.8 dB at code 32 against at least 46 dB, the load regulation is 7.72 mV at fast against 3 mV, and the mirror's Vsd misses its Vdsat plus 50 mV at fs, 3.135 V. The power-down current is 1.14 uA against 1 uA, with the bench's 1 uA bias counted in it.
+The thinnest margins on rows that are met are the load-step undershoot at fast and code 0 (0.07 mV), the trim range up at slow (1.95 mV), the phase margin at ss, -40 C with passives low and code 63 (2.6 degrees) and the activity average at ss, 3.135 V and 85 C (4.0 mV). The three unmet rows share one cause, the code's net trim current in the gate's slew, and stand in signoff/pending with their attempts in doc/failures.md. The mirror's reach is thin at the fs corner: 8.4 mV of Vsd above the probe's Vdsat at -40 C, and -13.5 mV at 85 C (loadreg at fs, 3.135 V, 85 C, same run), where the loop gain at code 63 and 10 mA is 23.9 dB; load regulation there is still 7.0 mV. Against the plan's budgets, which are design targets and not limits, the loop gain falls to 31.8 dB at code 32 against at least 46 dB, the load regulation is 7.72 mV at fast against 3 mV, and the mirror's Vsd misses its Vdsat plus 50 mV at fs, 3.135 V. The power-down current is 1.14 uA against 1 uA, with the bench's 1 uA bias counted in it, and the sink's standing current at 0.1 mA is 0.79 to 0.92 uA against 0.5 uA (`make pair`, schematic).
 
 Model, logic and flow, from the same run:
 

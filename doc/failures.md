@@ -125,3 +125,8 @@ Each note gives the case that failed, its cause and the fix. Figures are from th
 ## Residual not measured at fs, 3.135 V, -40 C and 10 mA (wake)
 - scripts/wake_measure.py reads the rail three times, 4 clocks apart, before each strobe and extrapolates a geometric settle. At fs, 3.135 V, -40 C and 10 mA the rail rose by 0.1 mV and fell back over the 2 us before the first trial while the tail settled, so the second move was 3.8 times the first and the script printed no residual.
 - The script now takes the three points again 2 clocks apart when the 4-clock moves do not settle, and counts a move as settling only when the ratio of two moves is below 0.95, so a steady slew still fails. The residual there is 0.071 LSB; the other 19 wake records of that run gave the same figures as before. A test with a slow hump before the first strobe holds the new case.
+
+## Model bench voided at slow by the sense resistor's overflow (model bench, steered DAC)
+- With the steered DAC the model bench's DC load sweeps at slow printed an overflow of the sense filter's xhigh_po body during gmin stepping at a point where continuation failed, which voids the run (`signoff sim signoff/diptrimrail.toml model --corner slow`, extracted core). Under the hs compatibility mode that signoff sets for the kit, about 250 points of the bench's sweeps restart from zero; the same deck run without that mode restarts about 10.
+- Tried: source stepping alone (11 points lost in both sweep directions at slow, and the load-curve fit at tt moved from 0.33 to 0.77 mV), a 1 Tohm shunt on every node (slow cleared, 21 points lost at tt), more iterations a point and finer steps (no fewer restarts).
+- Fixed by taking the load curves from a transient: an exponential ramp of the load from 0.1 to 10 mA over 400 us and back, read at the sweep's points, with the two halves averaged to cancel the loop's lag. At slow and tt the averaged curve lies within 0.05 mV of the DC sweep's converged points, and each curve takes about 2 s. The vdd sweep stays a DC sweep run both ways.
