@@ -107,7 +107,7 @@ datasheet: logic model extracted
 	test -s $(SIGNOFF_VALUES)
 	signoff sim signoff/diptrimrail.toml wake --corner tt --samples 0 -j 2 --out $(SHEET_OUT)/wake
 	signoff sim signoff/diptrimrail.toml loadstep --corner tt --at code=32 -j 2 --out $(SHEET_OUT)/loadstep
-	signoff sim signoff/diptrimrail.toml activity --corner tt -j 2 --out $(SHEET_OUT)/activity
+	signoff sim signoff/diptrimrail.toml activity --corner tt --at iload=1m -j 2 --out $(SHEET_OUT)/activity
 	signoff sim signoff/diptrimrail.toml psrr --corner tt -j 2 --out $(SHEET_OUT)/psrr
 	signoff sim signoff/diptrimrail.toml model --corner tt -j 2 --out $(SHEET_OUT)/model
 	signoff sim signoff/diptrimrail.toml stability --corner tt --at iload=0.1m,0.2m,0.5m,1m,2m,5m,10m \
@@ -116,7 +116,7 @@ datasheet: logic model extracted
 		--wake $(SHEET_OUT)/wake/spec/wake/tt/wake.dat \
 		--loadstep $(SHEET_OUT)/loadstep/spec/loadstep/tt_code_32.0/loadstep.dat
 	$(PYTHON) scripts/plot_datasheet.py --out $(DOC) \
-		--activity $(SHEET_OUT)/activity/spec/activity/tt/activity.dat \
+		--activity $(SHEET_OUT)/activity/spec/activity/tt_iload_1m/activity.dat \
 		--psrr $(SHEET_OUT)/psrr/spec/psrr/tt/psrr.dat \
 		--stability $(SHEET_OUT)/stability/spec \
 		--loadreg $(SHEET_OUT)/model/spec/model/tt/loadreg.csv \

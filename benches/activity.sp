@@ -14,7 +14,7 @@ xren ens en vss sky130_fd_pr__res_high_po w=1.41 l=3.13
 * LOGIC ACTIVITY
 * 9 mA on top of the 1 mA load for each clock period from 31 us, 2 ns after the rising clock edge.
 * The wake-up limit puts ready before 31 us, and the bench checks that it was.
-iact vload vss pulse(0 9m 31.002u 2n 2n {pulse_ns*1n} 250n)
+iact vload vss pulse(0 {10m-iload} 31.002u 2n 2n {pulse_ns*1n} 250n)
 
 .control
 set num_threads=1

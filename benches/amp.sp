@@ -7,6 +7,10 @@ vss vss 0 0
 .include benches/inc/loop.sp
 vensrc ens 0 {vdd}
 
+* ARMING
+* Unarmed: at DC the plate carries no current into the gate
+varm arm 0 0
+
 * FEEDBACK HELD LOW
 * The feedback input sits 50 mV under the reference, so the amplifier drives the gate to its top,
 * while the driver carries the full 10 mA and the tail is at its full-load value.

@@ -6,6 +6,11 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 .include benches/inc/loop.sp
 vensrc ens 0 {vdd}
+
+* ARMING
+* Unarmed: at DC the plate carries no current into the gate, and with codes 0 and 63 held
+* without their trimmed offset the rail would sit near the kick's threshold
+varm arm 0 0
 vfb fb vout 0
 
 * LOAD

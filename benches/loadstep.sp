@@ -1,15 +1,24 @@
-dtr loadstep: 1 to 10 mA and back in 100 ns
+dtr loadstep: from the base load to 10 mA and back in 100 ns
 .include spice/dtr_core.spice
-.param vdd=3.3 vref=1.8 code=32
+.param vdd=3.3 vref=1.8 code=32 ilow=1m
 
 vdd vdd 0 {vdd}
 vss vss 0 0
 .include benches/inc/loop.sp
 vensrc ens 0 {vdd}
-vfb fb vout 0
+
+* ARMING
+* As ready arms it in a part, once the loop has settled, so the boost starts with an empty plate
+varm arm 0 pwl(0 0 1u 0 1.01u {vdd})
+* TRIMMED OFFSET
+* A part trimmed to this code has the amplifier offset that the code cancels, (code - 31.5) steps
+* of 1.39 mV at 27 C, proportional to absolute temperature (the rail's shift per code in the
+* loadstep bench at tt from 0.1 mA, extracted core, without this source). The bench adds it, so
+* the rail sits at vref as in a trimmed part and the gate boost's threshold lies where it lies there.
+bfb fb vout v={(code-31.5)*1.39e-3*(temper+273.15)/300.15}
 
 * LOAD STEP
-iload vout vss pwl(0 1m 5u 1m 5.1u 10m 20u 10m 20.1u 1m)
+iload vout vss pwl(0 {ilow} 5u {ilow} 5.1u 10m 20u 10m 20.1u {ilow})
 
 * START
 * The operating point is found by source stepping alone: gmin stepping can end on the off state

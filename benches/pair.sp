@@ -6,6 +6,10 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 .include benches/inc/loop.sp
 vensrc ens 0 {vdd}
+
+* ARMING
+* Unarmed: at DC the plate carries no current into the gate
+varm arm 0 0
 vfb fb vout 0
 iload vout vss 0.1m
 

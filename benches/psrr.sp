@@ -6,6 +6,10 @@ vdd vdd 0 dc {vdd} ac 1
 vss vss 0 0
 .include benches/inc/loop.sp
 vensrc ens 0 {vdd}
+
+* ARMING
+* Armed and at rest, as after ready
+varm arm 0 {vdd}
 vfb fb vout 0
 iload vout vss 5m
 

@@ -8,6 +8,10 @@ vss vss 0 0
 vfb fb vout 0
 vensrc ens 0 pwl(0 0 1u 0 1.005u {vdd})
 
+* ARMING
+* Unarmed, as before ready
+varm arm 0 0
+
 * TAIL BOOST
 xrailgood vdd vss en vout gate ibias ntail rst_n dtr_railgood
 xrstload rst_n vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5

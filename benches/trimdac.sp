@@ -6,6 +6,10 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 .include benches/inc/loop.sp
 vensrc ens 0 {vdd}
+
+* ARMING
+* Unarmed: the codes swept here put the rail up to some 45 mV from vref, past the kick's threshold
+varm arm 0 0
 vfb fb vout 0
 iload vout vss 1m
 

@@ -335,3 +335,210 @@ The landed design was reviewed again after the model, the logic and the drawn co
      - minor
      - 16 fingers of 17.5/4 um a side, 8 in each of the two rows, interleaved ABBA over BAAB.
      - Measured from the GDS of ``make layout``: both sides of the mirror, both sides of the pair and every DAC cell centred to 0.000 um in x and y.
+
+Review of the gate boost
+------------------------
+
+The gate boost was read three times by fresh reviewers, each with only the specification and the README's description of the boost at the time, and each worked its cases by hand and with behavioural models of its own, with no transistor simulation. The first read the design with a fixed 10 uA return, armed by en. The second read it armed by ready, with the start-up tail boost raised to 8 uA. The third read it with the overshoot drain and the return of a 32nd of the tail. Their findings are below as G, H and J. Figures in the last columns are from the sign-off run of ``signoff run signoff/diptrimrail.toml`` of 25 December 2026 with the final boost (extracted core, the boost from its netlist), unless they name another run; the scratch runs are copies of the sign-off decks with the boost changed, on the extracted core.
+
+First reading
+~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by, and result
+   * - G1
+     - Below about 1 mA the 10 uA return exceeds what the amplifier can source at the threshold (about 0.42 of a 3 uA tail), so after a firing the return could pull the rail back through the threshold and set off a cycle of firings.
+     - high
+     - Confirmed on the transistors after a burst of 20 pulses from 0.1 mA (rail between 1.748 and 1.823 V for 20 us at ss, -40 C with passives low). The return is now a 32nd of the tail, in weak inversion, and an overshoot comparator drains the plate.
+     - Row blip_settle: 48.3 mV with the 10 uA return (``signoff sim signoff/diptrimrail.toml blip --corner ss_3v135_m40c_rclow,tt,fast``), 8.5 mV at most with the final boost over the five corners, one and twenty pulses from 0.05, 0.1 and 0.5 mA, against 15 mV.
+   * - G2
+     - Armed by en, the boost fires during the start-up ramp and under trial codes of the search at 0.1 mA, and the comparator then samples a moving rail.
+     - high
+     - The boost is armed by ready through an up-shifter in dtr_top, and held off with its plate at 0 V until then.
+     - Rows trim_residual (0.054 LSB worst), trim_residual_hot (0.042 LSB), trimmed_loads (-0.90 to -0.02 mV). Armed by en, the sign-off run read 10.6 LSB for trim_residual_hot and no residual at ss, -40 C with passives low.
+   * - G3
+     - After a short pulse the kick's charge is still on the gate when the load drops, so the rail overshoots.
+     - high / medium
+     - The overshoot drain takes the charge back once the rail is 51 to 80 mV above vref.
+     - Stretch row blip_high: 122 to 167 mV after one or twenty 50 ns pulses with 10 ns edges from 0.05 to 0.5 mA (355 mV with the slow return and no drain, scratch runs). Stretch row blip_low: -125 to -405 mV. The step rows with the specification's 100 ns edges are met (below).
+   * - G4
+     - The kick is a fixed 4.4 pC, more than a 0.1 to 1 mA step needs, so the rail could overshoot after it.
+     - medium
+     - None needed at the points run. No row holds it.
+     - A 0.1 to 0.5 mA step in 100 ns at six points (tt and slow at 85 C at code 32, fast and ss, -40 C with passives low at code 0, fs at code 63, slow at code 0) dipped the rail 46 to 76 mV and lifted it at most 0.1 mV above its level before the step (scratch runs with the first boost).
+   * - G5
+     - The pair sits in moderate inversion, so the threshold is not n UT ln 2.5, and a low threshold could fire at balance once mismatch and the rail's static error are added.
+     - medium / high
+     - The thresholds are measured and held by rows between 20 and 100 mV. A wider pair and mirror cut the spread from 6.05 to 3.55 mV sigma at tt but let the sag after a release set off cycles, so they were not kept.
+     - Rows boost_threshold (42.4 to 65.5 mV) and boost_threshold_mismatch (32.7 to 78.7 mV over 30 samples at each of tt, slow and fast). The rail's static error after trim in the same run is at most 7.7 mV of load regulation plus 2.7 mV of trimmed output with mismatch.
+   * - G6
+     - After a release to 0.1 mA the rail sags near the threshold, which could fire the kick after every release.
+     - medium
+     - Confirmed at code 0 at fast and at ss, -40 C: the kick fires on the sag and the slow return then leaves the rail about 10 mV low for some 10 us.
+     - Row load_step_recovery_light: 6.19 us at fast and 5.35 us at ss, -40 C at code 0, unmet and in signoff/pending; 0.81 to 1.45 us elsewhere. Row load_step_recovery_light_mismatch: at most 1.35 us over 10 samples at each of tt, slow and fast at code 32.
+   * - G7
+     - Under clock-rate pulses the kick cannot return within a 250 ns period, so after the first pulse it is spent and the dips deepen.
+     - medium
+     - The drain now returns each kick on the rise after its pulse. The average from 0.1 mA is still not held.
+     - Rows activity_codes_light (-45.2 to +6.4 mV) and activity_mean_light (-23.2 to -6.9 mV), unmet and in signoff/pending. From 1 mA, activity_codes is met (-14.2 to +8.3 mV) and left signoff/pending.
+   * - G8
+     - pb falls only to the comparator's tail node, so the kick PMOS gets about 2.2 V of drive and k could take 30 to 80 ns to rise.
+     - medium / low
+     - None: k rose from 0 to 2.97 V in 18 ns at fast and code 0 (scratch run with the plate probed). No row measures the rise itself.
+     - Rows load_step_undershoot_light_hot (132.0 mV) and load_step_undershoot_light_low_supply (122.0 mV).
+   * - G9
+     - The comparator adds 8 uA always, and the return more whenever pb is low.
+     - low / medium
+     - None: the quiescent current stays inside its limit with both comparators.
+     - Row quiescent: 32.1 uA at tt, against 60 uA.
+   * - G10
+     - At power-down the clear switch dumps the plate and couples about -0.19 V onto the gate; at en rising the boost fired on the empty rail.
+     - low
+     - The arming of G2 holds k at 0 V from en low until ready, so en rising no longer fires the boost.
+     - Rows power_down (1.14 uA) and power_down_cut (1.19 uA) include the boost.
+   * - G11
+     - The plate moves the gate's load between states.
+     - low
+     - At rest the weak-inversion return holds the plate at 0 V through a few kohm at 10 mA. With a return in moderate inversion (about 28 kohm) the phase margin fell to 60.2 degrees (scratch runs).
+     - Rows phase_margin (61.8 degrees lowest) and phase_margin_codes (64.5 degrees lowest), with the boost armed at rest. No row measures the margin while the plate is returning.
+   * - G12
+     - With k held at vdd, vdd ripple reaches the gate; a firing kicks vref through the pair's Cgd; the held-code benches add an ideal offset; the model's agreement rows are static.
+     - low
+     - The held-code benches keep the ideal offset, stated in each deck, because the trim DAC's offset depends on the part's own mismatch. The model bench compares the step from 0.1 mA.
+     - Stretch row supply_rejection: 41.8 dB lowest, boost armed at rest. The vref kick of a firing is not measured.
+
+Second reading
+~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by, and result
+   * - H1
+     - Under activity from light load the rail's average sits inside the trip band, and at the end of a burst the 10 uA return drags the gate down faster than the 3 uA tail can follow.
+     - high
+     - As G1.
+     - Row blip_settle, as G1. A rail held for long at the trip point by a code offset was not run.
+   * - H2
+     - If ready falls while the part runs, the clear switch empties the plate in a few ns and steps the gate down.
+     - high if ready can fall
+     - None: ready falls only with rst_n, which dtr_railgood asserts again only when en falls or the rail falls below its low trip of about 1.25 V, so the rail has already collapsed. Kept as drawn.
+     - Not run.
+   * - H3
+     - On a quick re-wake the arming could be stale, or dtr_railgood could release at once with the rail still up.
+     - high
+     - The up-shifter forces ready_hv low while en is low, and the logic's ready is cleared by rst_n, which dtr_railgood holds low while en is low, so the boost is never armed through a ramp. The release of dtr_railgood on a re-wake with the rail still up is its behaviour before the boost, left to the work on integration.
+     - Not run: no bench pulses en low for 0.1 to 10 us.
+   * - H4
+     - With en low and the rail still up, the new up-shifter could draw current.
+     - medium
+     - None: its set and reset legs each have an NMOS gated by the shifter's enable in series, as in every up-shifter.
+     - Rows power_down and power_down_cut as G10. The rail is not held up in those benches.
+   * - H5
+     - No boost before ready; the arming passes the up-shifter after ready.
+     - medium
+     - None: the load is held during the search, and the up-shifter's delay is under 2 ns.
+     - Row shifter_up_rise: 0.87 to 1.59 ns.
+   * - H6
+     - The 8 uA start-up tail boost could cut the phase margin and ring the rail at the first trial.
+     - medium
+     - None: the first trial waits 12 clocks.
+     - Rows trim_residual (0.054 LSB worst) and stretch row trim_residual_loads (at most 0.45 LSB, tt at 0.1 mA). The margin while the start-up boost is on is not measured.
+   * - H7
+     - Without a clock, or with a code held through the ramp, ready never comes.
+     - medium
+     - None: the code lines are forced low while en is low (D1), and the rail detector's trip of 1.35 to 1.42 V lies far below vref less the code's reach. A missing clock is a case for the integration section.
+     - Row railgood_rail: 1.345 to 1.416 V. A missing clock is not run.
+   * - H8
+     - The rows may not cover their claims: threshold tails beyond 30 samples, a burst, a release.
+     - medium
+     - The blip bench runs bursts of 20 pulses. The recovery rows take the later of the two edges, so they include the release.
+     - At slow the dip threshold's mean less 4.5 sigma is 16.6 mV, above the static error of the sign-off run (G5).
+   * - H9
+     - The wake time was quoted at slow only.
+     - low
+     - None: the wake rows run at every corner and at 0.1, 1 and 10 mA.
+     - Rows wake_time (26.5 us) and wake_time_loads (26.25 us).
+
+Third reading
+~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by, and result
+   * - J1
+     - The kick over-delivers, the drain empties the plate while the load is still high, and the two could chase each other through a step.
+     - high
+     - None needed at the points run: the reviewer took the gate at 6 pF, where it has 7.5 pF of plates behind the lead resistor and the driver's own capacitance.
+     - Step rows from 0.1 mA: undershoot 68.4 to 132.0 mV, overshoot 56.9 to 104.2 mV. The number of firings in a step is not counted.
+   * - J2
+     - At 10 mA a part at its limits (rail 15 mV low from trim, 10 mV from regulation) could sit near the dip threshold, and ripple could fire the kick.
+     - high
+     - None: in the sign-off run the rail's static error is at most 7.7 plus 2.7 mV, against a lowest threshold of 32.7 mV.
+     - Rows boost_threshold_mismatch and load_regulation (7.72 mV). No bench displaces the rail at 10 mA.
+   * - J3
+     - With the drain, the kick fires on every pulse of a burst, not once.
+     - medium
+     - The description was corrected.
+     - Row blip_settle, as G1.
+   * - J4
+     - A plate left partly charged weakens the next kick, for a step that follows a pulse.
+     - medium
+     - None needed at the points run.
+     - A 50 ns pulse 1 or 3 us before the step: dips of 72 to 143 mV from 0.1 mA and 52 to 85 mV from 1 mA (scratch runs of the final boost at six and five points). No row holds it.
+   * - J5
+     - The rail sits low while the plate empties.
+     - low / medium
+     - As G6.
+     - Row load_step_recovery_light, as G6.
+   * - J6
+     - The stability bench sees the plate at rest, not while it returns.
+     - low / medium
+     - As G11.
+     - Not run.
+   * - J7
+     - The drain could be on at balance.
+     - low
+     - None: its lowest trip point with mismatch is 38.5 mV above vref.
+     - Rows boost_drain_threshold (51.2 to 80.1 mV) and boost_drain_threshold_mismatch (38.5 to 91.6 mV).
+   * - J8
+     - Intermediate steps, repeated steps and comparator delay have no row.
+     - low
+     - None.
+     - Not run.
+
+Cases of this landing
+---------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by, and result
+   * - R16
+     - After a wake at 0.1 mA, a 0.1 to 10 mA step in 100 ns dipped the rail 258 to 412 mV over the five corners and at 85 C, because the 3 uA tail and its filtered boost left the gate to fall with the rail and then slew at about 0.5 V/us.
+     - blocker
+     - dtr_boost: a comparator 33 to 79 mV below vref kicks 4.4 pC from vdd into the gate through a 1.5 pF plate, a second comparator drains the plate when the rail is high, and a return of a 32nd of the tail empties it otherwise; armed from ready (README, gate boost). The tail's share stays at Iload/50, because a smaller share raised the overshoot from 0.1 mA.
+     - Rows load_step_undershoot_light (68.4 to 122.6 mV), load_step_overshoot_light (56.9 to 104.2 mV), load_step_undershoot_light_hot (132.0 mV) and load_step_undershoot_light_low_supply (122.0 mV), met at the five corners and codes 0, 32 and 63. Row load_step_recovery_light: 0.81 to 6.19 us, unmet at code 0 at fast and at ss, -40 C (G6). From 1 mA the undershoot fell from 123.2 to 83.0 mV at fast, the rows load_step_undershoot_codes_hot (86.4 mV) and load_step_undershoot_codes_low_supply (84.4 mV) left signoff/pending, and so did activity_codes (-14.2 to +8.3 mV). The average under clock-rate pulses from 0.1 mA is not met (G7).

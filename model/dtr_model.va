@@ -1,4 +1,4 @@
-// Macro-model of the converter: error amplifier, adaptive tail, trim, driver and sink.
+// Macro-model of the converter: error amplifier, adaptive tail, trim, driver, sink and gate boost.
 `include "constants.vams"
 `include "disciplines.vams"
 
@@ -6,7 +6,7 @@ module dtr_model(vdd, vss, vref, vout, gate, c5, c4, c3, c2, c1, c0);
     inout vdd, vss, vref, vout, gate;
     input c5, c4, c3, c2, c1, c0;
     electrical vdd, vss, vref, vout, gate, c5, c4, c3, c2, c1, c0;
-    electrical plate, sense;
+    electrical plate, sense, verdict, overshoot, kick;
 
     // CODE INPUTS
     parameter real vbit = 1.8 from (0:inf);
@@ -26,7 +26,7 @@ module dtr_model(vdd, vss, vref, vout, gate, c5, c4, c3, c2, c1, c0);
     // TRIM
     parameter real kdac = 0.39375 from [0:inf);    // the six cells together, 63 of the tail's 160 units
     parameter real vos0 = 0.0;                     // offset between codes 31 and 32
-    parameter real lsb300 = 1.3e-3;                // LSB at 300.15 K, proportional to absolute temperature
+    parameter real kstep = 0.0125 from [0:inf);    // share of the tail steered per code, 2 of its 160 units
     parameter real e0 = 0, e1 = 0, e2 = 0, e3 = 0, e4 = 0, e5 = 0, e6 = 0, e7 = 0;
     parameter real e8 = 0, e9 = 0, e10 = 0, e11 = 0, e12 = 0, e13 = 0, e14 = 0, e15 = 0;
     parameter real e16 = 0, e17 = 0, e18 = 0, e19 = 0, e20 = 0, e21 = 0, e22 = 0, e23 = 0;
@@ -58,9 +58,29 @@ module dtr_model(vdd, vss, vref, vout, gate, c5, c4, c3, c2, c1, c0);
     parameter real cgd = 0.2e-12 from [0:inf);     // Cgd, feedthrough from vdd
     parameter real cw = 0.1e-12 from [0:inf);      // wiring and mirror drain to vss
 
+    // GATE BOOST
+    // The top arms the boost with ready once the search has ended. The model has no ready input,
+    // so armed stands in for it, and it is off by default, as during a search.
+    parameter integer armed = 0 from [0:1];
+    parameter real nboost = 2.2 from (0:inf);      // comparator pair slope factor
+    parameter real vswitch = 1e-3 from (0:inf);    // comparator input span from off to on, at DC
+    parameter real tcompare = 5e-9 from (0:inf);   // comparator output's full swing at full overdrive
+    parameter real onset = 0.3 from [0:1);         // share of either swing before the kick's PMOS or the drain conducts
+    parameter real ckick = 1.47e-12 from [0:inf);  // kick capacitor, 27 x 27 um of MIM
+    parameter real rkick = 4e3 from (0:inf);       // kick node's pull-up with the comparator fully over
+    parameter real kreturn = 0.03125 from [0:inf); // return sink's share of the tail, 5 of its 160 units
+    parameter real vreturn = 0.1 from (0:inf);     // span of the return sink's triode region at 0 V
+    parameter real vdrain = 0.065 from (0:inf);    // rail above vref at which the drain turns on
+    parameter real tdrain = 5e-9 from (0:inf);     // overshoot comparator output's full swing at full overdrive
+    parameter real rdrain = 2e3 from (0:inf);      // kick node's pull-down with the drain fully on
+
+    // BENCH
+    parameter real vfeedback = 0.0;                // held-code benches' source from vout to the feedback input
+
     real ut, vds, vgs, vsense, idrive, ihead, itail;
-    real bits5, bits4, bits3, bits2, bits1, bits0, code, error, lsb, vos;
+    real bits5, bits4, bits3, bits2, bits1, bits0, code, error;
     real x, vlin, headroom, reach, lift, trim, up, down, leak, igate, isink;
+    real threshold, overdrive, swing, firing, excess, turn, draining;
     integer whole;
 
     analog function real ekv;
@@ -72,6 +92,17 @@ module dtr_model(vdd, vss, vref, vout, gate, c5, c4, c3, c2, c1, c0);
                 ekv = is * arg * arg;
             else
                 ekv = is * pow(ln(1 + exp(arg)), 2);
+        end
+    endfunction
+
+    analog function real softplus;
+        input v;
+        real v;
+        begin
+            if (v > 40)
+                softplus = v;
+            else
+                softplus = ln(1 + exp(v));
         end
     endfunction
 
@@ -116,10 +147,6 @@ module dtr_model(vdd, vss, vref, vout, gate, c5, c4, c3, c2, c1, c0);
             60: error = e60; 61: error = e61; 62: error = e62; default: error = e63;
         endcase
 
-        // TRIM OFFSET
-        lsb = lsb300 * $temperature / 300.15;
-        vos = vos0 + lsb * (code - 31.5 + error);
-
         // DRIVER AND SINK
         // The drain factor reads vdd - vout no lower than zero. Below it the factor would pass
         // through zero, an operating point with vout above vdd and the gate left anywhere.
@@ -141,15 +168,16 @@ module dtr_model(vdd, vss, vref, vout, gate, c5, c4, c3, c2, c1, c0);
         // PAIR INTO THE GATE
         // The trim cells are shares of the tail, steered by their bits: the up cells' current
         // reaches the gate through the mirror, so a mirror out of saturation loses that part,
-        // while the down cells pull the gate directly.
+        // while the down cells pull the gate directly. A code's offset in volts is its share
+        // times vlin, so the LSB follows the tail.
         vlin = 2 * n * ut * sqrt(1 + itail / ispec);
-        x = tanh((V(vref, vss) - V(vout, vss)) / vlin);
+        x = tanh((V(vref, vss) - V(vout, vss) - vfeedback) / vlin);
         headroom = V(vdd, gate) - vreach;
         reach = vsmooth * ln(1 + exp(min(headroom / vsmooth, 40.0)));
         if (headroom / vsmooth > 40.0)
             reach = headroom;
         lift = tanh(reach / vsat);
-        trim = vos / (2 * n * ut);
+        trim = vos0 / (2 * n * ut) + kstep * (code - 31.5 + error);
         up = (kdac + trim) / 2;
         down = (kdac - trim) / 2;
         leak = ileak + kleak * (code - 31.5) / 31.5;
@@ -164,5 +192,37 @@ module dtr_model(vdd, vss, vref, vout, gate, c5, c4, c3, c2, c1, c0);
         I(gate, vout) <+ ddt(cgv * V(gate, vout));
         I(gate, vdd) <+ ddt(cgd * V(gate, vdd));
         I(gate, vss) <+ ddt(cw * V(gate, vss));
+
+        // GATE BOOST
+        // The comparator's 5:2 pair turns over n UT ln 2.5 below vref. Its output, verdict, runs from
+        // 0 (kick off) to 1 V (on) and slews at the pair's net current into its own capacitance, so a
+        // small overdrive fires late; at DC its gain turns it over within vswitch.
+        threshold = nboost * ut * ln(2.5);
+        overdrive = tanh((V(vref, vout) - threshold) / (2 * nboost * ut));
+        swing = 1e-12 / tcompare;
+        I(verdict, vss) <+ ddt(1e-12 * V(verdict, vss)) - swing * overdrive;
+        I(verdict, vss) <+ swing * vswitch / (2 * nboost * ut) * (V(verdict, vss) - 0.5);
+        // Stiff clamps hold it within 0 and 1 V, as the mirror and the tail bound the output node
+        I(verdict, vss) <+ 100 * swing * (softplus((V(verdict, vss) - 1) / 1e-3)
+                                          - softplus(-V(verdict, vss) / 1e-3));
+        firing = armed * clip((V(verdict, vss) - onset) / (1 - onset));
+
+        // The overshoot comparator is the same pair turned over vdrain above vref, with a speed of its
+        // own. Its output, node overshoot, turns on the drain.
+        excess = tanh((V(vout, vref) - vdrain) / (2 * nboost * ut));
+        turn = 1e-12 / tdrain;
+        I(overshoot, vss) <+ ddt(1e-12 * V(overshoot, vss)) - turn * excess;
+        I(overshoot, vss) <+ turn * vswitch / (2 * nboost * ut) * (V(overshoot, vss) - 0.5);
+        I(overshoot, vss) <+ 100 * turn * (softplus((V(overshoot, vss) - 1) / 1e-3)
+                                           - softplus(-V(overshoot, vss) / 1e-3));
+        draining = armed * clip((V(overshoot, vss) - onset) / (1 - onset));
+
+        // The kick node is pulled to vdd and pushes charge into the gate. The return sink, a share of
+        // the tail, takes it back slowly, and the drain at once. 1 nS keeps the node defined while
+        // the sink saturates and the pull-up and the drain are off.
+        I(vdd, kick) <+ firing * V(vdd, kick) / rkick;
+        I(kick, vss) <+ kreturn * itail * tanh(V(kick, vss) / vreturn) + V(kick, vss) * 1e-9;
+        I(kick, vss) <+ draining * V(kick, vss) / rdrain;
+        I(kick, gate) <+ ddt(ckick * V(kick, gate));
     end
 endmodule

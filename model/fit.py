@@ -1,11 +1,13 @@
+import math
 import re
 from pathlib import Path
 
 import numpy as np
 from scipy.optimize import least_squares
 
-from decks import (BURST_PERIOD_US, BURST_PERIODS, BURST_START_US, CURVE_CODES, CURVE_POINTS, LOOP_LOADS,
-                   RAMP_PAUSE_US, RAMP_START_US, RAMP_US)
+from decks import (BOOST_DROP, BOOST_JUMP, BOOST_RAMP, BOOST_RETURN_US, BOOST_RISE, BOOST_TAIL, BURST_PERIOD_US,
+                   BURST_PERIODS, BURST_START_US, CURVE_CODES, CURVE_POINTS, LOOP_LOADS, RAMP_PAUSE_US, RAMP_START_US,
+                   RAMP_US, trimmed_offset)
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
@@ -68,9 +70,12 @@ def read_runs(folder, prefix, log):
         frequency, (magnitude, phase) = columns(folder / f"{prefix}loop_{index}.txt", 2)
         runs["loops"].append(crossing(frequency, magnitude, phase))
     runs["step"] = columns(folder / f"{prefix}step.txt", 2)
+    runs["light_step"] = columns(folder / f"{prefix}light_step.txt", 2)
     runs["burst"] = columns(folder / f"{prefix}burst.txt", 2)
     if not prefix:
         runs["driver"] = [columns(folder / name, 2) for name in ("driver_low.txt", "driver_high.txt")]
+        runs["gate"] = columns(folder / "gate_c.txt", 1)
+        runs["boost"] = columns(folder / "boost.txt", 3)
     return runs
 
 
@@ -217,7 +222,7 @@ def time_average(time, value):
 
 
 def step_extremes(time, vout):
-    """Undershoot after the 1 to 10 mA edge at 5 us and overshoot after the return at 20 us, in volts."""
+    """Undershoot after the edge up to 10 mA at 5 us and overshoot after the return at 20 us, in volts."""
     time_us = time * 1e6
     before = vout[(time_us >= 4) & (time_us < 5)]
     held = vout[(time_us >= 19) & (time_us < 20)]
@@ -256,26 +261,30 @@ def steered(params, vos, lift, weak):
     return up * lift - down
 
 
-def static_vout(params, code, drive, gate, vdd, vref, temp_c):
-    """dtr_model's DC output for a gate voltage, from the gate node's balance of currents."""
+def static_vout(params, code, drive, gate, vdd, vref, temp_c, feedback=0.0):
+    """dtr_model's DC output for a gate voltage, from the gate node's balance of currents. feedback
+    is a held-code bench's source from vout to the feedback input."""
     weak, vlin, lift, rest = gate_terms(params, code, drive, gate, vdd, temp_c)
     x = (rest - 2 * steered(params, params["vos"], lift, weak)) / (1 + lift)
-    return vref - vlin * np.arctanh(np.clip(x, -0.999999, 0.999999))
+    return vref - feedback - vlin * np.arctanh(np.clip(x, -0.999999, 0.999999))
 
 
-def static_offset(params, code, drive, gate, vdd, vref, vout, temp_c):
+def static_offset(params, code, drive, gate, vdd, vref, vout, temp_c, feedback=0.0):
     """The trim offset that puts dtr_model's DC output at vout: static_vout solved for vos."""
     weak, vlin, lift, rest = gate_terms(params, code, drive, gate, vdd, temp_c)
-    x = np.tanh((vref - vout) / vlin)
+    x = np.tanh((vref - vout - feedback) / vlin)
     return (rest - x * (1 + lift) + params["kdac"] * (1 - lift)) / (1 + lift) * weak
 
 
+# ispec stays above 0.1 mA, as the pair is drawn to stay in weak inversion at the full-load tail.
+# Lower, it traded the code's share of the tail against the pair's range: the static curves fitted
+# as well, and the load steps did not.
 STATIC_FREE = [  # name, start, low, high, scale
     ("early", 20.0, 0.5, 1000.0, 1.0),
     ("vmid", 1.0, -5.0, 5.0, 1.0),
     ("vreach", 0.2, -1.5, 1.5, 1.0),
     ("vsat", 0.05, 0.005, 2.0, 1.0),
-    ("ispec", 1e-3, 1e-7, 1.0, 1e-3),
+    ("ispec", 1e-3, 1e-4, 1.0, 1e-3),
     ("ileak", 0.0, -1e-5, 1e-5, 1e-6),
     ("kleak", 0.0, -1e-5, 1e-5, 1e-6),
     ("iknee", 20e-6, 0.0, 1e-4, 1e-6),
@@ -284,8 +293,9 @@ STATIC_FREE = [  # name, start, low, high, scale
 
 def fit_static(runs, base, vdd, vref, temp_c, previous=None):
     """Amplifier parameters from the load curves at three codes and the vdd sweep, with the
-    curves' own offsets free, so that their shapes alone set the parameters."""
-    code, drive, gate, supply, vout = [], [], [], [], []
+    curves' own offsets free, so that their shapes alone set the parameters. The curves hold the
+    held-code offset, the vdd sweep none."""
+    code, drive, gate, supply, vout, feedback = [], [], [], [], [], []
     for index, value in enumerate(CODES):
         load, curve, curve_gate = runs["curves"][value]
         code.append(np.full(load.size, float(index)))
@@ -293,13 +303,16 @@ def fit_static(runs, base, vdd, vref, temp_c, previous=None):
         gate.append(curve_gate)
         supply.append(np.full(load.size, vdd))
         vout.append(curve)
+        feedback.append(np.full(load.size, trimmed_offset(temp_c, value)))
     sweep, swept_vout, swept_gate = runs["supply"]
     code.append(np.full(sweep.size, 1.0))
     drive.append(np.full(sweep.size, 1e-3))
     gate.append(swept_gate)
     supply.append(sweep)
     vout.append(swept_vout)
-    code, drive, gate, supply, vout = [np.concatenate(part) for part in (code, drive, gate, supply, vout)]
+    feedback.append(np.zeros(sweep.size))
+    parts = (code, drive, gate, supply, vout, feedback)
+    code, drive, gate, supply, vout, feedback = [np.concatenate(part) for part in parts]
     which = code.astype(int)
     code = np.array(CODES, float)[which]
 
@@ -313,7 +326,7 @@ def fit_static(runs, base, vdd, vref, temp_c, previous=None):
         return params
 
     def residual(vector):
-        return static_vout(unpack(vector), code, drive, gate, supply, vref, temp_c) - vout
+        return static_vout(unpack(vector), code, drive, gate, supply, vref, temp_c, feedback) - vout
 
     # Several starts, because a start whose tanh argument sits at a clip has a flat residual
     default = np.array([entry[1] / entry[4] for entry in STATIC_FREE] + [-40.0, 0.0, 40.0])
@@ -341,7 +354,8 @@ def fit_static(runs, base, vdd, vref, temp_c, previous=None):
 
 
 def fit_trim(params, runs, vdd, vref, temp_c):
-    """Offset, LSB and the 64 code errors from the static codes at 1 mA."""
+    """Offset, the share of the tail steered per code and the 64 code errors from the static codes
+    at 1 mA. The offsets are in volts at the pair's slope in weak inversion, 2 n UT."""
     vout, gate = runs["trim"]
     codes = np.arange(64, dtype=float)
     offsets = static_offset(params, codes, 1e-3, gate, vdd, vref, vout, temp_c)
@@ -351,7 +365,7 @@ def fit_trim(params, runs, vdd, vref, temp_c):
     errors = (offsets - intercept - slope * (codes - 31.5)) / slope
     fitted = dict(params)
     fitted["vos0"] = float(intercept)
-    fitted["lsb300"] = float(slope * 300.15 / (temp_c + 273.15))
+    fitted["kstep"] = float(slope / (2 * params["n"] * thermal_voltage(temp_c)))
     for code, error in enumerate(errors):
         fitted[f"e{code}"] = float(error)
     return fitted
@@ -402,18 +416,248 @@ def fit_driver(runs, vdd, vref, temp_c):
             "ksink": product, "isinkmax": float(sink.max())}, float(np.max(np.abs(result.fun)))
 
 
+# GATE BOOST
+
+def boost_window(time, start_us, stop_us):
+    time_us = time * 1e6
+    window = (time_us >= start_us) & (time_us <= stop_us)
+    if window.sum() < 2:
+        raise FitError("the boost record does not cover its events")
+    return window
+
+
+def boost_threshold(time, vout, kick, vref, vdd):
+    """vref less the rail where the kick node first passes half of vdd on the slow ramp down."""
+    window = boost_window(time, BOOST_RAMP[0], BOOST_RETURN_US)
+    rail, node = vout[window], kick[window]
+    if node[0] > vdd / 4:
+        raise FitError("the kick node is high before the ramp")
+    above = np.nonzero(node >= vdd / 2)[0]
+    if above.size == 0:
+        raise FitError("the kick node never rose on the ramp")
+    index = above[0]
+    share = (vdd / 2 - node[index - 1]) / (node[index] - node[index - 1])
+    return float(vref - rail[index - 1] - share * (rail[index] - rail[index - 1]))
+
+
+def kick_capacitance(time, kick, into_gate, vdd):
+    """Charge into the held gate over the kick node's rise on the ramp, divided by that rise."""
+    window = boost_window(time, BOOST_RAMP[0], BOOST_RETURN_US)
+    rise = kick[window][-1] - kick[window][0]
+    if rise < vdd / 2:
+        raise FitError("the kick node did not rise to vdd")
+    current, moments = into_gate[window], time[window]
+    charge = np.sum(0.5 * (current[1:] + current[:-1]) * np.diff(moments))
+    if charge <= 0:
+        raise FitError("the kick took charge from the gate")
+    return float(charge / rise)
+
+
+def fit_return(kick, current, tail):
+    """The return sink as kreturn times the tail, times tanh(V / vreturn), from its current against
+    the kick node's voltage with the tail diode fed at tail."""
+    useful = kick > 0.005
+    if useful.sum() < 10 or kick.max() < 1.0:
+        raise FitError("the return holds too few points")
+    if np.median(current[useful]) <= 0:
+        raise FitError("the return sink does not discharge the kick node")
+
+    def residual(vector):
+        share, span = vector
+        return (share * tail * np.tanh(kick[useful] / span) - current[useful]) / (share * tail)
+
+    result = least_squares(residual, [1 / 32, 0.1], bounds=([1e-4, 0.005], [1.0, 2.0]), x_scale="jac")
+    if not result.success:
+        raise FitError(f"return fit: {result.message}")
+    share, span = result.x
+    return float(share), float(span)
+
+
+def boost_slope(params, temp_c):
+    return 2 * params["nboost"] * thermal_voltage(temp_c)
+
+
+def kick_response(time, vout, params, vref, vdd, temp_c, start, stop, step=0.02e-9):
+    """dtr_model's two comparators and kick node with the gate held, stepped in time over a rail
+    record from rest, with the tail diode fed at BOOST_TAIL. Each comparator's output slews at its
+    overdrive, and the kick's PMOS or the drain conducts past the onset share of that swing. The
+    return sink pulls back throughout."""
+    grid = np.arange(start, stop, step)
+    slope = boost_slope(params, temp_c)
+    threshold = params["nboost"] * thermal_voltage(temp_c) * np.log(2.5)
+    rail = np.interp(grid, time, vout)
+    overdrive = np.tanh((vref - rail - threshold) / slope).tolist()
+    excess = np.tanh((rail - vref - params["vdrain"]) / slope).tolist()
+    leak = params["vswitch"] / slope
+    onset = params["onset"]
+    level, span = params["kreturn"] * BOOST_TAIL, params["vreturn"]
+    pull, drain = 1 / params["rkick"], 1 / params["rdrain"]
+    rate, charge = step / params["tcompare"], step / params["ckick"]
+    turn = step / params["tdrain"]
+    verdict, overshoot, node = 0.0, 0.0, 0.0
+    kick = []
+    for dip, rise in zip(overdrive, excess):
+        verdict = min(max(verdict + rate * (dip - (verdict - 0.5) * leak), 0.0), 1.0)
+        overshoot = min(max(overshoot + turn * (rise - (overshoot - 0.5) * leak), 0.0), 1.0)
+        firing = max(verdict - onset, 0.0) / (1 - onset)
+        draining = max(overshoot - onset, 0.0) / (1 - onset)
+
+        # The pull-up and the drain are taken implicitly, so a strong drain stays stable at this step
+        node = ((node + charge * (firing * pull * vdd - level * math.tanh(node / span)))
+                / (1 + charge * (firing * pull + draining * drain)))
+        kick.append(node)
+    return grid, np.array(kick)
+
+
+def boost_centre(threshold, params, vdd, temp_c):
+    """nboost that puts the kick node at half of vdd, held against the return sink at DC, where
+    the rail is threshold below vref."""
+    level = params["kreturn"] * BOOST_TAIL
+    firing = 2 * level * np.tanh(vdd / 2 / params["vreturn"]) * params["rkick"] / vdd
+    if not 0 < firing < 1:
+        raise FitError("the kick's pull-up does not hold the node against the return sink")
+    verdict = params["onset"] + firing * (1 - params["onset"])
+    ut = thermal_voltage(temp_c)
+    factor = threshold / (ut * np.log(2.5))
+    for _ in range(20):
+        slope = 2 * factor * ut
+        overdrive = slope * np.arctanh((verdict - 0.5) * params["vswitch"] / slope)
+        factor = (threshold - overdrive) / (ut * np.log(2.5))
+    return float(factor)
+
+
+def match_threshold(threshold, time, vout, params, vref, vdd, temp_c):
+    """nboost that makes the model's kick node pass half of vdd on the same slow ramp, found from
+    the DC estimate by a few steps at the slope of the threshold in nboost."""
+    start = BOOST_RAMP[0] * 1e-6
+    factor = boost_centre(threshold, params, vdd, temp_c)
+    for _ in range(6):
+        trial = dict(params, nboost=factor)
+        grid, kick = kick_response(time, vout, trial, vref, vdd, temp_c, start, BOOST_RETURN_US * 1e-6, step=0.5e-9)
+        found = boost_threshold(grid, np.interp(grid, time, vout), kick, vref, vdd)
+        factor += (threshold - found) / (thermal_voltage(temp_c) * np.log(2.5))
+    return float(factor)
+
+
+def fit_kick_speed(time, vout, kick, params, vref, vdd, temp_c):
+    """tcompare and rkick from the kick node's rise as the rail falls past the threshold."""
+    start = BOOST_DROP[0] * 1e-6
+    stop = start + (BOOST_DROP[2] + 0.08) * 1e-6
+    window = (time >= start) & (time <= stop)
+    if window.sum() < 10 or kick[window].max() < 0.9 * vdd:
+        raise FitError("the kick node did not rise to vdd as the rail fell")
+
+    def residual(vector):
+        trial = dict(params, tcompare=np.exp(vector[0]), rkick=np.exp(vector[1]))
+        grid, modelled = kick_response(time, vout, trial, vref, vdd, temp_c, start, stop)
+        return np.interp(time[window], grid, modelled) - kick[window]
+
+    bounds = (np.log([0.2e-9, 200.0]), np.log([1e-6, 1e5]))
+    result = least_squares(residual, np.log([5e-9, 4e3]), bounds=bounds, x_scale="jac", diff_step=0.01,
+                           max_nfev=100)
+    return float(np.exp(result.x[0])), float(np.exp(result.x[1])), float(np.max(np.abs(result.fun)))
+
+
+# DRAIN
+
+def drain_threshold(time, vout, kick, vref, vdd):
+    """The rail less vref where the kick node first falls through half of vdd on the slow ramp up."""
+    start, stop, _ = BOOST_RISE
+    window = boost_window(time, start, stop)
+    rail, node = vout[window], kick[window]
+    if node[0] < 0.75 * vdd:
+        raise FitError("the kick node is not high as the rail rises")
+    below = np.nonzero(node < vdd / 2)[0]
+    if below.size == 0:
+        raise FitError("the drain never emptied the kick node on the ramp")
+    index = below[0]
+    share = (node[index - 1] - vdd / 2) / (node[index - 1] - node[index])
+    return float(rail[index - 1] + share * (rail[index] - rail[index - 1]) - vref)
+
+
+def match_drain(threshold, time, vout, params, vref, vdd, temp_c):
+    """vdrain that makes the model's kick node fall through half of vdd at the same rail on the slow
+    ramp. The model runs from the fast fall before it, which fills the plate."""
+    start, stop = BOOST_DROP[0] * 1e-6, BOOST_RISE[1] * 1e-6
+    level = threshold
+    for _ in range(6):
+        trial = dict(params, vdrain=level)
+        grid, kick = kick_response(time, vout, trial, vref, vdd, temp_c, start, stop, step=0.2e-9)
+        found = drain_threshold(grid, np.interp(grid, time, vout), kick, vref, vdd)
+        level = max(level + threshold - found, 1e-3)
+    return float(level)
+
+
+def fit_drain_speed(time, vout, kick, params, vref, vdd, temp_c):
+    """tdrain and rdrain from the kick node's fall as the rail jumps above the drain's threshold. The
+    model runs from the fast fall before the jump."""
+    second, jump, edge = BOOST_JUMP
+    start, stop = second * 1e-6, (jump + edge + 0.1) * 1e-6
+    window = (time >= jump * 1e-6) & (time <= stop)
+    if window.sum() < 10 or kick[window][0] < 0.9 * vdd:
+        raise FitError("the kick node was not high before the jump")
+    if kick[window][-1] > 0.1 * vdd:
+        raise FitError("the drain did not empty the kick node after the jump")
+
+    def residual(vector):
+        trial = dict(params, tdrain=np.exp(vector[0]), rdrain=np.exp(vector[1]))
+        grid, modelled = kick_response(time, vout, trial, vref, vdd, temp_c, start, stop, step=0.05e-9)
+        return np.interp(time[window], grid, modelled) - kick[window]
+
+    bounds = (np.log([0.2e-9, 20.0]), np.log([1e-6, 1e6]))
+    result = least_squares(residual, np.log([params["tcompare"], 2e3]), bounds=bounds, x_scale="jac",
+                           diff_step=0.01, max_nfev=100)
+    return float(np.exp(result.x[0])), float(np.exp(result.x[1])), float(np.max(np.abs(result.fun)))
+
+
+def fit_boost(runs, params, vdd, vref, temp_c):
+    """Threshold, kick capacitor, comparator speed, pull-up, return sink and drain of the gate boost
+    alone, gate held. Each threshold is where the kick node passes half of vdd on a slow ramp."""
+    time, (vout, kick, into_gate) = runs["boost"]
+    threshold = boost_threshold(time, vout, kick, vref, vdd)
+    fitted = dict(params, ckick=kick_capacitance(time, kick, into_gate, vdd))
+
+    back = boost_window(time, BOOST_RETURN_US, BOOST_DROP[0])
+    if kick[back][-1] > 0.05 * vdd:
+        raise FitError("the kick node did not return to 0 V")
+    fitted["kreturn"], fitted["vreturn"] = fit_return(kick[back], -into_gate[back], BOOST_TAIL)
+
+    # The threshold's fit depends on the pull-up, which the speed fit sets, so both are found twice
+    fitted["nboost"] = boost_centre(threshold, fitted, vdd, temp_c)
+    for _ in range(2):
+        fitted["tcompare"], fitted["rkick"], worst = fit_kick_speed(time, vout, kick, fitted, vref, vdd, temp_c)
+        fitted["nboost"] = match_threshold(threshold, time, vout, fitted, vref, vdd, temp_c)
+    if worst > 0.1 * vdd:
+        raise FitError(f"kick fit: the node's rise is {worst:.2f} V off")
+
+    # The drain's threshold and its strength likewise
+    opening = drain_threshold(time, vout, kick, vref, vdd)
+    fitted["vdrain"] = opening
+    for _ in range(2):
+        fitted["vdrain"] = match_drain(opening, time, vout, fitted, vref, vdd, temp_c)
+        fitted["tdrain"], fitted["rdrain"], worst = fit_drain_speed(time, vout, kick, fitted, vref, vdd, temp_c)
+    if worst > 0.1 * vdd:
+        raise FitError(f"drain fit: the node's fall is {worst:.2f} V off")
+    names = ("nboost", "ckick", "tcompare", "rkick", "kreturn", "vreturn", "vdrain", "tdrain", "rdrain")
+    return {name: float(fitted[name]) for name in names}
+
+
 # FIT
 
 def base_params():
     return {"n": SLOPE, "vsmooth": 0.01, "kdac": DAC_SHARE, "i0": STANDING_TAIL, "ktail": 0.02,
-            "tsense": 0.5e-6, "cg": 7.5e-12, "rz": 600.0, "cgv": 1.5e-12, "cgd": 0.2e-12, "cw": 0.1e-12}
+            "tsense": 0.5e-6, "cg": 7.5e-12, "rz": 600.0, "cgv": 1.5e-12, "cgd": 0.2e-12, "cw": 0.1e-12,
+            "nboost": 2.2, "vswitch": 1e-3, "tcompare": 5e-9, "onset": 0.3, "ckick": 1.47e-12, "rkick": 4e3,
+            "kreturn": 1 / 32, "vreturn": 0.1, "vdrain": 0.065, "tdrain": 5e-9, "rdrain": 2e3, "armed": 1,
+            "vfeedback": 0.0}
 
 
 def model_params(params):
     """The parameters that dtr_model.va takes, in its units."""
     names = ["n", "ispec", "early", "vmid", "vreach", "vsat", "vsmooth", "ileak", "kleak", "iknee", "kdac",
-             "vos0", "lsb300", "i0", "ktail", "tsense", "is", "vth", "nd", "lambda", "ksink", "isinkmax",
-             "cg", "rz", "cgv", "cgd", "cw"] + [f"e{code}" for code in range(64)]
+             "vos0", "kstep", "i0", "ktail", "tsense", "is", "vth", "nd", "lambda", "ksink", "isinkmax",
+             "cg", "rz", "cgv", "cgd", "cw", "nboost", "vswitch", "tcompare", "onset", "ckick", "rkick", "kreturn",
+             "vreturn", "vdrain", "tdrain", "rdrain", "armed", "vfeedback"] + [f"e{code}" for code in range(64)]
     missing = [name for name in names if name not in params]
     if missing:
         raise FitError("unfitted parameters: " + ", ".join(missing))
@@ -425,24 +669,42 @@ def fit_static_all(runs, params, vdd, vref, temp_c, previous=None):
     return fit_trim(params, runs, vdd, vref, temp_c), static_error
 
 
+def gate_capacitance(frequency, capacitance, spread=0.05):
+    """The gate's capacitance to ground from its AC current at a few frequencies far below the
+    lead zero, where it must be positive and flat."""
+    capacitance = np.asarray(capacitance, dtype=float)
+    if capacitance.size < 2 or np.any(capacitance <= 0):
+        raise FitError("the gate's AC current is not that of a capacitance")
+    middle = float(np.median(capacitance))
+    if (capacitance.max() - capacitance.min()) > spread * middle:
+        raise FitError("the gate's capacitance moves with frequency")
+    return middle
+
+
+def fit_plates(runs, params):
+    """cg from the gate's measured capacitance, less the model's own Cgd and wiring."""
+    frequency, (capacitance,) = runs["gate"]
+    plates = gate_capacitance(frequency, capacitance) - params["cgd"] - params["cw"]
+    if plates <= 0:
+        raise FitError("the gate's capacitance is below the model's Cgd and wiring")
+    return plates
+
+
 def fit_loop(runs, params, measure):
-    """Gate capacitance and tail gain from the loop's unity-gain frequency at three loads.
-    measure(params) runs the model and returns its three crossings. The bootstrapped Cgs and Cgb
-    keep their drawn estimate: fitted as well, they took up the output pole's error."""
+    """Tail gain from the loop's unity-gain frequency at three loads. measure(params) runs the
+    model and returns its three crossings. The gate capacitance keeps its measured value: fitted
+    here as well it came out a quarter to a third below the plates, having taken up the missing
+    mirror pole, and the kick then lifted the gate too far. The bootstrapped Cgs and Cgb keep their drawn estimate."""
     target = runs["loops"]
 
     def residual(vector):
-        trial = dict(params)
-        trial["cg"], trial["ktail"] = np.exp(vector)
+        trial = dict(params, ktail=float(np.exp(vector[0])))
         crossings = measure(trial)
         return np.array([np.log(model["ugf_hz"] / real["ugf_hz"]) for model, real in zip(crossings, target)])
 
-    start = np.log([params["cg"], params["ktail"]])
-    result = least_squares(residual, start, bounds=(np.log([1e-12, 1e-3]), np.log([50e-12, 0.2])),
+    result = least_squares(residual, np.log([params["ktail"]]), bounds=(np.log([1e-3]), np.log([0.2])),
                            diff_step=0.02, max_nfev=40)
-    fitted = dict(params)
-    fitted["cg"], fitted["ktail"] = (float(value) for value in np.exp(result.x))
-    return fitted
+    return dict(params, ktail=float(np.exp(result.x[0])))
 
 
 # REPORT
@@ -467,6 +729,9 @@ def report(transistors, model, activity_mv):
     steps = [step_extremes(run["step"][0], run["step"][1][0]) for run in (transistors, model)]
     lines.append(f"undershoot_error_mv = {(steps[1][0] - steps[0][0]) * 1e3:.3f}")
     lines.append(f"overshoot_error_mv = {(steps[1][1] - steps[0][1]) * 1e3:.3f}")
+    steps = [step_extremes(run["light_step"][0], run["light_step"][1][0]) for run in (transistors, model)]
+    lines.append(f"light_undershoot_error_mv = {(steps[1][0] - steps[0][0]) * 1e3:.3f}")
+    lines.append(f"light_overshoot_error_mv = {(steps[1][1] - steps[0][1]) * 1e3:.3f}")
     for index, load in enumerate(LOADS):
         real, fitted = transistors["loops"][index], model["loops"][index]
         tag = load.replace(".", "p").replace("m", "ma")

@@ -59,11 +59,15 @@ def simulate(folder, name, text, outputs):
 def transistor_runs(env):
     folder, header, netlist, vdd = env["folder"], env["header"], env["netlist"], env["vdd"]
     curves = [f"load_{code}.txt" for code in decks.CURVE_CODES]
-    log = simulate(folder, "static", decks.static_transistors(header, netlist, ROOT, vdd), curves + ["supply.txt"])
+    log = simulate(folder, "static", decks.static_transistors(header, netlist, ROOT, vdd, env["temp"]),
+                   curves + ["supply.txt"])
     loops = [f"loop_{index}.txt" for index in range(len(decks.LOOP_LOADS))]
     simulate(folder, "loop", decks.loop_gain_transistors(header, netlist, ROOT), loops)
-    simulate(folder, "transient", decks.transient_transistors(header, netlist, ROOT), ["step.txt", "burst.txt"])
-    simulate(folder, "blocks", decks.blocks_transistors(header, netlist, vdd, env["vref"]), ["driver_low.txt", "driver_high.txt"])
+    simulate(folder, "transient", decks.transient_transistors(header, netlist, ROOT),
+             ["step.txt", "light_step.txt", "burst.txt"])
+    simulate(folder, "blocks", decks.blocks_transistors(header, netlist, vdd, env["vref"]),
+             ["driver_low.txt", "driver_high.txt", "gate_c.txt"])
+    simulate(folder, "boost", decks.boost_transistors(header, netlist, vdd, env["vref"]), ["boost.txt"])
     return fit.read_runs(folder, "", log)
 
 
@@ -74,7 +78,7 @@ def model_runs(env, params):
                    curves + ["model_supply.txt"])
     loop_runs(env, params)
     simulate(folder, "model_transient", decks.transient_model(OSDI, params, temp, vdd, vref),
-             ["model_step.txt", "model_burst.txt"])
+             ["model_step.txt", "model_light_step.txt", "model_burst.txt"])
     return fit.read_runs(folder, "model_", log)
 
 
@@ -114,6 +118,8 @@ def main():
         params = fit.base_params()
         driver, _ = fit.fit_driver(transistors, vdd, vref, temp)
         params.update(driver)
+        params["cg"] = fit.fit_plates(transistors, params)
+        params.update(fit.fit_boost(transistors, params, vdd, vref, temp))
         params, _ = fit.fit_static_all(transistors, params, vdd, vref, temp)
         params = fit.fit_loop(transistors, params, lambda trial: loop_runs(env, trial))
         params, static_error = fit.fit_static_all(transistors, params, vdd, vref, temp, previous=params)

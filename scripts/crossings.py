@@ -25,7 +25,7 @@ SOURCES = ["spice", "benches", "rtl", "scripts/wake_measure.py", "build/logic", 
 # BENCHES
 BENCHES = ["activity", "wake", "quiescent", "powercut", "powerdown", "shifters", "railgood",
            "trimlogic", "startup", "comparator", "loadstep", "loadreg", "stability", "trimdac",
-           "psrr", "amp", "driver", "pulses"]
+           "psrr", "amp", "driver", "pulses", "boost", "blip"]
 LEFT_OUT = {
     "model": "it fits the model at the sign-off corners, where the model's figures are stated; the "
              "transistor benches that it fits to run at every crossing point.",

@@ -12,7 +12,7 @@ xbias_p pb pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.
 xbias_off pb eni vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small, shuts the PMOS mirrors while en is low
 
 * TAIL BOOST
-xboost_src bs pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 x the unit: 4 uA into ntail
+xboost_src bs pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 8 x the unit: 8 uA into ntail
 xboost_sw ntail seekb bs vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um: a few mV across it at 4 uA
 
 * RAIL DETECTOR

@@ -7,6 +7,7 @@
 xcore vdd vss vref vout gate vout ibias ntail en c5 c4 c3 c2 c1 c0 c5b c4b c3b c2b c1b c0b dtr_core
 xdriver vdd vss gate vout dtr_driver
 xsink vdd vss gate vout ibias dtr_sink
+xboost vdd vss gate vout vref ibias ntail ready_hv dtr_boost
 xrailgood vdd vss en vout gate ibias ntail rst_n dtr_railgood
 
 * COMPARATOR
@@ -25,6 +26,8 @@ xup1 vdd vss vout en code1 c1 c1b dtr_lsup
 xup0 vdd vss vout en code0 c0 c0b dtr_lsup
 xupclk vdd vss vout en cmp_clk cmpclk_hv cmpclk_hv_b dtr_lsup
 xupsearch vdd vss vout en search search_hv search_hv_b dtr_lsup
+* The gate boost is armed only once the search is over, so it never moves the rail under a trial
+xupready vdd vss vout en ready ready_hv ready_hv_b dtr_lsup
 
 * TRIM SEARCH
 xlogic vout vss clk_lv rst_n cmp code5 code4 code3 code2 code1 code0 cmp_clk search ready dtr_logic
@@ -51,6 +54,7 @@ cw_cmpclk_hv cmpclk_hv vss 20f $ 200 um of met2
 cw_search search vss 10f $ 100 um of met2
 cw_search_hv search_hv vss 20f $ 200 um of met2
 cw_dec_hv dec_hv vss 20f $ 200 um of met2
+cw_ready_hv ready_hv vss 20f $ 200 um of met2
 cw_cmp cmp vss 10f $ 100 um of met2
 
 * trim code

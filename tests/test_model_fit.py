@@ -6,6 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 
+import decks  # noqa: E402
 import fit  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -184,20 +185,27 @@ def test_steered_cells_through_the_mirror_and_direct():
     assert fit.steered(params, 0.0, 0.6, weak) == pytest.approx(-0.4 * 63 / 320)
 
 
+STEP_SHARE = 1.3e-3 / (2 * fit.SLOPE * fit.thermal_voltage(27))   # 1.3 mV at 27 C, in weak inversion
+
+
 def synthetic_runs(params, temp=27, vdd=3.3):
+    """Curves with the held-code offset of their code, as the deck runs them; the codes at 1 mA
+    steer STEP_SHARE of the tail per code at any temperature."""
     runs = {"curves": {}}
     load = np.arange(1e-4, 10.001e-3, 5e-5)
     for code, offset in zip(fit.CODES, (-0.042, 0.0005, 0.041)):
         gate = 1.8 + 0.65 + 0.1 * np.log10(load / 1e-4)
         trial = dict(params, vos=offset)
-        runs["curves"][code] = (load, fit.static_vout(trial, code, load, gate, vdd, 1.8, temp), gate)
+        vout = fit.static_vout(trial, code, load, gate, vdd, 1.8, temp, decks.trimmed_offset(temp, code))
+        runs["curves"][code] = (load, vout, gate)
     sweep = np.arange(3.0, 3.66, 0.025)
     gate = np.full(sweep.size, 2.6)
     trial = dict(params, vos=0.0005)
     runs["supply"] = (sweep, fit.static_vout(trial, 32, 1e-3, gate, sweep, 1.8, temp), gate)
     codes = np.arange(64)
     errors = 0.1 * np.sin(codes)
-    trial = dict(params, vos=1e-3 + 1.3e-3 * (codes - 31.5 + errors))
+    weak = 2 * fit.SLOPE * fit.thermal_voltage(temp)
+    trial = dict(params, vos=1e-3 + STEP_SHARE * weak * (codes - 31.5 + errors))
     runs["trim"] = (fit.static_vout(trial, codes, 1e-3, 2.6, vdd, 1.8, temp), np.full(64, 2.6))
     return runs, errors
 
@@ -205,8 +213,8 @@ def synthetic_runs(params, temp=27, vdd=3.3):
 def fitted_trim_levels(params, runs, temp):
     codes = np.arange(64)
     errors = np.array([params[f"e{code}"] for code in codes])
-    lsb = params["lsb300"] * (temp + 273.15) / 300.15
-    trial = dict(params, vos=params["vos0"] + lsb * (codes - 31.5 + errors))
+    weak = 2 * params["n"] * fit.thermal_voltage(temp)
+    trial = dict(params, vos=params["vos0"] + params["kstep"] * weak * (codes - 31.5 + errors))
     return fit.static_vout(trial, codes, 1e-3, runs["trim"][1], 3.3, 1.8, temp)
 
 
@@ -216,17 +224,42 @@ def test_static_fit_reproduces_known_curves_and_codes():
     params, worst = fit.fit_static_all(runs, fit.base_params() | {"ktail": truth["ktail"]}, 3.3, 1.8, 27)
     assert worst < 1e-4
     assert fitted_trim_levels(params, runs, 27) == pytest.approx(runs["trim"][0], abs=1e-7)
-    assert params["lsb300"] == pytest.approx(1.3e-3, rel=0.1)
+    assert params["kstep"] == pytest.approx(STEP_SHARE, rel=0.02)
     found = np.array([params[f"e{code}"] for code in range(64)])
     assert np.corrcoef(found, errors)[0, 1] > 0.9
 
 
-def test_lsb_is_referred_to_300_kelvin():
+def test_step_share_holds_at_any_temperature():
     truth = typical_params()
     runs, _ = synthetic_runs(truth, temp=85)
     params, _ = fit.fit_static_all(runs, fit.base_params() | {"ktail": truth["ktail"]}, 3.3, 1.8, 85)
-    assert params["lsb300"] == pytest.approx(1.3e-3 * 300.15 / 358.15, rel=0.1)
+    assert params["kstep"] == pytest.approx(STEP_SHARE, rel=0.02)
     assert fitted_trim_levels(params, runs, 85) == pytest.approx(runs["trim"][0], abs=1e-7)
+
+
+def test_step_in_volts_follows_the_tail():
+    params = typical_params() | {"ileak": 0.0, "kleak": 0.0, "ispec": 50e-6}
+    weak = 2 * fit.SLOPE * fit.thermal_voltage(27)
+    params["vos"] = np.array([0.0, weak * 0.0125])    # one code apart
+    steps = []
+    for drive in (0.1e-3, 10e-3):
+        vout = fit.static_vout(params, 32.0, drive, 2.4, 3.3, 1.8, 27)
+        steps.append(vout[1] - vout[0])
+    tails = [fit.tail(params, drive) for drive in (0.1e-3, 10e-3)]
+    ratio = np.sqrt((1 + tails[1] / params["ispec"]) / (1 + tails[0] / params["ispec"]))
+    assert steps[0] > 0
+    assert steps[1] / steps[0] == pytest.approx(ratio, rel=0.01)
+
+
+def test_held_offset_lowers_the_rail_by_itself():
+    params = typical_params()
+    params["vos"] = np.array([-0.02, 0.0, 0.02])
+    code = np.array([0.0, 32.0, 63.0])
+    bare = fit.static_vout(params, code, 1e-3, 2.6, 3.3, 1.8, 27)
+    held = fit.static_vout(params, code, 1e-3, 2.6, 3.3, 1.8, 27, 0.005)
+    assert held - bare == pytest.approx(np.full(3, -0.005), abs=1e-12)
+    found = fit.static_offset(params, code, 1e-3, 2.6, 3.3, 1.8, held, 27, 0.005)
+    assert found == pytest.approx(params["vos"], abs=1e-9)
 
 
 # DRIVER AND SINK
@@ -246,6 +279,20 @@ def test_driver_fit_recovers_ekv_parameters():
     assert found["lambda"] == pytest.approx(0.05, rel=0.05)
     assert found["ksink"] == pytest.approx(8e-11, rel=0.01)
     assert found["isinkmax"] == pytest.approx(2e-3, rel=0.01)
+
+
+def test_gate_capacitance_from_its_ac_current():
+    frequency = np.array([0.5e6, 1.25e6, 2e6])
+    assert fit.gate_capacitance(frequency, np.array([8.12e-12, 8.11e-12, 8.10e-12])) == pytest.approx(8.11e-12)
+    runs = {"gate": (frequency, [np.full(3, 8.0e-12)])}
+    params = fit.base_params()
+    assert fit.fit_plates(runs, params) == pytest.approx(8.0e-12 - params["cgd"] - params["cw"])
+    with pytest.raises(fit.FitError):
+        fit.gate_capacitance(frequency, -np.full(3, 8e-12))
+    with pytest.raises(fit.FitError):
+        fit.gate_capacitance(frequency, np.array([8e-12, 6e-12, 4e-12]))
+    with pytest.raises(fit.FitError):
+        fit.fit_plates({"gate": (frequency, [np.full(3, 0.2e-12)])}, params)
 
 
 def test_model_params_fail_when_one_is_missing():
@@ -374,3 +421,160 @@ def test_merge_fills_in_a_point_that_both_sweeps_lost():
     last[-1] = 3.09
     with pytest.raises(fit.FitError):
         fit.merge_sweeps(load, last, gate, load[::-1], last[::-1], gate[::-1])
+
+
+# GATE BOOST
+
+def test_decks_arm_the_boost_and_feed_its_tail():
+    loops = [decks.static_transistors("h", "n", "/root", 3.3, 27), decks.loop_gain_transistors("h", "n", "/root"),
+             decks.transient_transistors("h", "n", "/root")]
+    for deck in loops:
+        assert deck.count("\nvarm arm 0 ") == 1
+    assert "varm arm 0 {vdd}" in loops[1]
+    assert "varm arm 0 pwl(0 0 1u 0 1.01u {vdd})" in loops[2]
+    alone = decks.boost_transistors("h", "n", 3.3, 1.8)
+    assert "xboost vdd vss gate vout vref ibias ntail vdd dtr_boost" in alone
+    assert "itail vdd ntail 2.15e-05" in alone
+    assert "m=160" in alone
+
+
+def test_model_transients_fail_on_a_charged_plate():
+    params = {"n": 2.2}
+    deck = decks.transient_model("model.osdi", params, 27, 3.3, 1.8)
+    assert deck.count("if v(nconv#kick)[0] > 0.1") == 3
+    assert deck.count(": error, the kick plate starts charged") == 3
+    assert ".nodeset v(vout)=1.8 v(gate)=2.5" in deck
+    assert ".nodeset" not in decks.static_model("model.osdi", params, 27, 3.3, 1.8)
+
+
+BOOST_TRUTH = {"nboost": 2.1, "tcompare": 6e-9, "rkick": 3e3, "ckick": 1.5e-12, "kreturn": 0.04, "vreturn": 0.08,
+               "vdrain": 0.06, "tdrain": 8e-9, "rdrain": 2.5e3}
+
+
+def boost_record(truth=None, vdd=3.3, vref=1.8):
+    """The boost bench's rail from decks.boost_rail, and the kick node and the held gate's current
+    as dtr_model's equations give them. Each piece starts at rest, as the bench's record does."""
+    params = fit.base_params() | BOOST_TRUTH | (truth or {})
+    words = decks.boost_rail(vref).split()
+    knots = np.array([float(word.rstrip("u")) * 1e-6 for word in words[0::2]])
+    values = np.array([float(word) for word in words[1::2]])
+    edges = [0.0, decks.BOOST_DROP[0] * 1e-6, decks.BOOST_JUMP[0] * 1e-6, decks.BOOST_END_US * 1e-6]
+    pieces = [fit.kick_response(knots, values, params, vref, vdd, 27, start, stop, step=step)
+              for start, stop, step in zip(edges[:-1], edges[1:], (0.5e-9, 0.1e-9, 0.02e-9))]
+    time = np.concatenate([grid for grid, _ in pieces])
+    kick = np.concatenate([node for _, node in pieces])
+    vout = np.interp(time, knots, values)
+    return time, vout, kick, params["ckick"] * np.gradient(kick, time)
+
+
+def test_boost_threshold_and_kick_charge():
+    for truth, threshold in (({}, 0.0512), ({"nboost": 1.5, "ckick": 0.75e-12}, 0.0368)):
+        time, vout, kick, into_gate = boost_record(truth)
+        assert fit.boost_threshold(time, vout, kick, 1.8, 3.3) == pytest.approx(threshold, abs=1e-3)
+        capacitance = (fit.base_params() | BOOST_TRUTH | truth)["ckick"]
+        assert fit.kick_capacitance(time, kick, into_gate, 3.3) == pytest.approx(capacitance, rel=0.01)
+
+
+def test_return_sink_law():
+    node = np.linspace(3.3, 0.001, 400)
+    tail = decks.BOOST_TAIL
+    share, span = fit.fit_return(node, tail / 32 * np.tanh(node / 0.1), tail)
+    assert share == pytest.approx(1 / 32, rel=0.01) and span == pytest.approx(0.1, rel=0.02)
+    share, span = fit.fit_return(node, tail / 16 * np.tanh(node / 0.4), tail)
+    assert share == pytest.approx(1 / 16, rel=0.01) and span == pytest.approx(0.4, rel=0.02)
+    with pytest.raises(fit.FitError):
+        fit.fit_return(node, -tail / 32 * np.tanh(node / 0.1), tail)
+    with pytest.raises(fit.FitError):
+        fit.fit_return(node[-5:], tail / 32 * np.tanh(node[-5:] / 0.1), tail)
+
+
+def test_drain_threshold_on_the_ramp_up():
+    for truth, level in (({}, 0.0673), ({"vdrain": 0.09}, 0.0972), ({"tdrain": 16e-9}, 0.0701)):
+        time, vout, kick, _ = boost_record(truth)
+        assert fit.drain_threshold(time, vout, kick, 1.8, 3.3) == pytest.approx(level, abs=1e-3)
+    time, vout, kick, _ = boost_record()
+    rise = decks.BOOST_RISE[0] * 1e-6
+    with pytest.raises(fit.FitError):
+        fit.drain_threshold(time, vout, np.where(time >= rise, 3.3, kick), 1.8, 3.3)
+    with pytest.raises(fit.FitError):
+        fit.drain_threshold(time, vout, np.where(time >= rise, 0.0, kick), 1.8, 3.3)
+
+
+def test_boost_fit_recovers_the_model_that_made_the_record():
+    for truth in ({}, {"nboost": 1.5, "tcompare": 20e-9, "rkick": 6e3, "kreturn": 0.02, "vdrain": 0.09,
+                       "tdrain": 4e-9, "rdrain": 6e3}):
+        time, vout, kick, into_gate = boost_record(truth)
+        found = fit.fit_boost({"boost": (time, [vout, kick, into_gate])}, fit.base_params(), 3.3, 1.8, 27)
+        expected = BOOST_TRUTH | truth
+        assert found["nboost"] == pytest.approx(expected["nboost"], rel=0.01)
+        assert found["tcompare"] == pytest.approx(expected["tcompare"], rel=0.05)
+        assert found["rkick"] == pytest.approx(expected["rkick"], rel=0.05)
+        assert found["ckick"] == pytest.approx(expected["ckick"], rel=0.01)
+        assert found["kreturn"] == pytest.approx(expected["kreturn"], rel=0.02)
+        assert found["vreturn"] == pytest.approx(expected["vreturn"], rel=0.05)
+        assert found["vdrain"] == pytest.approx(expected["vdrain"], abs=2e-3)
+        assert found["tdrain"] == pytest.approx(expected["tdrain"], rel=0.1)
+        assert found["rdrain"] == pytest.approx(expected["rdrain"], rel=0.1)
+
+
+def test_slower_comparator_fires_later():
+    params = fit.base_params() | BOOST_TRUTH
+    time = np.array([0.0, 10e-9, 30e-9, 200e-9])
+    vout = np.array([1.8, 1.8, 1.68, 1.68])
+    halves = []
+    for tcompare in (5e-9, 10e-9):
+        grid, kick = fit.kick_response(time, vout, params | {"tcompare": tcompare}, 1.8, 3.3, 27, 0.0, 200e-9)
+        halves.append(grid[np.nonzero(kick > 1.65)[0][0]])
+    assert halves[0] < halves[1] < 200e-9
+    grid, kick = fit.kick_response(time, vout + 0.1, params, 1.8, 3.3, 27, 0.0, 200e-9)
+    assert kick.max() < 1e-3
+
+
+def test_return_follows_its_share_and_the_drain_only_above_vref():
+    params = fit.base_params() | BOOST_TRUTH
+    time = np.array([0.0, 10e-9, 30e-9, 3e-6])
+    vout = np.array([1.8, 1.8, 1.65, 1.65])
+    grid, kick = fit.kick_response(time, vout, params, 1.8, 3.3, 27, 0.0, 3e-6, step=0.1e-9)
+    assert kick[-1] == pytest.approx(3.3, abs=0.01)
+
+    # With the rail back at vref the plate empties at kreturn times the tail into ckick
+    falls = []
+    for share in (0.04, 0.08):
+        back = np.array([0.0, 10e-9, 30e-9, 500e-9, 510e-9, 2.5e-6])
+        rail = np.array([1.8, 1.8, 1.65, 1.65, 1.8, 1.8])
+        grid, kick = fit.kick_response(back, rail, params | {"kreturn": share}, 1.8, 3.3, 27, 0.0, 2.5e-6,
+                                       step=0.1e-9)
+        late = (grid > 1.0e-6) & (grid < 2.0e-6)
+        falls.append(-np.polyfit(grid[late], kick[late], 1)[0])
+    assert falls[0] == pytest.approx(0.04 * decks.BOOST_TAIL / 1.5e-12, rel=0.01)
+    assert falls[1] == pytest.approx(2 * falls[0], rel=0.01)
+
+    # Above vdrain the drain empties the plate within tens of ns, below it not
+    jump = np.array([0.0, 10e-9, 30e-9, 500e-9, 510e-9, 700e-9])
+    for height, emptied in ((0.1, True), (0.04, False)):
+        rail = np.array([1.8, 1.8, 1.65, 1.65, 1.8 + height, 1.8 + height])
+        grid, kick = fit.kick_response(jump, rail, params, 1.8, 3.3, 27, 0.0, 700e-9, step=0.05e-9)
+        assert (kick[-1] < 0.01) == emptied
+
+
+def test_boost_fit_fails_on_a_dead_or_reversed_kick():
+    time, vout, kick, into_gate = boost_record()
+    with pytest.raises(fit.FitError):
+        fit.boost_threshold(time, vout, np.zeros(time.size), 1.8, 3.3)
+    with pytest.raises(fit.FitError):
+        fit.boost_threshold(time, vout, np.full(time.size, 3.3), 1.8, 3.3)
+    with pytest.raises(fit.FitError):
+        fit.kick_capacitance(time, kick, -into_gate, 3.3)
+    early = time < 10e-6
+    with pytest.raises(fit.FitError):
+        fit.fit_boost({"boost": (time[early], [vout[early], kick[early], into_gate[early]])}, fit.base_params(),
+                      3.3, 1.8, 27)
+    stuck = np.where(time > decks.BOOST_RETURN_US * 1e-6, 3.3, kick)
+    with pytest.raises(fit.FitError):
+        fit.fit_boost({"boost": (time, [vout, stuck, into_gate])}, fit.base_params(), 3.3, 1.8, 27)
+    dead = np.where(time > decks.BOOST_DROP[0] * 1e-6, 0.0, kick)
+    with pytest.raises(fit.FitError):
+        fit.fit_boost({"boost": (time, [vout, dead, into_gate])}, fit.base_params(), 3.3, 1.8, 27)
+    undrained = np.where(time > decks.BOOST_JUMP[1] * 1e-6, 3.3, kick)
+    with pytest.raises(fit.FitError):
+        fit.fit_boost({"boost": (time, [vout, undrained, into_gate])}, fit.base_params(), 3.3, 1.8, 27)

@@ -1,5 +1,5 @@
 * REFERENCE, BIAS AND ENABLE
-* The enable source vensrc comes from the bench
+* The enable source vensrc and the gate boost's arming source varm come from the bench
 vrefsrc vrefs 0 {vref}
 xrref vrefs vref vss sky130_fd_pr__res_high_po w=1.41 l=3.13
 iib vdd ibias 1u
@@ -24,6 +24,7 @@ vc0b c0b 0 {vdd*(1-code+2*floor(code/2))}
 xcore vdd vss vref fb gate vout ibias ntail en c5 c4 c3 c2 c1 c0 c5b c4b c3b c2b c1b c0b dtr_core
 xdrv vdd vss gate vout dtr_driver
 xsink vdd vss gate vout ibias dtr_sink
+xboost vdd vss gate vout vref ibias ntail arm dtr_boost
 
 * OUTPUT CAPACITOR
 * 200 pF of MIM, ten plates of 100 x 100 um

@@ -13,10 +13,11 @@ The technique that sets it apart is the trim DAC. Its cells are mirrored from th
        │  │  tail ◄── ntail ◄──────────┤   dtr_replica (sense, filtered gate)    │    200 pF MIM + load
        │  │  dref, out ◄────────────── dtr_trimdac ◄── c[5:0], cb[5:0]           │
        │  └─ dtr_core (amplifier, replica, trim DAC) ─┘                           │
+       ├──► dtr_boost ──► gate (kick plate)  ◄── vout, ntail, ready (dtr_lsup) ───┤
        └──► dtr_comparator ◄──────────────────────────────────────────────────────┤
               │ dec_hv       ▲ cmpclk_hv, search_hv                               │ supply
               ▼              │                                                    ▼
-          dtr_lsdown     dtr_lsup x 8 ◄── code, cmp_clk, search ── dtr_trim (SystemVerilog, d_cosim)
+          dtr_lsdown     dtr_lsup x 9 ◄── code, cmp_clk, search, ready ─ dtr_trim (SystemVerilog, d_cosim)
               └──────────────────────────────► cmp ─────────────────►  ▲ clk_lv, rst_n
  en, clk (3.3 V) ──► dtr_lsdown (clk), dtr_railgood (en, vout, gate) ───┘
 ```
@@ -77,7 +78,34 @@ In the same run the mirror's output carries 92.2 uA of the 132.1 uA tail at tt a
 
 The sense copy's gate is not tied to the driver's gate. It is fed through 1 Mohm of high-resistance poly (500 squares of 0.35 um xhigh_po) and held to vout by 0.5 pF of MIM, so the sense device sees the driver's gate-to-source voltage low-passed with a 0.5 us time constant, two periods of the 4 MHz clock. The tail therefore follows the driver's Vgs averaged over a few clock periods, not each pulse. Since the sense current is convex in Vgs, under 1 to 10 mA pulses the tail stands at the level of a load below the average load. With the gate tied directly, as first built, each release of a clock-rate load pulse took the tail away just when the amplifier had to pull the gate down, so the gate rose faster than it fell and the rail's average under 1 to 10 mA pulses sat 73 to 99 mV above vref (benches/activity.sp, schematic, tt, slow and fast). With the filter and the present tail gain the average sits between 6.8 mV below and 1.3 mV above vref at the five sign-off corners and 11.0 mV below at ss, 3.135 V, 85 C (activity rows, sign-off run of 25 December 2026 on commit a496258, extracted core). The rest of that error comes from the gate's slew during the dip of each pulse, when the input pair is driven past its linear range.
 
-What it costs: after a step up in load the tail's boost arrives over about 0.5 us, and during the start-up ramp the sense gate lags, so the tail stays small and the rail ramps slowly. The search therefore holds code 32 for 12 clocks before its first trial, and the wake-up takes 28.0 us at slow and 1 mA, and 28.25 us at 0.1 mA, against 30 us. At DC the filter carries no current, so the tail, the trim step and the trimmed output are as before. The search runs at a held load.
+What it costs: after a step up in load the tail's boost arrives over about 0.5 us, and during the start-up ramp the sense gate lags, so the tail stays small and the rail ramps slowly. The search therefore holds code 32 for 12 clocks before its first trial, and dtr_railgood adds 8 uA to the tail until rst_n; the wake-up takes 26.5 us at slow at 0.1, 1 and 10 mA, against 30 us. At DC the filter carries no current, so the tail, the trim step and the trimmed output are as before. The search runs at a held load.
+
+## Gate boost
+
+A step from 0.1 to 10 mA in 100 ns needs the driver's gate to rise by the driver's Vgs from 0.1 to 10 mA, 150 to 300 mV, within the first 20 to 30 ns of the edge; after that the 200 pF alone has carried the load for too long. At 0.1 mA the tail is about 3 uA and the sense filter holds it there for 0.5 us, so through the amplifier the gate first falls with the rail and then slews at about 0.5 V/us: the dip reached 258 to 412 mV at the five corners and at 85 C (loadstep from 0.1 mA, extracted core, scratch runs of 25 December 2026 without a boost). dtr_boost gives the gate a kick of charge of its own, from vdd, that does not pass through the mirror and carries no current into the gate at balance.
+
+It is a capacitor on the gate whose bottom plate, node k, is pulled up while the rail dips, pulled down while the rail overshoots, and otherwise brought back to 0 V slowly:
+
+- **Dip comparator.** An NMOS pair of 4/1 um units with its tail of 8 uA (four 4/4 um units mirrored from the 1 uA bias diode): 5 units on vout and 2 on vref, with a 2/1 um PMOS mirror whose diode is on the vout side. Its output pb sits at vdd until the vref side carries more than the vout side. In weak inversion that would be n UT ln 2.5 below vref, but the units sit in moderate inversion, so the trip point is 42.4 mV at slow and at ss, -40 C to 65.5 mV at fast, and 32.7 to 78.7 mV over 30 mismatch samples at each of the five corners (boost bench, rows boost_threshold and boost_threshold_mismatch), well above the rail's static error after trim.
+- **Kick.** A 4/0.5 um PMOS from vdd, gated by pb, pulls k from 0 V to vdd in about 20 ns. A 27 x 27 um MIM capacitor, about 1.5 pF, joins k to the driver's gate, so the gate receives about 1.5 pF x 3 V = 4.4 pC at once, the charge of the budget's 40 uA for 100 ns.
+- **Overshoot comparator and drain.** The same pair mirrored onto PMOS (5 units on vout, 2 on vref, 8 uA from a 1:4 copy of 2 uA), with an NMOS mirror, drives a 2/0.5 um NMOS that empties k in tens of ns once the rail is 51 mV (slow) to 80 mV (fast) above vref, 38.5 to 91.6 mV with mismatch (rows boost_drain_threshold and boost_drain_threshold_mismatch). After a short pulse the kick's charge is still on the gate when the load has gone; the drain takes it back as soon as it lifts the rail.
+- **Return.** Between the two, k is brought back to 0 V by a sink of a 32nd of the tail, copied from five tail units through a PMOS mirror into a 20/1 um diode and an equal 20/1 um device on k: 0.1 uA at 0.1 mA, 0.7 uA at 1 mA and 6 uA at 10 mA. It stays well under what the pair can source near the dip threshold, so it cannot drag the rail back down to the threshold; the plate empties over about 40 us at 0.1 mA and 0.7 us at 10 mA, with the rail a few mV low meanwhile. In weak inversion the device holds k at 0 V at rest through a few kohm at 10 mA, which keeps the plate's RC corner well below the loop's crossing.
+- **Arming.** The boost is armed by ready, through an up-shifter of its own in dtr_top. Until then, and whenever en is low, a 1/0.5 um PMOS holds pb at vdd, a 1/0.5 um NMOS holds the drain off and a 2/0.5 um NMOS holds k at 0 V, so the boost never fires during the start-up ramp or under a trial code of the search, and it is armed empty. In power-down ibias is shorted by the replica's kill switch and the tail has no current, so the comparators and the return carry nothing.
+
+Because the capacitor passes no DC, whatever the kick gives the gate it takes back, so clock-rate load pulses cannot pump charge into the gate and ratchet the rail up, as every boost with a DC current path did in the trials (doc/failures.md). The references are vref, not a filtered copy of vout, so the boost does not fire on the rail's own settling. In a trimmed part the rail sits at vref at every code; the loop benches that hold a code therefore add the offset that the code cancels, (code - 31.5) LSB at the LSB that the trim DAC bench measures, so that their rail sits at vref as in a trimmed part and the two thresholds lie where they lie there. The loop benches arm the boost 1 us into the run, once their loop has settled, and the stability bench arms it at its operating point.
+
+A first design returned the plate at a fixed 10 uA from ibias and had no drain. At light load that return was three times what the tail of about 3 uA can source, so after a burst of clock-rate pulses it dragged the rail back through the threshold and the kick fired again and again: the rail swung between 1.748 and 1.823 V for 20 us after 20 pulses from 0.1 mA at ss, 3.135 V, -40 C with passives low (row blip_settle, 48.3 mV against 15 mV, `signoff sim signoff/diptrimrail.toml blip` with that return, extracted core). The slow return alone ended the cycles but left the kick's charge on the gate after a short pulse, and the rail rose by up to 355 mV after it; the drain brings that back to at most 167 mV (scratch runs of the blip bench, extracted core). The other variants tried are in doc/failures.md.
+
+What it costs:
+
+- The kick plate, held at 0 V until ready, adds 1.5 pF to the gate through the start-up ramp. The tail boost of dtr_railgood until rst_n is therefore 8 uA rather than 4 uA, and the wake-up is 26.5 us at slow.
+- The two comparators, their bias and the return draw about 18 uA of the quiescent current.
+- A single short pulse is not helped as much as a step. The specification's step limits are for edges of 100 ns, which the step rows meet; one 50 ns pulse with 10 ns edges, or a burst of 20 at the clock rate, still dips the rail by up to about 400 mV and lifts it afterwards (rows blip_low and blip_high, reported).
+- Under clock-rate pulses the rail's average is not held within 15 mV at codes 0 and 63 from 1 mA, nor at any code from 0.1 mA (rows activity_codes, activity_codes_light and activity_mean_light, in signoff/pending). The drain takes each pulse's kick back on the rise that follows it, so the boost gives no net charge over a period, and the average is still set by the pair's clipped response to dips of 250 to 400 mV.
+
+The tail's share of the load stays at Iload/50. In the trials a share of 1/75 or 1/120 (mirror ratio 8:5 or 5:5 in place of 12:5) raised the release overshoot from 0.1 mA at slow and code 63 from 103 mV to 136 and 182 mV, and moved the rail's average under 1 to 10 mA pulses at code 32 from -2.5 mV to -7.0 and -12.0 mV at tt (loadstep and pulses, extracted core, scratch runs of 25 December 2026). The pair is already in weak inversion at the full-load tail, with an inversion coefficient of at most 0.074 against the plan's 0.3 (table above).
+
+dtr_boost sits between vdd, vss, the gate, vout, vref, ibias, ntail and arm; it is its own block file, spice/dtr_boost.spice, and is not yet drawn.
 
 ## Gate compensation
 
@@ -100,13 +128,14 @@ model/dtr_model.va is a Verilog-A model of the converter, compiled by OpenVAF (`
 
 - the pair's current, Itail tanh((vref - vout)/Vlin), into the gate node, where Vlin is 2 n UT in weak inversion and grows as the tail approaches ispec;
 - the PMOS mirror's output, which loses current over vsat once the gate comes within vreach of vdd;
-- the trim as steered shares of the tail: an offset vos0 plus a PTAT LSB times (code - 31.5 + e(code)) with the 64 measured code errors sets the imbalance, the up cells' share (kdac plus the imbalance, halved) passes through the mirror and so loses what the mirror loses, and the down cells' share pulls the gate directly, where kdac = 63/160 keeps its design value;
+- the trim as steered shares of the tail: an offset vos0 plus kstep, the tail's share steered per code, times (code - 31.5 + e(code)) with the 64 measured code errors sets the imbalance, so a code's offset in volts is that share times Vlin and the LSB follows the tail, the up cells' share (kdac plus the imbalance, halved) passes through the mirror and so loses what the mirror loses, and the down cells' share pulls the gate directly, where kdac = 63/160 keeps its design value;
 - the adaptive tail, I0 plus ktail times the driver's current at the sense gate's voltage, which follows the driver's Vgs through the 0.5 us filter, so the tail follows the averaged Vgs and not the load;
 - an EKV driver, the sink as K over the driver's current up to its measured maximum, the gate plates behind the lead resistor, and the bootstrapped and drain capacitances of the driver.
+- the gate boost: a comparator n UT ln 2.5 below vref whose output slews at its overdrive, a kick node pulled to vdd through rkick once it fires, a second comparator vdrain above vref that empties the kick node through rdrain, the return as a share kreturn of the model's own tail, and the kick capacitor to the gate. The model has no ready input, so a parameter armed stands in for it; the model bench arms it for its transients and the load record.
 
-The model bench (model/model_bench.py, bench "model") runs at each corner. It simulates the core's extraction with the schematic driver and sink through signoff's header and netlist: the load curve at codes 0, 32 and 63 (from a slow exponential ramp of the load up and back down, whose two halves are averaged, since a DC sweep of this loop loses continuation and restarts from zero at many points), all 64 codes at 1 mA, a vdd sweep, the loop gain at 0.1, 1 and 10 mA, a load step, and 9 mA pulses at the clock rate. It fits the driver and sink to a gate sweep of the two blocks alone, the amplifier to the load curves and the vdd sweep, the trim to the 64 codes, and the gate capacitance and tail gain to the loop's crossing frequencies. The slope factor of the pair, the standing tail, the sense filter's time constant, the lead resistor and the driver's bootstrapped and drain capacitances keep their design values. Then it runs the model on the same conditions and on a 400 us record of microcontroller load activity (tests/cases/mcu_activity.csv, written by tests/cases/make_mcu_activity.py beside it: sleep, wake, polling, two compute bursts and a DMA transfer, one line a clock period).
+The model bench (model/model_bench.py, bench "model") runs at each corner. It simulates the core's extraction with the schematic driver and sink through signoff's header and netlist: the load curve at codes 0, 32 and 63 (from a slow exponential ramp of the load up and back down, whose two halves are averaged, since a DC sweep of this loop loses continuation and restarts from zero at many points), all 64 codes at 1 mA, a vdd sweep, the loop gain at 0.1, 1 and 10 mA, a load step, and 9 mA pulses at the clock rate. It also runs the 0.1 to 10 mA step, dtr_boost alone on a held gate, and an AC measurement of the gate's capacitance. It fits the driver and sink to a gate sweep of the two blocks alone, the amplifier to the load curves and the vdd sweep, the trim to the 64 codes, the boost to its own run, the gate capacitance to its measurement, and the tail gain to the loop's crossing frequencies. The slope factor of the pair, the standing tail, the sense filter's time constant, the lead resistor and the driver's bootstrapped and drain capacitances keep their design values. Then it runs the model on the same conditions and on a 400 us record of microcontroller load activity (tests/cases/mcu_activity.csv, written by tests/cases/make_mcu_activity.py beside it: sleep, wake, polling, two compute bursts and a DMA transfer, one line a clock period).
 
-The model holds the static curves within about 1.2 mV and the rail's mean under clock-rate pulses within 4.4 mV (figures below). Its phase margin reads 4.9 to 39.0 degrees high, most at 10 mA, because it has no mirror pole, and its load-step undershoot is 4.1 to 11.7 mV smaller than the transistors' (figures pm_error_deg and undershoot_error_mv of the model bench at the five corners, same run), so it is not used for stability or for the load step.
+The model holds the static curves within 1.32 mV and the rail's mean under clock-rate pulses within 4.5 mV, and its trim DNL is 0.13 to 0.16 LSB. Its load-step undershoot is within -0.3 to +6.8 mV of the transistors' from 1 mA and within -8.8 to -1.4 mV from 0.1 mA. The overshoot on the return to 0.1 mA reads up to 17.5 mV low at -40 C, where the model's sink answers at once and dtr_sink's gate is slewed by 1 uA, and the phase margin reads 8.1 to 42.9 degrees high, most at 10 mA, because the model has no mirror pole (figures of the model bench at the five corners, `signoff sim signoff/diptrimrail.toml model --corner C` on 25 December 2026, extracted core). The fitted return, kreturn, comes out at 0.036 to 0.056 rather than the drawn 1/32, because the model's tail gain is itself fitted low to the loop's crossings. The model is not used for stability.
 
 ## Logic benches and flow
 
@@ -118,30 +147,30 @@ dtr_trim is placed and routed by the stock OpenROAD flow on sky130hd (`make flow
 
 The sign-off corners leave most crossings of the supply, temperature and process ranges untried. `make crossings` runs every bench but powerup once, nominal, at seven more points: ss at 3.135 V and 85 C, ff at 3.6 V and -40 C, ff at 3.135 V and 85 C, ss at -40 C with passives low, ff at 85 C with passives high, sf at 3.6 V and -40 C, and fs at 3.135 V and -40 C. Two of them are corners of the sign-off configuration as well. It writes doc/crossings.md, where every figure names its run and says whether its bench simulated the extracted core. The target fails while a row is not met.
 
-In the run of 25 December 2026 after the steered DAC (commit e8d1406, extracted dtr_core, 26 minutes on three cores) load_regulation_fs_hot was met at every point, 7.0 mV at its own, and every row was met except those of the three rows in signoff/pending. At code 0 the 1 to 10 mA undershoot reaches 156.4 to 171.8 mV at the hot points (ss at 3.135 V, ff at 3.135 V, ff at 3.6 V with passives high), and with the rows' own conditions 160 to 167 mV at the other points taken to 85 C. The rail's average under clock-rate pulses at codes 0 and 63 moves by 17.3 to 28.2 mV at every point. The same points at code 32 meet every row.
+In the run of 25 December 2026 with the gate boost (extracted dtr_core, 46 minutes on three cores beside other runs) every row was met at every point except those of the three rows in signoff/pending: the rail's average under clock-rate pulses from 0.1 mA at code 0 (-16.5 to -50.0 mV) and after a wake at 0.1 mA (-25.8 to -34.1 mV at the three hot points), and the recovery after the release to 0.1 mA at code 0 at ss, 3.135 V, -40 C with passives low (5.35 us) and at ff, 3.6 V, 85 C with passives high (7.44 us). The undershoot at code 0 that the hot points missed before the boost is now at most 86.9 mV, and the rail's average at codes 0 and 63 from 1 mA is met at every point, at worst -14.41 mV at ff, 3.135 V, 85 C.
 
 ## Results
 
-The figures below come from the sign-off run of `make test` on 25 December 2026, on commit a496258. Every bench that includes dtr_core simulates its extraction, with parallel transistors merged (`make extracted`); the driver, sink, comparator, shifters and rail-good detector are schematic with estimated wire loads. The run covers five corners: tt, slow and fast of the specification, and two crossings of our own, fs at 3.135 V and -40 C and ss at 3.135 V and -40 C with passives low. Mismatch rows use the kit's mismatch models with signoff's fixed seeds. doc/datasheet.md holds every row with its range over corners and samples, written by scripts/datasheet.py from the same run's values.
+The figures below come from the sign-off run of `signoff run signoff/diptrimrail.toml` on 25 December 2026 on the tree committed with the gate boost. Every bench that includes dtr_core simulates its extraction, with parallel transistors merged (`make extracted`); the driver, sink, gate boost, comparator, shifters and rail-good detector are schematic with estimated wire loads. The run covers five corners: tt, slow and fast of the specification, and two crossings of our own, fs at 3.135 V and -40 C and ss at 3.135 V and -40 C with passives low. Mismatch rows use the kit's mismatch models with signoff's fixed seeds. doc/datasheet.md holds every row with its range over corners and samples, written by scripts/datasheet.py from the same run's values.
 
 | row | limit | worst figure | bench and point |
 |---|---|---|---|
 | trimmed output, tt | within 15 mV | -1.20 mV | wake, tt |
 | trimmed output, every corner | within 15 mV | -1.32 mV | wake, fast (five corners from -1.32 to -0.06) |
-| trimmed output, corners with mismatch | within 15 mV | -2.66 mV | wake, tt sample 3 (10 samples a corner) |
-| trimmed output, stretch | within 8 mV | -2.66 mV | wake, tt sample 3 |
-| untrimmed output, reported | | -5.23 to 3.39 mV | wake, 30 mismatch samples |
-| wake-up time | at most 30 us | 28.0 us | wake, slow |
-| trim range up / down | at least 31 mV | 32.95 / 34.91 mV | trimdac, slow / ss at -40 C with passives low |
+| trimmed output, corners with mismatch | within 15 mV | -2.68 mV | wake, fast sample 5 (10 samples a corner) |
+| trimmed output, stretch | within 8 mV | -2.68 mV | wake, fast sample 5 |
+| untrimmed output, reported | | -5.30 to 3.39 mV | wake, 30 mismatch samples |
+| wake-up time | at most 30 us | 26.5 us | wake, slow |
+| trim range up / down | at least 31 mV | 32.96 / 34.91 mV | trimdac, ss at -40 C with passives low / slow |
 | trim step, reported | | 1.08 to 1.61 mV | trimdac, slow to fast |
 | load regulation, 0.1 to 10 mA | at most 10 mV | 7.72 mV | loadreg, fast |
-| phase margin, 0.1 to 10 mA | at least 55 degrees | 57.8 degrees | stability, ss at -40 C with passives low, 10 mA |
-| load-step undershoot | at most 150 mV | 123.2 mV | loadstep, fast |
-| load-step overshoot | at most 150 mV | 37.4 mV | loadstep, fast |
-| load-step recovery | at most 5 us | 0.23 us | loadstep, slow |
+| phase margin, 0.1 to 10 mA | at least 55 degrees | 61.8 degrees | stability, ss at -40 C with passives low, 10 mA |
+| load-step undershoot | at most 150 mV | 83.0 mV | loadstep, fast |
+| load-step overshoot | at most 150 mV | 40.1 mV | loadstep, fast |
+| load-step recovery | at most 5 us | 0.25 us | loadstep, fast |
 | supply rejection at 100 kHz, 5 mA (stretch) | at least 30 dB | 41.8 dB | psrr, fs at 3.135 V and -40 C |
-| replica start-up, code held | at most 30 us | 6.63 us | startup, slow, 0.1 mA |
-| quiescent current at 0.1 mA | at most 60 uA | 13.5 uA | quiescent, tt |
+| replica start-up, code held | at most 30 us | 5.69 us | startup, slow, 0.1 mA |
+| quiescent current at 0.1 mA | at most 60 uA | 32.1 uA | quiescent, tt |
 | power-down current | at most 2 uA | 1.14 uA | powerdown, fast (1 uA of it is the bench's bias current) |
 | amplifier reach | at most 150 mV | 68.0 mV | amp, fast |
 | driver headroom | at least 0 mV | 66.3 mV | driver, fs at 3.135 V and -40 C |
@@ -152,41 +181,81 @@ Rows of our own, from the design reviews and the crossings:
 | row | limit | worst figure | bench and point |
 |---|---|---|---|
 | strobes per search | exactly 6 | 6 | wake, every corner |
-| rail residual at each strobe | at most 0.25 LSB | 0.068 LSB | wake, fs at 3.135 V and -40 C |
-| same at ss, 3.135 V, 85 C | at most 0.25 LSB | 0.062 LSB | wake, slow at 85 C |
-| rail residual at 0.1 and 10 mA, reported | | 0.001 to 1.22 LSB | wake, slow at 0.1 mA |
+| rail residual at each strobe | at most 0.25 LSB | 0.054 LSB | wake, fs at 3.135 V and -40 C |
+| same at ss, 3.135 V, 85 C | at most 0.25 LSB | 0.042 LSB | wake, slow at 85 C |
+| rail residual at 0.1 and 10 mA, reported | | 0.001 to 0.45 LSB | wake, tt at 0.1 mA |
 | trimmed output at 0.1 and 10 mA | within 15 mV | -0.90 mV | wake, tt at 10 mA |
-| wake-up time at 0.1 and 10 mA | at most 30 us | 28.25 us | wake, slow at 0.1 mA |
+| wake-up time at 0.1 and 10 mA | at most 30 us | 26.25 us | wake, slow at 10 mA |
 | comparator mean offset | within 1 mV | 0.085 mV | comparator, fast |
-| rail average under clock-rate load pulses after a wake | within 15 mV | -6.76 mV | activity, tt |
-| same at ss, 3.135 V, 85 C | within 15 mV | -11.04 mV | activity, slow at 85 C |
-| shift of the rail's average under the same pulses, codes 0 and 63 held | within 15 mV | +28.2 mV, unmet | pulses, ss at -40 C with passives low, code 63 (-23.0 mV at fast, code 0) |
-| phase margin at codes 0 and 63 | at least 55 degrees | 57.6 degrees | stability, ss at -40 C with passives low, code 63, 10 mA |
-| load-step undershoot at codes 0 and 63 | at most 150 mV | 149.9 mV | loadstep, fast, code 0 |
-| same at ss, 3.135 V, 85 C | at most 150 mV | 171.8 mV, unmet | loadstep, slow at 85 C, code 0 |
-| same at ff, 3.135 V, 85 C | at most 150 mV | 158.8 mV, unmet | loadstep, fast at 3.135 V, code 0 |
-| load-step overshoot and recovery at codes 0 and 63 | at most 150 mV, 5 us | 58.6 mV, 0.31 us | loadstep, slow, code 63 and code 0 |
+| rail average under clock-rate load pulses after a wake | within 15 mV | -3.14 mV | activity, fast |
+| same at ss, 3.135 V, 85 C | within 15 mV | 0.86 mV | activity, slow at 85 C |
+| same after a wake at 0.1 mA | within 15 mV | -23.2 mV, unmet | activity, fast at 0.1 mA (-6.9 mV at fs) |
+| shift of the rail's average under the same pulses, codes 0 and 63 held | within 15 mV | -14.2 mV | pulses, fast, code 0 |
+| same from 0.1 mA, codes 0, 32 and 63 | within 15 mV | -45.2 mV, unmet | pulses, fast, code 0 (+6.4 mV at slow, code 63) |
+| phase margin at codes 0 and 63 | at least 55 degrees | 64.5 degrees | stability, ss at -40 C with passives low, code 0, 10 mA |
+| load-step undershoot at codes 0 and 63 | at most 150 mV | 85.0 mV | loadstep, fast, code 0 |
+| same at ss, 3.135 V, 85 C | at most 150 mV | 86.4 mV | loadstep, slow at 85 C, code 0 |
+| same at ff, 3.135 V, 85 C | at most 150 mV | 84.4 mV | loadstep, fast at 3.135 V, code 0 |
+| load-step overshoot and recovery at codes 0 and 63 | at most 150 mV, 5 us | 49.3 mV, 0.60 us | loadstep, slow, code 63 and fast, code 63 |
+| 0.1 to 10 mA step: undershoot | at most 150 mV | 122.6 mV | loadstep, fast, code 0 |
+| same at ss, 3.135 V, 85 C / ff, 3.135 V, 85 C | at most 150 mV | 132.0 / 122.0 mV | loadstep, slow at 85 C / fast at 3.135 V, code 0 |
+| 0.1 to 10 mA step: overshoot | at most 150 mV | 104.2 mV | loadstep, slow, code 63 |
+| 0.1 to 10 mA step: recovery | at most 5 us | 6.19 us, unmet | loadstep, fast, code 0 (5.35 us at ss, -40 C, code 0; 0.81 to 1.45 us elsewhere) |
+| same at code 32 with mismatch | at most 5 us | 1.35 us | loadstep, fast sample 6 (10 samples at tt, slow, fast) |
+| gate boost's dip threshold below vref | 20 to 100 mV | 42.4 to 65.5 mV | boost, slow to fast |
+| same with mismatch | 20 to 100 mV | 32.7 to 78.7 mV | boost, 30 samples at tt, slow, fast |
+| gate boost's drain threshold above vref | 20 to 100 mV | 51.2 to 80.1 mV | boost, slow to fast |
+| same with mismatch | 20 to 100 mV | 38.5 to 91.6 mV | boost, 30 samples at tt, slow, fast |
+| rail after one or twenty 50 ns pulses from 0.05 to 0.5 mA, from 15 to 60 us | within 15 mV | 8.5 mV | blip, fast, 20 pulses from 0.05 mA |
+| lowest and highest rail under those pulses, reported | | -405 / +167 mV | blip, fast, 20 pulses |
 | load regulation at ss, 3.135 V, 85 C | at most 10 mV | 5.86 mV | loadreg, slow at 85 C |
 | load regulation at fs, 3.135 V, 85 C | at most 10 mV | 7.01 mV | loadreg, fs at 3.135 V and 85 C |
 | mirror output's Vsd less the probe's Vdsat at 10 mA, reported | | 8.4 to 616 mV | loadreg, fs at 3.135 V and -40 C to fast |
-| undershoot at ss, 3.135 V, 85 C | at most 150 mV | 141.7 mV | loadstep, slow at 85 C |
-| undershoot at ff, 3.135 V, 85 C | at most 150 mV | 130.1 mV | loadstep, fast at 3.135 V |
+| undershoot at ss, 3.135 V, 85 C | at most 150 mV | 84.5 mV | loadstep, slow at 85 C |
+| undershoot at ff, 3.135 V, 85 C | at most 150 mV | 82.4 mV | loadstep, fast at 3.135 V |
 | trimmed output after a supply ramp with en high | within 15 mV | -1.20 mV | powerup, tt |
-| power-down current after a search cut short at 10 mA | at most 2 uA | 1.18 uA | powercut, fast |
+| power-down current after a search cut short at 10 mA | at most 2 uA | 1.19 uA | powercut, fast |
 | rst_n release, supply minus gate | 100 to 220 mV | 110.6 to 161.1 mV | railgood, fs at 3.135 V and -40 C to fast |
-| loop gain at 100 Hz, reported | | 31.8 to 47.0 dB | stability, every corner and load at code 32 |
+| start-up tail boost | at least 2 uA | 8.11 uA | railgood, slow |
+| loop gain at 100 Hz, reported | | 31.9 to 47.0 dB | stability, every corner and load at code 32 |
 
-The thinnest margins on rows that are met are the load-step undershoot at fast and code 0 (0.07 mV), the trim range up at slow (1.95 mV), the phase margin at ss, -40 C with passives low and code 63 (2.6 degrees) and the activity average at ss, 3.135 V and 85 C (4.0 mV). The three unmet rows share one cause, the code's net trim current in the gate's slew, and stand in signoff/pending with their attempts in doc/failures.md. The mirror's reach is thin at the fs corner: 8.4 mV of Vsd above the probe's Vdsat at -40 C, and -13.5 mV at 85 C (loadreg at fs, 3.135 V, 85 C, same run), where the loop gain at code 63 and 10 mA is 23.9 dB; load regulation there is still 7.0 mV. Against the plan's budgets, which are design targets and not limits, the loop gain falls to 31.8 dB at code 32 against at least 46 dB, the load regulation is 7.72 mV at fast against 3 mV, and the mirror's Vsd misses its Vdsat plus 50 mV at fs, 3.135 V. The power-down current is 1.14 uA against 1 uA, with the bench's 1 uA bias counted in it, and the sink's standing current at 0.1 mA is 0.79 to 0.92 uA against 0.5 uA (`make pair`, schematic).
+Three rows are unmet, each after the attempts recorded in doc/failures.md, and stand in signoff/pending: the rail's average under clock-rate pulses from 0.1 mA (activity_codes_light and activity_mean_light) and the recovery after the release to 0.1 mA at code 0 at fast and at ss, -40 C (load_step_recovery_light). The margin of every row of the specification is in the table below. The mirror's reach is thin at the fs corner: 8.4 mV of Vsd above the probe's Vdsat at -40 C, where the loop gain at code 63 and 10 mA is 23.9 dB; load regulation there is still 7.0 mV. Against the plan's budgets, which are design targets and not limits, the loop gain falls to 31.9 dB at code 32 against at least 46 dB, the load regulation is 7.72 mV at fast against 3 mV, the quiescent current is 32.1 uA against 20 uA, and the mirror's Vsd misses its Vdsat plus 50 mV at fs, 3.135 V. The power-down current is 1.14 uA against 1 uA, with the bench's 1 uA bias counted in it, and the sink's standing current at 0.1 mA is 0.79 to 0.92 uA against 0.5 uA (`make pair`, schematic).
+
+Margins of the specification's rows. Each figure is the worst over the five sign-off corners, the mismatch samples and the seven crossing points (sign-off run above, and the crossings run of 25 December 2026 with the gate boost, doc/crossings.md, both on the extracted core); room is the distance to the limit as a share of the limit.
+
+| row of the specification | limit | worst figure | bench and point | room |
+|---|---|---|---|---|
+| trimmed output at 1 mA, every corner with mismatch | within 15 mV | -2.68 mV | wake, fast sample 5 | 82 % |
+| trim range up | at least 31 mV | 32.96 mV | trimdac, ss at 3.135 V, -40 C with passives low | 6.3 % |
+| trim range down | at least 31 mV | 34.63 mV | trimdac, sf at 3.6 V and -40 C | 11.7 % |
+| static load regulation, 0.1 to 10 mA | at most 10 mV | 7.72 mV | loadreg, fast | 22.8 % |
+| phase margin, 0.1 to 10 mA | at least 55 degrees | 61.8 degrees | stability, ss at 3.135 V, -40 C with passives low, 10 mA | 12.3 % |
+| load step 1 to 10 mA: undershoot | at most 150 mV | 86.9 mV | loadstep, ss at 3.135 V, -40 C with passives low taken to 85 C, code 0 | 42.1 % |
+| load step 1 to 10 mA: overshoot | at most 150 mV | 57.9 mV | loadstep, ss at 3.135 V and 85 C, code 63 | 61.4 % |
+| load step 1 to 10 mA: recovery | at most 5 us | 0.80 us | loadstep, ff at 3.6 V, 85 C with passives high, code 63 | 84 % |
+| the same limits from 0.1 mA (rows of our own): undershoot | at most 150 mV | 132.0 mV | loadstep, ss at 3.135 V and 85 C, code 0 | 12.0 % |
+| overshoot | at most 150 mV | 109.1 mV | loadstep, ss at 3.135 V and 85 C, code 63 | 27.3 % |
+| recovery | at most 5 us | 7.44 us, unmet | loadstep, ff at 3.6 V, 85 C with passives high, code 0 | none |
+| wake-up to within 15 mV of final | at most 30 us | 26.5 us | wake, slow | 11.7 % |
+| quiescent current at 0.1 mA, typical | at most 60 uA | 32.1 uA (32.9 uA at ff, 3.6 V, 85 C with passives high) | quiescent, tt | 46.6 % |
+| power-down current at fast, 85 C | at most 2 uA | 1.14 uA | powerdown, fast | 42.8 % |
+| stretch: trimmed output | within 8 mV | -2.68 mV | wake, fast sample 5 | 66.5 % |
+| stretch: supply rejection at 100 kHz and 5 mA | at least 30 dB | 41.8 dB | psrr, fs at 3.135 V and -40 C | 39.2 % |
+| model against the transistors' load curve | at most 3 mV | 1.32 mV | model, fast | 56.1 % |
+| comparator offset sigma | at most 2.5 mV | 1.10 mV | comparator, fast, 30 samples | 56.0 % |
+
+Below a tenth of its limit: the trim range up (6.3 %, reason in doc/failures.md) and the recovery from 0.1 mA (unmet). Of the rows of our own, the rail's average under clock-rate pulses at codes 0 and 63 from 1 mA keeps 3.9 % (-14.41 mV at ff, 3.135 V, 85 C, code 0, crossings run).
 
 Model, logic and flow, from the same run:
 
 | row | limit | worst figure | bench and point |
 |---|---|---|---|
-| model against the transistors' load curve, 0.1 to 10 mA | at most 3 mV | 1.21 mV | model, fast |
-| model's mean rail shift under clock-rate pulses, less the transistors' (our own) | within 5 mV | -4.34 mV | model, ss at -40 C with passives low |
-| trim DNL of the 64 codes on the model (our own, binding) | within 0.5 LSB | 0.162 LSB | model, slow |
-| trim DNL on the model, reported | | 0.130 to 0.162 LSB | model, every corner |
-| worst deviation over the 400 us load record on the model, reported | | -247.7 mV | model, fast |
+| model against the transistors' load curve, 0.1 to 10 mA | at most 3 mV | 1.32 mV | model, fast |
+| model's mean rail shift under clock-rate pulses, less the transistors' (our own) | within 5 mV | 4.54 mV | model, ss at -40 C with passives low |
+| trim DNL of the 64 codes on the model (our own, binding) | within 0.5 LSB | 0.162 LSB | model, ss at -40 C with passives low |
+| trim DNL on the model, reported | | 0.129 to 0.162 LSB | model, every corner |
+| model's undershoot and overshoot less the transistors' on the step from 0.1 mA, reported | | -8.8 to -1.4 mV / -17.5 to 0.0 mV | model, every corner |
+| worst deviation over the 400 us load record on the model, reported | | -146.8 mV | model, fast |
 | failed checks of the search around the model | 0 | 0 | logic, 67 searches |
 | outputs unknown after reset in Icarus | 0 | 0 | logic |
 | routing and DRC violations of dtr_trim | 0 | 0 | flow |
@@ -196,7 +265,7 @@ Model, logic and flow, from the same run:
 
 At tt the worst deviation over the load record comes 20 us in, at the wake from sleep, where the load jumps from 0.1 mA to a burst of pulses while the tail is at its smallest (model_activity.txt of the model bench in the datasheet runs). It is a figure of the model, and the specification sets no limit on it.
 
-Every part of the specification is built. signoff/pending holds three rows of our own, activity_codes, load_step_undershoot_codes_hot and load_step_undershoot_codes_low_supply, each unmet after the attempts recorded in doc/failures.md, so a whole run of signoff/diptrimrail.toml ends in SIGNOFF OPEN, not SIGNOFF PASS. The four planted faults are caught in that run: gate_plate_length by phase_margin, trim_cell_units (the 16- and 8-unit cells given 15 and 9 units) by model_trim_steps, early_strobe by logic_bench, and pair_inputs_swapped by dtr_core's layout checks. `signoff run signoff/dtr_core.toml` ends in SIGNOFF PASS.
+Every part of the specification is built. signoff/pending holds three rows of our own, each unmet after the attempts recorded in doc/failures.md, so a whole run of signoff/diptrimrail.toml ends in SIGNOFF OPEN, not SIGNOFF PASS. The four planted faults are caught in that run: gate_plate_length by phase_margin, trim_cell_units (the 16- and 8-unit cells given 15 and 9 units) by model_trim_steps, early_strobe by logic_bench, and pair_inputs_swapped by dtr_core's layout checks. `signoff run signoff/dtr_core.toml` ends in SIGNOFF PASS.
 
 Curves from `make datasheet` (runs at tt, extracted core, 25 December 2026), shown in doc/datasheet.md: doc/wake.png shows the wake-up and the six trials, doc/loadstep.png the 1 to 10 mA step and its release at code 32, doc/activity.png the clock-rate load pulses after a wake, doc/psrr.png the supply rejection at 5 mA, doc/stability.png the phase margin and loop gain against load, and doc/loadreg.png, doc/trim.png and doc/burst.png the load regulation, the trim transfer with its DNL and the load pulses on the transistors against the model. doc/dtr_core.png shows the drawn core.
 

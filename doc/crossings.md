@@ -6,41 +6,34 @@ The sign-off corners put the slow process at the low supply and -40 C and the fa
 
 | run | point | process | vdd (V) | temperature (C) | passives | vcore (V) | date | exit | circuit | command |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 1 | ss_3v135_85c | ss | 3.135 | 85 | high | 1.6 | 2026-12-25 | 1 | bf5a5f3b | `signoff sim crossings/crossings.toml activity wake quiescent powercut powerdown shifters railgood trimlogic startup comparator loadstep loadreg stability trimdac psrr amp driver pulses --corner ss_3v135_85c --samples 0 -j 3 --out build/crossings/ss_3v135_85c` |
-| 2 | ff_3v6_m40c | ff | 3.6 | -40 | low | 1.6 | 2026-12-25 | 1 | bf5a5f3b | `signoff sim crossings/crossings.toml activity wake quiescent powercut powerdown shifters railgood trimlogic startup comparator loadstep loadreg stability trimdac psrr amp driver pulses --corner ff_3v6_m40c --samples 0 -j 3 --out build/crossings/ff_3v6_m40c` |
-| 3 | ff_3v135_85c | ff | 3.135 | 85 | low | 1.6 | 2026-12-25 | 1 | bf5a5f3b | `signoff sim crossings/crossings.toml activity wake quiescent powercut powerdown shifters railgood trimlogic startup comparator loadstep loadreg stability trimdac psrr amp driver pulses --corner ff_3v135_85c --samples 0 -j 3 --out build/crossings/ff_3v135_85c` |
-| 4 | ss_3v135_m40c_rclow | ss | 3.135 | -40 | low | 1.6 | 2026-12-25 | 1 | bf5a5f3b | `signoff sim crossings/crossings.toml activity wake quiescent powercut powerdown shifters railgood trimlogic startup comparator loadstep loadreg stability trimdac psrr amp driver pulses --corner ss_3v135_m40c_rclow --samples 0 -j 3 --out build/crossings/ss_3v135_m40c_rclow` |
-| 5 | ff_3v6_85c_rchigh | ff | 3.6 | 85 | high | 1.6 | 2026-12-25 | 1 | bf5a5f3b | `signoff sim crossings/crossings.toml activity wake quiescent powercut powerdown shifters railgood trimlogic startup comparator loadstep loadreg stability trimdac psrr amp driver pulses --corner ff_3v6_85c_rchigh --samples 0 -j 3 --out build/crossings/ff_3v6_85c_rchigh` |
-| 6 | sf_3v6_m40c | sf | 3.6 | -40 | nominal | 1.6 | 2026-12-25 | 1 | bf5a5f3b | `signoff sim crossings/crossings.toml activity wake quiescent powercut powerdown shifters railgood trimlogic startup comparator loadstep loadreg stability trimdac psrr amp driver pulses --corner sf_3v6_m40c --samples 0 -j 3 --out build/crossings/sf_3v6_m40c` |
-| 7 | fs_3v135_m40c | fs | 3.135 | -40 | nominal | 1.6 | 2026-12-25 | 1 | bf5a5f3b | `signoff sim crossings/crossings.toml activity wake quiescent powercut powerdown shifters railgood trimlogic startup comparator loadstep loadreg stability trimdac psrr amp driver pulses --corner fs_3v135_m40c --samples 0 -j 3 --out build/crossings/fs_3v135_m40c` |
+| 1 | ss_3v135_85c | ss | 3.135 | 85 | high | 1.6 | 2026-12-25 | 1 | c8f7f57a | `signoff sim crossings/crossings.toml activity wake quiescent powercut powerdown shifters railgood trimlogic startup comparator loadstep loadreg stability trimdac psrr amp driver pulses boost blip --corner ss_3v135_85c --samples 0 -j 3 --out build/crossings/ss_3v135_85c` |
+| 2 | ff_3v6_m40c | ff | 3.6 | -40 | low | 1.6 | 2026-12-25 | 1 | c8f7f57a | `signoff sim crossings/crossings.toml activity wake quiescent powercut powerdown shifters railgood trimlogic startup comparator loadstep loadreg stability trimdac psrr amp driver pulses boost blip --corner ff_3v6_m40c --samples 0 -j 3 --out build/crossings/ff_3v6_m40c` |
+| 3 | ff_3v135_85c | ff | 3.135 | 85 | low | 1.6 | 2026-12-25 | 1 | c8f7f57a | `signoff sim crossings/crossings.toml activity wake quiescent powercut powerdown shifters railgood trimlogic startup comparator loadstep loadreg stability trimdac psrr amp driver pulses boost blip --corner ff_3v135_85c --samples 0 -j 3 --out build/crossings/ff_3v135_85c` |
+| 4 | ss_3v135_m40c_rclow | ss | 3.135 | -40 | low | 1.6 | 2026-12-25 | 1 | c8f7f57a | `signoff sim crossings/crossings.toml activity wake quiescent powercut powerdown shifters railgood trimlogic startup comparator loadstep loadreg stability trimdac psrr amp driver pulses boost blip --corner ss_3v135_m40c_rclow --samples 0 -j 3 --out build/crossings/ss_3v135_m40c_rclow` |
+| 5 | ff_3v6_85c_rchigh | ff | 3.6 | 85 | high | 1.6 | 2026-12-25 | 1 | c8f7f57a | `signoff sim crossings/crossings.toml activity wake quiescent powercut powerdown shifters railgood trimlogic startup comparator loadstep loadreg stability trimdac psrr amp driver pulses boost blip --corner ff_3v6_85c_rchigh --samples 0 -j 3 --out build/crossings/ff_3v6_85c_rchigh` |
+| 6 | sf_3v6_m40c | sf | 3.6 | -40 | nominal | 1.6 | 2026-12-25 | 1 | c8f7f57a | `signoff sim crossings/crossings.toml activity wake quiescent powercut powerdown shifters railgood trimlogic startup comparator loadstep loadreg stability trimdac psrr amp driver pulses boost blip --corner sf_3v6_m40c --samples 0 -j 3 --out build/crossings/sf_3v6_m40c` |
+| 7 | fs_3v135_m40c | fs | 3.135 | -40 | nominal | 1.6 | 2026-12-25 | 1 | c8f7f57a | `signoff sim crossings/crossings.toml activity wake quiescent powercut powerdown shifters railgood trimlogic startup comparator loadstep loadreg stability trimdac psrr amp driver pulses boost blip --corner fs_3v135_m40c --samples 0 -j 3 --out build/crossings/fs_3v135_m40c` |
 
 The netlist column gives where each figure's cells come from. A row marked "extracted" simulates the named cells as extracted from their drawn layout, beside the schematics of the other cells of its bench. A row marked schematic has no drawn cell in its bench.
 
-Each table names the run of every figure by its number above. A row with several conditions gives its worst one, or for a reported row its range. A bench that crashed or printed nothing and a row without a value are written as FAILED. The rows trimmed_typical, quiescent, power_down, load_regulation_hot, load_regulation_fs_hot, load_step_undershoot_hot, load_step_undershoot_low_supply, activity_mean_hot, trim_residual_hot, power_down_cut, load_step_undershoot_codes_hot, load_step_undershoot_codes_low_supply are stated at fewer corners in the specification, and are judged here at every point against the same limit, under their own conditions where they name any.
+Each table names the run of every figure by its number above. A row with several conditions gives its worst one, or for a reported row its range. A bench that crashed or printed nothing and a row without a value are written as FAILED. The rows trimmed_typical, quiescent, power_down, load_regulation_hot, load_regulation_fs_hot, load_step_undershoot_hot, load_step_undershoot_low_supply, activity_mean_hot, trim_residual_hot, power_down_cut, load_step_undershoot_codes_hot, load_step_undershoot_codes_low_supply, load_step_undershoot_light_hot, load_step_undershoot_light_low_supply are stated at fewer corners in the specification, and are judged here at every point against the same limit, under their own conditions where they name any.
 
 ## Failures
 
 | row | point | limit | figure | condition | netlist | status | run |
 |---|---|---|---|---|---|---|---|
-| load_step_undershoot_codes | ss_3v135_85c | at most 150 mV | 171.8 mV | code=0 | extracted dtr_core | not met | 1 |
-| load_step_undershoot_codes_hot | ss_3v135_85c | at most 150 mV | 171.8 mV | code=0 temp=85 | extracted dtr_core | not met | 1 |
-| load_step_undershoot_codes_low_supply | ss_3v135_85c | at most 150 mV | 171.8 mV | code=0 vdd=3.135 | extracted dtr_core | not met | 1 |
-| activity_codes | ss_3v135_85c | -15 to 15 mV | -23.46 mV | code=0 | extracted dtr_core | not met | 1 |
-| activity_codes | ff_3v6_m40c | -15 to 15 mV | 18.35 mV | code=63 | extracted dtr_core | not met | 2 |
-| load_step_undershoot_codes | ff_3v135_85c | at most 150 mV | 158.8 mV | code=0 | extracted dtr_core | not met | 3 |
-| load_step_undershoot_codes_hot | ff_3v135_85c | at most 150 mV | 158.8 mV | code=0 temp=85 | extracted dtr_core | not met | 3 |
-| load_step_undershoot_codes_low_supply | ff_3v135_85c | at most 150 mV | 158.8 mV | code=0 vdd=3.135 | extracted dtr_core | not met | 3 |
-| activity_codes | ff_3v135_85c | -15 to 15 mV | 24.65 mV | code=63 | extracted dtr_core | not met | 3 |
-| load_step_undershoot_codes_hot | ss_3v135_m40c_rclow | at most 150 mV | 167.1 mV | code=0 temp=85 | extracted dtr_core | not met | 4 |
-| activity_codes | ss_3v135_m40c_rclow | -15 to 15 mV | 28.16 mV | code=63 | extracted dtr_core | not met | 4 |
-| load_step_undershoot_codes | ff_3v6_85c_rchigh | at most 150 mV | 156.4 mV | code=0 | extracted dtr_core | not met | 5 |
-| load_step_undershoot_codes_hot | ff_3v6_85c_rchigh | at most 150 mV | 156.4 mV | code=0 temp=85 | extracted dtr_core | not met | 5 |
-| load_step_undershoot_codes_low_supply | ff_3v6_85c_rchigh | at most 150 mV | 163.9 mV | code=0 vdd=3.135 | extracted dtr_core | not met | 5 |
-| activity_codes | ff_3v6_85c_rchigh | -15 to 15 mV | -22.03 mV | code=0 | extracted dtr_core | not met | 5 |
-| load_step_undershoot_codes_hot | sf_3v6_m40c | at most 150 mV | 160 mV | code=0 temp=85 | extracted dtr_core | not met | 6 |
-| activity_codes | sf_3v6_m40c | -15 to 15 mV | 17.34 mV | code=63 | extracted dtr_core | not met | 6 |
-| load_step_undershoot_codes_hot | fs_3v135_m40c | at most 150 mV | 163.6 mV | code=0 temp=85 | extracted dtr_core | not met | 7 |
-| activity_codes | fs_3v135_m40c | -15 to 15 mV | 17.49 mV | code=63 | extracted dtr_core | not met | 7 |
+| activity_codes_light | ss_3v135_85c | -15 to 15 mV | -48.18 mV | code=0 iload=0.1m | extracted dtr_core | not met | 1 |
+| activity_mean_light | ss_3v135_85c | -15 to 15 mV | -34.1 mV | iload=0.1m | extracted dtr_core | not met | 1 |
+| activity_codes_light | ff_3v6_m40c | -15 to 15 mV | -21.96 mV | code=0 iload=0.1m | extracted dtr_core | not met | 2 |
+| activity_codes_light | ff_3v135_85c | -15 to 15 mV | -49.99 mV | code=0 iload=0.1m | extracted dtr_core | not met | 3 |
+| activity_mean_light | ff_3v135_85c | -15 to 15 mV | -25.77 mV | iload=0.1m | extracted dtr_core | not met | 3 |
+| load_step_recovery_light | ss_3v135_m40c_rclow | at most 5 us | 5.353 us | code=0 ilow=0.1m | extracted dtr_core | not met | 4 |
+| activity_codes_light | ss_3v135_m40c_rclow | -15 to 15 mV | -23.78 mV | code=0 iload=0.1m | extracted dtr_core | not met | 4 |
+| load_step_recovery_light | ff_3v6_85c_rchigh | at most 5 us | 7.441 us | code=0 ilow=0.1m | extracted dtr_core | not met | 5 |
+| activity_codes_light | ff_3v6_85c_rchigh | -15 to 15 mV | -38.6 mV | code=0 iload=0.1m | extracted dtr_core | not met | 5 |
+| activity_mean_light | ff_3v6_85c_rchigh | -15 to 15 mV | -27.44 mV | iload=0.1m | extracted dtr_core | not met | 5 |
+| activity_codes_light | sf_3v6_m40c | -15 to 15 mV | -16.54 mV | code=0 iload=0.1m | extracted dtr_core | not met | 6 |
+| activity_codes_light | fs_3v135_m40c | -15 to 15 mV | -20.4 mV | code=0 iload=0.1m | extracted dtr_core | not met | 7 |
 
 ## Results by point
 
@@ -50,57 +43,69 @@ Each table names the run of every figure by its number above. A row with several
 |---|---|---|---|---|---|---|
 | trimmed_typical | -15 to 15 mV | -0.315 mV | nominal | extracted dtr_core | met | 1 |
 | trimmed_corners | -15 to 15 mV | -0.315 mV | nominal | extracted dtr_core | met | 1 |
-| wake_time | at most 30 us | 27 us | nominal | extracted dtr_core | met | 1 |
+| wake_time | at most 30 us | 25.75 us | nominal | extracted dtr_core | met | 1 |
 | trim_range_up | at least 31 mV | 49.34 mV | nominal | extracted dtr_core | met | 1 |
 | trim_range_down | at least 31 mV | 51.62 mV | nominal | extracted dtr_core | met | 1 |
 | trim_step | reported | 1.603 mV | nominal | extracted dtr_core | reported | 1 |
 | load_regulation | at most 10 mV | 5.856 mV | nominal | extracted dtr_core | met | 1 |
-| phase_margin | at least 55 deg | 61.93 deg | iload=0.1m | extracted dtr_core | met | 1 |
-| load_step_undershoot | at most 150 mV | 141.7 mV | nominal | extracted dtr_core | met | 1 |
-| load_step_overshoot | at most 150 mV | 44.63 mV | nominal | extracted dtr_core | met | 1 |
-| load_step_recovery | at most 5 us | 0.2475 us | nominal | extracted dtr_core | met | 1 |
-| supply_rejection | at least 30 dB (stretch) | 42.6 dB | nominal | extracted dtr_core | met | 1 |
-| replica_startup | at most 30 us | 5.601 us | iload=0.1m | extracted dtr_core | met | 1 |
-| quiescent | at most 60 uA | 13.66 uA | nominal | extracted dtr_core | met | 1 |
-| power_down | at most 2 uA | 1.052 uA | nominal | extracted dtr_core | met | 1 |
+| phase_margin | at least 55 deg | 67.76 deg | iload=0.1m | extracted dtr_core | met | 1 |
+| load_step_undershoot | at most 150 mV | 84.45 mV | nominal | extracted dtr_core | met | 1 |
+| load_step_overshoot | at most 150 mV | 48.17 mV | nominal | extracted dtr_core | met | 1 |
+| load_step_recovery | at most 5 us | 0.2425 us | nominal | extracted dtr_core | met | 1 |
+| supply_rejection | at least 30 dB (stretch) | 42.59 dB | nominal | extracted dtr_core | met | 1 |
+| replica_startup | at most 30 us | 4.879 us | iload=0.1m | extracted dtr_core | met | 1 |
+| quiescent | at most 60 uA | 31.64 uA | nominal | extracted dtr_core | met | 1 |
+| power_down | at most 2 uA | 1.053 uA | nominal | extracted dtr_core | met | 1 |
 | amp_reach | at most 150 mV | 73.31 mV | nominal | extracted dtr_core | met | 1 |
 | driver_headroom | at least 0 mV | 211.1 mV | nominal | schematic | met | 1 |
 | trim_strobes | exactly 6 | 6 | nominal | extracted dtr_core | met | 1 |
-| trim_residual | at most 0.25 LSB | 0.06183 LSB | nominal | extracted dtr_core | met | 1 |
+| trim_residual | at most 0.25 LSB | 0.04226 LSB | nominal | extracted dtr_core | met | 1 |
 | comparator_mean | -1 to 1 mV | 0.03005 mV | nominal | schematic | met | 1 |
-| activity_mean | -15 to 15 mV | -11.04 mV | nominal | extracted dtr_core | met | 1 |
+| activity_mean | -15 to 15 mV | 0.86 mV | nominal | extracted dtr_core | met | 1 |
 | load_regulation_hot | at most 10 mV | 5.856 mV | temp=85 | extracted dtr_core | met | 1 |
 | load_regulation_fs_hot | at most 10 mV | 5.856 mV | temp=85 | extracted dtr_core | met | 1 |
-| load_step_undershoot_hot | at most 150 mV | 141.7 mV | temp=85 | extracted dtr_core | met | 1 |
-| load_step_undershoot_low_supply | at most 150 mV | 141.7 mV | vdd=3.135 | extracted dtr_core | met | 1 |
-| activity_mean_hot | -15 to 15 mV | -11.04 mV | temp=85 | extracted dtr_core | met | 1 |
-| trim_residual_hot | at most 0.25 LSB | 0.06183 LSB | temp=85 | extracted dtr_core | met | 1 |
-| loop_gain | reported | 37.97 to 44.14 dB | iload=10m to iload=1m | extracted dtr_core | reported | 1 |
-| power_down_cut | at most 2 uA | 1.097 uA | nominal | extracted dtr_core | met | 1 |
+| load_step_undershoot_hot | at most 150 mV | 84.45 mV | temp=85 | extracted dtr_core | met | 1 |
+| load_step_undershoot_low_supply | at most 150 mV | 84.45 mV | vdd=3.135 | extracted dtr_core | met | 1 |
+| activity_mean_hot | -15 to 15 mV | 0.86 mV | temp=85 | extracted dtr_core | met | 1 |
+| trim_residual_hot | at most 0.25 LSB | 0.04226 LSB | temp=85 | extracted dtr_core | met | 1 |
+| loop_gain | reported | 38.03 to 44.14 dB | iload=10m to iload=1m | extracted dtr_core | reported | 1 |
+| power_down_cut | at most 2 uA | 1.102 uA | nominal | extracted dtr_core | met | 1 |
 | shifter_up_rise | at most 5 ns | 1.643 ns | nominal | schematic | met | 1 |
 | shifter_up_fall | at most 5 ns | 1.489 ns | nominal | schematic | met | 1 |
 | shifter_forced | at most 0.1 V | 3.927e-05 V | nominal | schematic | met | 1 |
-| railgood_gate | 100 to 220 mV | 164.2 mV | nominal | schematic | met | 1 |
+| railgood_gate | 100 to 220 mV | 164.1 mV | nominal | schematic | met | 1 |
 | railgood_rail | 1.2 to 1.6 V | 1.419 V | nominal | schematic | met | 1 |
 | railgood_holds | at least 1 | 1 | nominal | schematic | met | 1 |
 | railgood_dropout | at least 1 | 1 | nominal | schematic | met | 1 |
-| railgood_boost | at least 2 uA | 4.095 uA | nominal | schematic | met | 1 |
+| railgood_boost | at least 2 uA | 8.175 uA | nominal | schematic | met | 1 |
 | logic_strobes | exactly 6 | 6 | nominal | schematic | met | 1 |
 | logic_code | exactly 37 | 37 | nominal | schematic | met | 1 |
 | logic_unknowns | at most 0 | 0 | nominal | schematic | met | 1 |
-| phase_margin_codes | at least 55 deg | 65.58 deg | code=0 iload=0.1m | extracted dtr_core | met | 1 |
-| load_step_undershoot_codes | at most 150 mV | 171.8 mV | code=0 | extracted dtr_core | not met | 1 |
-| load_step_overshoot_codes | at most 150 mV | 56.67 mV | code=63 | extracted dtr_core | met | 1 |
-| load_step_recovery_codes | at most 5 us | 0.3125 us | code=0 | extracted dtr_core | met | 1 |
-| load_step_undershoot_codes_hot | at most 150 mV | 171.8 mV | code=0 temp=85 | extracted dtr_core | not met | 1 |
-| load_step_undershoot_codes_low_supply | at most 150 mV | 171.8 mV | code=0 vdd=3.135 | extracted dtr_core | not met | 1 |
-| activity_codes | -15 to 15 mV | -23.46 mV | code=0 | extracted dtr_core | not met | 1 |
+| phase_margin_codes | at least 55 deg | 71.78 deg | code=0 iload=0.1m | extracted dtr_core | met | 1 |
+| load_step_undershoot_codes | at most 150 mV | 86.4 mV | code=0 | extracted dtr_core | met | 1 |
+| load_step_overshoot_codes | at most 150 mV | 57.94 mV | code=63 | extracted dtr_core | met | 1 |
+| load_step_recovery_codes | at most 5 us | 0.5075 us | code=63 | extracted dtr_core | met | 1 |
+| load_step_undershoot_codes_hot | at most 150 mV | 86.4 mV | code=0 temp=85 | extracted dtr_core | met | 1 |
+| load_step_undershoot_codes_low_supply | at most 150 mV | 86.4 mV | code=0 vdd=3.135 | extracted dtr_core | met | 1 |
+| activity_codes | -15 to 15 mV | -7.066 mV | code=0 | extracted dtr_core | met | 1 |
 | mirror_reach | reported | 51.14 mV | nominal | extracted dtr_core | reported | 1 |
-| trimmed_loads | -15 to 15 mV | -0.613 mV | iload=0.1m | extracted dtr_core | met | 1 |
-| wake_time_loads | at most 30 us | 27.25 us | iload=0.1m | extracted dtr_core | met | 1 |
-| trim_residual_loads | reported | 0.005007 to 1.509 LSB | iload=10m to iload=0.1m | extracted dtr_core | reported | 1 |
-| pulse_low | reported | -233.1 mV | nominal | extracted dtr_core | reported | 1 |
-| pulse_high | reported | 79.89 mV | nominal | extracted dtr_core | reported | 1 |
+| load_step_undershoot_light | at most 150 mV | 132 mV | code=0 ilow=0.1m | extracted dtr_core | met | 1 |
+| load_step_overshoot_light | at most 150 mV | 109.1 mV | code=63 ilow=0.1m | extracted dtr_core | met | 1 |
+| load_step_recovery_light | at most 5 us | 1.383 us | code=63 ilow=0.1m | extracted dtr_core | met | 1 |
+| load_step_undershoot_light_hot | at most 150 mV | 132 mV | code=0 ilow=0.1m temp=85 | extracted dtr_core | met | 1 |
+| load_step_undershoot_light_low_supply | at most 150 mV | 132 mV | code=0 ilow=0.1m vdd=3.135 | extracted dtr_core | met | 1 |
+| boost_threshold | 20 to 100 mV | 64.42 mV | nominal | schematic | met | 1 |
+| boost_drain_threshold | 20 to 100 mV | 75.84 mV | nominal | schematic | met | 1 |
+| blip_settle | at most 15 mV | 5.501 mV | count=20 ilow=0.05m | extracted dtr_core | met | 1 |
+| blip_low | reported | -441.6 to -204.1 mV | count=20 ilow=0.05m to count=1 ilow=0.5m | extracted dtr_core | reported | 1 |
+| blip_high | reported | 148.5 to 163.7 mV | count=1 ilow=0.5m to count=1 ilow=0.1m | extracted dtr_core | reported | 1 |
+| activity_codes_light | -15 to 15 mV | -48.18 mV | code=0 iload=0.1m | extracted dtr_core | not met | 1 |
+| activity_mean_light | -15 to 15 mV | -34.1 mV | iload=0.1m | extracted dtr_core | not met | 1 |
+| trimmed_loads | -15 to 15 mV | -0.614 mV | iload=0.1m | extracted dtr_core | met | 1 |
+| wake_time_loads | at most 30 us | 25.75 us | iload=0.1m | extracted dtr_core | met | 1 |
+| trim_residual_loads | reported | 0.005558 to 0.9697 LSB | iload=10m to iload=0.1m | extracted dtr_core | reported | 1 |
+| pulse_low | reported | -199.9 mV | nominal | extracted dtr_core | reported | 1 |
+| pulse_high | reported | 145.1 mV | nominal | extracted dtr_core | reported | 1 |
 
 ### ff_3v6_m40c
 
@@ -108,57 +113,69 @@ Each table names the run of every figure by its number above. A row with several
 |---|---|---|---|---|---|---|
 | trimmed_typical | -15 to 15 mV | -0.212 mV | nominal | extracted dtr_core | met | 2 |
 | trimmed_corners | -15 to 15 mV | -0.212 mV | nominal | extracted dtr_core | met | 2 |
-| wake_time | at most 30 us | 26.25 us | nominal | extracted dtr_core | met | 2 |
+| wake_time | at most 30 us | 25 us | nominal | extracted dtr_core | met | 2 |
 | trim_range_up | at least 31 mV | 33.5 mV | nominal | extracted dtr_core | met | 2 |
 | trim_range_down | at least 31 mV | 34.75 mV | nominal | extracted dtr_core | met | 2 |
 | trim_step | reported | 1.083 mV | nominal | extracted dtr_core | reported | 2 |
 | load_regulation | at most 10 mV | 3.031 mV | nominal | extracted dtr_core | met | 2 |
-| phase_margin | at least 55 deg | 61.26 deg | iload=0.1m | extracted dtr_core | met | 2 |
-| load_step_undershoot | at most 150 mV | 75.92 mV | nominal | extracted dtr_core | met | 2 |
-| load_step_overshoot | at most 150 mV | 21.79 mV | nominal | extracted dtr_core | met | 2 |
-| load_step_recovery | at most 5 us | 0.1575 us | nominal | extracted dtr_core | met | 2 |
-| supply_rejection | at least 30 dB (stretch) | 47.92 dB | nominal | extracted dtr_core | met | 2 |
-| replica_startup | at most 30 us | 4.943 us | iload=0.1m | extracted dtr_core | met | 2 |
-| quiescent | at most 60 uA | 13.89 uA | nominal | extracted dtr_core | met | 2 |
+| phase_margin | at least 55 deg | 67.27 deg | iload=0.1m | extracted dtr_core | met | 2 |
+| load_step_undershoot | at most 150 mV | 52.39 mV | nominal | extracted dtr_core | met | 2 |
+| load_step_overshoot | at most 150 mV | 23.48 mV | nominal | extracted dtr_core | met | 2 |
+| load_step_recovery | at most 5 us | 0.1625 us | nominal | extracted dtr_core | met | 2 |
+| supply_rejection | at least 30 dB (stretch) | 47.88 dB | nominal | extracted dtr_core | met | 2 |
+| replica_startup | at most 30 us | 4.395 us | iload=0.1m | extracted dtr_core | met | 2 |
+| quiescent | at most 60 uA | 32.43 uA | nominal | extracted dtr_core | met | 2 |
 | power_down | at most 2 uA | 1.003 uA | nominal | extracted dtr_core | met | 2 |
 | amp_reach | at most 150 mV | 17.3 mV | nominal | extracted dtr_core | met | 2 |
 | driver_headroom | at least 0 mV | 691.7 mV | nominal | schematic | met | 2 |
 | trim_strobes | exactly 6 | 6 | nominal | extracted dtr_core | met | 2 |
-| trim_residual | at most 0.25 LSB | 0.0188 LSB | nominal | extracted dtr_core | met | 2 |
+| trim_residual | at most 0.25 LSB | 0.02394 LSB | nominal | extracted dtr_core | met | 2 |
 | comparator_mean | -1 to 1 mV | 0.07437 mV | nominal | schematic | met | 2 |
-| activity_mean | -15 to 15 mV | -0.623 mV | nominal | extracted dtr_core | met | 2 |
-| load_regulation_hot | at most 10 mV | 7.716 mV | temp=85 | extracted dtr_core | met | 2 |
-| load_regulation_fs_hot | at most 10 mV | 7.716 mV | temp=85 | extracted dtr_core | met | 2 |
-| load_step_undershoot_hot | at most 150 mV | 123.2 mV | temp=85 | extracted dtr_core | met | 2 |
-| load_step_undershoot_low_supply | at most 150 mV | 86.58 mV | vdd=3.135 | extracted dtr_core | met | 2 |
-| activity_mean_hot | -15 to 15 mV | -5.924 mV | temp=85 | extracted dtr_core | met | 2 |
-| trim_residual_hot | at most 0.25 LSB | 0.0191 LSB | temp=85 | extracted dtr_core | met | 2 |
-| loop_gain | reported | 44.88 to 49.44 dB | iload=0.1m to iload=10m | extracted dtr_core | reported | 2 |
-| power_down_cut | at most 2 uA | 1.054 uA | nominal | extracted dtr_core | met | 2 |
+| activity_mean | -15 to 15 mV | 0.255 mV | nominal | extracted dtr_core | met | 2 |
+| load_regulation_hot | at most 10 mV | 7.72 mV | temp=85 | extracted dtr_core | met | 2 |
+| load_regulation_fs_hot | at most 10 mV | 7.72 mV | temp=85 | extracted dtr_core | met | 2 |
+| load_step_undershoot_hot | at most 150 mV | 83.02 mV | temp=85 | extracted dtr_core | met | 2 |
+| load_step_undershoot_low_supply | at most 150 mV | 53.1 mV | vdd=3.135 | extracted dtr_core | met | 2 |
+| activity_mean_hot | -15 to 15 mV | -3.135 mV | temp=85 | extracted dtr_core | met | 2 |
+| trim_residual_hot | at most 0.25 LSB | 0.01841 LSB | temp=85 | extracted dtr_core | met | 2 |
+| loop_gain | reported | 44.88 to 49.45 dB | iload=0.1m to iload=10m | extracted dtr_core | reported | 2 |
+| power_down_cut | at most 2 uA | 1.057 uA | nominal | extracted dtr_core | met | 2 |
 | shifter_up_rise | at most 5 ns | 1.192 ns | nominal | schematic | met | 2 |
 | shifter_up_fall | at most 5 ns | 1.102 ns | nominal | schematic | met | 2 |
 | shifter_forced | at most 0.1 V | 3.665e-05 V | nominal | schematic | met | 2 |
 | railgood_gate | 100 to 220 mV | 109.7 mV | nominal | schematic | met | 2 |
-| railgood_rail | 1.2 to 1.6 V | 1.333 V | nominal | schematic | met | 2 |
+| railgood_rail | 1.2 to 1.6 V | 1.336 V | nominal | schematic | met | 2 |
 | railgood_holds | at least 1 | 1 | nominal | schematic | met | 2 |
 | railgood_dropout | at least 1 | 1 | nominal | schematic | met | 2 |
-| railgood_boost | at least 2 uA | 4.14 uA | nominal | schematic | met | 2 |
+| railgood_boost | at least 2 uA | 8.267 uA | nominal | schematic | met | 2 |
 | logic_strobes | exactly 6 | 6 | nominal | schematic | met | 2 |
 | logic_code | exactly 37 | 37 | nominal | schematic | met | 2 |
 | logic_unknowns | at most 0 | 0 | nominal | schematic | met | 2 |
-| phase_margin_codes | at least 55 deg | 65.07 deg | code=0 iload=0.1m | extracted dtr_core | met | 2 |
-| load_step_undershoot_codes | at most 150 mV | 93.36 mV | code=0 | extracted dtr_core | met | 2 |
-| load_step_overshoot_codes | at most 150 mV | 26.02 mV | code=63 | extracted dtr_core | met | 2 |
-| load_step_recovery_codes | at most 5 us | 0.1975 us | code=0 | extracted dtr_core | met | 2 |
-| load_step_undershoot_codes_hot | at most 150 mV | 149.9 mV | code=0 temp=85 | extracted dtr_core | met | 2 |
-| load_step_undershoot_codes_low_supply | at most 150 mV | 107.3 mV | code=0 vdd=3.135 | extracted dtr_core | met | 2 |
-| activity_codes | -15 to 15 mV | 18.35 mV | code=63 | extracted dtr_core | not met | 2 |
+| phase_margin_codes | at least 55 deg | 71.17 deg | code=0 iload=0.1m | extracted dtr_core | met | 2 |
+| load_step_undershoot_codes | at most 150 mV | 53.78 mV | code=0 | extracted dtr_core | met | 2 |
+| load_step_overshoot_codes | at most 150 mV | 27.99 mV | code=63 | extracted dtr_core | met | 2 |
+| load_step_recovery_codes | at most 5 us | 0.2025 us | code=63 | extracted dtr_core | met | 2 |
+| load_step_undershoot_codes_hot | at most 150 mV | 85.01 mV | code=0 temp=85 | extracted dtr_core | met | 2 |
+| load_step_undershoot_codes_low_supply | at most 150 mV | 53.86 mV | code=0 vdd=3.135 | extracted dtr_core | met | 2 |
+| activity_codes | -15 to 15 mV | -4.487 mV | code=0 | extracted dtr_core | met | 2 |
 | mirror_reach | reported | 630.9 mV | nominal | extracted dtr_core | reported | 2 |
+| load_step_undershoot_light | at most 150 mV | 75.58 mV | code=63 ilow=0.1m | extracted dtr_core | met | 2 |
+| load_step_overshoot_light | at most 150 mV | 60.68 mV | code=63 ilow=0.1m | extracted dtr_core | met | 2 |
+| load_step_recovery_light | at most 5 us | 0.8425 us | code=63 ilow=0.1m | extracted dtr_core | met | 2 |
+| load_step_undershoot_light_hot | at most 150 mV | 122.6 mV | code=0 ilow=0.1m temp=85 | extracted dtr_core | met | 2 |
+| load_step_undershoot_light_low_supply | at most 150 mV | 74.91 mV | code=63 ilow=0.1m vdd=3.135 | extracted dtr_core | met | 2 |
+| boost_threshold | 20 to 100 mV | 43.16 mV | nominal | schematic | met | 2 |
+| boost_drain_threshold | 20 to 100 mV | 60.63 mV | nominal | schematic | met | 2 |
+| blip_settle | at most 15 mV | 5.691 mV | count=20 ilow=0.05m | extracted dtr_core | met | 2 |
+| blip_low | reported | -265.6 to -116.4 mV | count=20 ilow=0.05m to count=1 ilow=0.5m | extracted dtr_core | reported | 2 |
+| blip_high | reported | 123.3 to 136.2 mV | count=1 ilow=0.05m to count=1 ilow=0.1m | extracted dtr_core | reported | 2 |
+| activity_codes_light | -15 to 15 mV | -21.96 mV | code=0 iload=0.1m | extracted dtr_core | not met | 2 |
+| activity_mean_light | -15 to 15 mV | -13.85 mV | iload=0.1m | extracted dtr_core | met | 2 |
 | trimmed_loads | -15 to 15 mV | -1.022 mV | iload=10m | extracted dtr_core | met | 2 |
-| wake_time_loads | at most 30 us | 26.5 us | iload=0.1m | extracted dtr_core | met | 2 |
-| trim_residual_loads | reported | 0.00302 to 0.003197 LSB | iload=0.1m to iload=10m | extracted dtr_core | reported | 2 |
-| pulse_low | reported | -144.2 mV | nominal | extracted dtr_core | reported | 2 |
-| pulse_high | reported | 94.21 mV | nominal | extracted dtr_core | reported | 2 |
+| wake_time_loads | at most 30 us | 25 us | iload=0.1m | extracted dtr_core | met | 2 |
+| trim_residual_loads | reported | 0.003209 to 0.07309 LSB | iload=10m to iload=0.1m | extracted dtr_core | reported | 2 |
+| pulse_low | reported | -136.9 mV | nominal | extracted dtr_core | reported | 2 |
+| pulse_high | reported | 122.2 mV | nominal | extracted dtr_core | reported | 2 |
 
 ### ff_3v135_85c
 
@@ -166,33 +183,33 @@ Each table names the run of every figure by its number above. A row with several
 |---|---|---|---|---|---|---|
 | trimmed_typical | -15 to 15 mV | -0.982 mV | nominal | extracted dtr_core | met | 3 |
 | trimmed_corners | -15 to 15 mV | -0.982 mV | nominal | extracted dtr_core | met | 3 |
-| wake_time | at most 30 us | 25.5 us | nominal | extracted dtr_core | met | 3 |
+| wake_time | at most 30 us | 24.5 us | nominal | extracted dtr_core | met | 3 |
 | trim_range_up | at least 31 mV | 49.33 mV | nominal | extracted dtr_core | met | 3 |
 | trim_range_down | at least 31 mV | 51.36 mV | nominal | extracted dtr_core | met | 3 |
 | trim_step | reported | 1.598 mV | nominal | extracted dtr_core | reported | 3 |
 | load_regulation | at most 10 mV | 6.013 mV | nominal | extracted dtr_core | met | 3 |
-| phase_margin | at least 55 deg | 61.08 deg | iload=0.1m | extracted dtr_core | met | 3 |
-| load_step_undershoot | at most 150 mV | 130.1 mV | nominal | extracted dtr_core | met | 3 |
-| load_step_overshoot | at most 150 mV | 40.63 mV | nominal | extracted dtr_core | met | 3 |
-| load_step_recovery | at most 5 us | 0.1975 us | nominal | extracted dtr_core | met | 3 |
-| supply_rejection | at least 30 dB (stretch) | 43.55 dB | nominal | extracted dtr_core | met | 3 |
-| replica_startup | at most 30 us | 4.477 us | iload=0.1m | extracted dtr_core | met | 3 |
-| quiescent | at most 60 uA | 14.33 uA | nominal | extracted dtr_core | met | 3 |
-| power_down | at most 2 uA | 1.127 uA | nominal | extracted dtr_core | met | 3 |
+| phase_margin | at least 55 deg | 66.99 deg | iload=0.1m | extracted dtr_core | met | 3 |
+| load_step_undershoot | at most 150 mV | 82.44 mV | nominal | extracted dtr_core | met | 3 |
+| load_step_overshoot | at most 150 mV | 43.49 mV | nominal | extracted dtr_core | met | 3 |
+| load_step_recovery | at most 5 us | 0.2275 us | nominal | extracted dtr_core | met | 3 |
+| supply_rejection | at least 30 dB (stretch) | 43.53 dB | nominal | extracted dtr_core | met | 3 |
+| replica_startup | at most 30 us | 3.851 us | iload=0.1m | extracted dtr_core | met | 3 |
+| quiescent | at most 60 uA | 32.59 uA | nominal | extracted dtr_core | met | 3 |
+| power_down | at most 2 uA | 1.129 uA | nominal | extracted dtr_core | met | 3 |
 | amp_reach | at most 150 mV | 67.04 mV | nominal | extracted dtr_core | met | 3 |
 | driver_headroom | at least 0 mV | 318.8 mV | nominal | schematic | met | 3 |
 | trim_strobes | exactly 6 | 6 | nominal | extracted dtr_core | met | 3 |
-| trim_residual | at most 0.25 LSB | 0.02246 LSB | nominal | extracted dtr_core | met | 3 |
+| trim_residual | at most 0.25 LSB | 0.02628 LSB | nominal | extracted dtr_core | met | 3 |
 | comparator_mean | -1 to 1 mV | 0.04835 mV | nominal | schematic | met | 3 |
-| activity_mean | -15 to 15 mV | -5.347 mV | nominal | extracted dtr_core | met | 3 |
+| activity_mean | -15 to 15 mV | -0.444 mV | nominal | extracted dtr_core | met | 3 |
 | load_regulation_hot | at most 10 mV | 6.013 mV | temp=85 | extracted dtr_core | met | 3 |
 | load_regulation_fs_hot | at most 10 mV | 6.013 mV | temp=85 | extracted dtr_core | met | 3 |
-| load_step_undershoot_hot | at most 150 mV | 130.1 mV | temp=85 | extracted dtr_core | met | 3 |
-| load_step_undershoot_low_supply | at most 150 mV | 130.1 mV | vdd=3.135 | extracted dtr_core | met | 3 |
-| activity_mean_hot | -15 to 15 mV | -5.347 mV | temp=85 | extracted dtr_core | met | 3 |
-| trim_residual_hot | at most 0.25 LSB | 0.02246 LSB | temp=85 | extracted dtr_core | met | 3 |
+| load_step_undershoot_hot | at most 150 mV | 82.44 mV | temp=85 | extracted dtr_core | met | 3 |
+| load_step_undershoot_low_supply | at most 150 mV | 82.44 mV | vdd=3.135 | extracted dtr_core | met | 3 |
+| activity_mean_hot | -15 to 15 mV | -0.444 mV | temp=85 | extracted dtr_core | met | 3 |
+| trim_residual_hot | at most 0.25 LSB | 0.02628 LSB | temp=85 | extracted dtr_core | met | 3 |
 | loop_gain | reported | 42.64 to 44.09 dB | iload=0.1m to iload=1m | extracted dtr_core | reported | 3 |
-| power_down_cut | at most 2 uA | 1.165 uA | nominal | extracted dtr_core | met | 3 |
+| power_down_cut | at most 2 uA | 1.171 uA | nominal | extracted dtr_core | met | 3 |
 | shifter_up_rise | at most 5 ns | 1.204 ns | nominal | schematic | met | 3 |
 | shifter_up_fall | at most 5 ns | 1.116 ns | nominal | schematic | met | 3 |
 | shifter_forced | at most 0.1 V | 7.508e-05 V | nominal | schematic | met | 3 |
@@ -200,23 +217,35 @@ Each table names the run of every figure by its number above. A row with several
 | railgood_rail | 1.2 to 1.6 V | 1.34 V | nominal | schematic | met | 3 |
 | railgood_holds | at least 1 | 1 | nominal | schematic | met | 3 |
 | railgood_dropout | at least 1 | 1 | nominal | schematic | met | 3 |
-| railgood_boost | at least 2 uA | 4.121 uA | nominal | schematic | met | 3 |
+| railgood_boost | at least 2 uA | 8.226 uA | nominal | schematic | met | 3 |
 | logic_strobes | exactly 6 | 6 | nominal | schematic | met | 3 |
 | logic_code | exactly 37 | 37 | nominal | schematic | met | 3 |
 | logic_unknowns | at most 0 | 0 | nominal | schematic | met | 3 |
-| phase_margin_codes | at least 55 deg | 64.62 deg | code=0 iload=0.1m | extracted dtr_core | met | 3 |
-| load_step_undershoot_codes | at most 150 mV | 158.8 mV | code=0 | extracted dtr_core | not met | 3 |
-| load_step_overshoot_codes | at most 150 mV | 48.66 mV | code=63 | extracted dtr_core | met | 3 |
-| load_step_recovery_codes | at most 5 us | 0.2475 us | code=0 | extracted dtr_core | met | 3 |
-| load_step_undershoot_codes_hot | at most 150 mV | 158.8 mV | code=0 temp=85 | extracted dtr_core | not met | 3 |
-| load_step_undershoot_codes_low_supply | at most 150 mV | 158.8 mV | code=0 vdd=3.135 | extracted dtr_core | not met | 3 |
-| activity_codes | -15 to 15 mV | 24.65 mV | code=63 | extracted dtr_core | not met | 3 |
+| phase_margin_codes | at least 55 deg | 70.33 deg | code=0 iload=10m | extracted dtr_core | met | 3 |
+| load_step_undershoot_codes | at most 150 mV | 84.44 mV | code=0 | extracted dtr_core | met | 3 |
+| load_step_overshoot_codes | at most 150 mV | 51.16 mV | code=63 | extracted dtr_core | met | 3 |
+| load_step_recovery_codes | at most 5 us | 0.4975 us | code=63 | extracted dtr_core | met | 3 |
+| load_step_undershoot_codes_hot | at most 150 mV | 84.44 mV | code=0 temp=85 | extracted dtr_core | met | 3 |
+| load_step_undershoot_codes_low_supply | at most 150 mV | 84.44 mV | code=0 vdd=3.135 | extracted dtr_core | met | 3 |
+| activity_codes | -15 to 15 mV | -14.41 mV | code=0 | extracted dtr_core | met | 3 |
 | mirror_reach | reported | 157.9 mV | nominal | extracted dtr_core | reported | 3 |
+| load_step_undershoot_light | at most 150 mV | 122 mV | code=0 ilow=0.1m | extracted dtr_core | met | 3 |
+| load_step_overshoot_light | at most 150 mV | 102.4 mV | code=63 ilow=0.1m | extracted dtr_core | met | 3 |
+| load_step_recovery_light | at most 5 us | 1.366 us | code=0 ilow=0.1m | extracted dtr_core | met | 3 |
+| load_step_undershoot_light_hot | at most 150 mV | 122 mV | code=0 ilow=0.1m temp=85 | extracted dtr_core | met | 3 |
+| load_step_undershoot_light_low_supply | at most 150 mV | 122 mV | code=0 ilow=0.1m vdd=3.135 | extracted dtr_core | met | 3 |
+| boost_threshold | 20 to 100 mV | 64.23 mV | nominal | schematic | met | 3 |
+| boost_drain_threshold | 20 to 100 mV | 77.58 mV | nominal | schematic | met | 3 |
+| blip_settle | at most 15 mV | 6.049 mV | count=20 ilow=0.05m | extracted dtr_core | met | 3 |
+| blip_low | reported | -432.2 to -203 mV | count=20 ilow=0.05m to count=1 ilow=0.5m | extracted dtr_core | reported | 3 |
+| blip_high | reported | 164.8 to 168.3 mV | count=1 ilow=0.05m to count=1 ilow=0.1m | extracted dtr_core | reported | 3 |
+| activity_codes_light | -15 to 15 mV | -49.99 mV | code=0 iload=0.1m | extracted dtr_core | not met | 3 |
+| activity_mean_light | -15 to 15 mV | -25.77 mV | iload=0.1m | extracted dtr_core | not met | 3 |
 | trimmed_loads | -15 to 15 mV | -1.437 mV | iload=10m | extracted dtr_core | met | 3 |
-| wake_time_loads | at most 30 us | 25.75 us | iload=0.1m | extracted dtr_core | met | 3 |
-| trim_residual_loads | reported | 0.002148 to 0.01782 LSB | iload=10m to iload=0.1m | extracted dtr_core | reported | 3 |
-| pulse_low | reported | -213 mV | nominal | extracted dtr_core | reported | 3 |
-| pulse_high | reported | 109.7 mV | nominal | extracted dtr_core | reported | 3 |
+| wake_time_loads | at most 30 us | 24.5 us | iload=0.1m | extracted dtr_core | met | 3 |
+| trim_residual_loads | reported | 0.002235 to 0.3699 LSB | iload=10m to iload=0.1m | extracted dtr_core | reported | 3 |
+| pulse_low | reported | -189.5 mV | nominal | extracted dtr_core | reported | 3 |
+| pulse_high | reported | 151.9 mV | nominal | extracted dtr_core | reported | 3 |
 
 ### ss_3v135_m40c_rclow
 
@@ -224,33 +253,33 @@ Each table names the run of every figure by its number above. A row with several
 |---|---|---|---|---|---|---|
 | trimmed_typical | -15 to 15 mV | -0.286 mV | nominal | extracted dtr_core | met | 4 |
 | trimmed_corners | -15 to 15 mV | -0.286 mV | nominal | extracted dtr_core | met | 4 |
-| wake_time | at most 30 us | 26.75 us | nominal | extracted dtr_core | met | 4 |
-| trim_range_up | at least 31 mV | 32.95 mV | nominal | extracted dtr_core | met | 4 |
+| wake_time | at most 30 us | 25.5 us | nominal | extracted dtr_core | met | 4 |
+| trim_range_up | at least 31 mV | 32.96 mV | nominal | extracted dtr_core | met | 4 |
 | trim_range_down | at least 31 mV | 34.91 mV | nominal | extracted dtr_core | met | 4 |
 | trim_step | reported | 1.077 mV | nominal | extracted dtr_core | reported | 4 |
-| load_regulation | at most 10 mV | 1.166 mV | nominal | extracted dtr_core | met | 4 |
-| phase_margin | at least 55 deg | 57.78 deg | iload=10m | extracted dtr_core | met | 4 |
-| load_step_undershoot | at most 150 mV | 91.43 mV | nominal | extracted dtr_core | met | 4 |
-| load_step_overshoot | at most 150 mV | 33.99 mV | nominal | extracted dtr_core | met | 4 |
-| load_step_recovery | at most 5 us | 0.1875 us | nominal | extracted dtr_core | met | 4 |
-| supply_rejection | at least 30 dB (stretch) | 43.44 dB | nominal | extracted dtr_core | met | 4 |
-| replica_startup | at most 30 us | 5.344 us | iload=0.1m | extracted dtr_core | met | 4 |
-| quiescent | at most 60 uA | 12.92 uA | nominal | extracted dtr_core | met | 4 |
+| load_regulation | at most 10 mV | 1.165 mV | nominal | extracted dtr_core | met | 4 |
+| phase_margin | at least 55 deg | 61.78 deg | iload=10m | extracted dtr_core | met | 4 |
+| load_step_undershoot | at most 150 mV | 54.27 mV | nominal | extracted dtr_core | met | 4 |
+| load_step_overshoot | at most 150 mV | 36.47 mV | nominal | extracted dtr_core | met | 4 |
+| load_step_recovery | at most 5 us | 0.1825 us | nominal | extracted dtr_core | met | 4 |
+| supply_rejection | at least 30 dB (stretch) | 43.43 dB | nominal | extracted dtr_core | met | 4 |
+| replica_startup | at most 30 us | 4.643 us | iload=0.1m | extracted dtr_core | met | 4 |
+| quiescent | at most 60 uA | 28.65 uA | nominal | extracted dtr_core | met | 4 |
 | power_down | at most 2 uA | 1.002 uA | nominal | extracted dtr_core | met | 4 |
 | amp_reach | at most 150 mV | 18.22 mV | nominal | extracted dtr_core | met | 4 |
 | driver_headroom | at least 0 mV | 119.2 mV | nominal | schematic | met | 4 |
 | trim_strobes | exactly 6 | 6 | nominal | extracted dtr_core | met | 4 |
-| trim_residual | at most 0.25 LSB | 0.03227 LSB | nominal | extracted dtr_core | met | 4 |
+| trim_residual | at most 0.25 LSB | 0.03355 LSB | nominal | extracted dtr_core | met | 4 |
 | comparator_mean | -1 to 1 mV | 0.02476 mV | nominal | schematic | met | 4 |
-| activity_mean | -15 to 15 mV | 1.316 mV | nominal | extracted dtr_core | met | 4 |
+| activity_mean | -15 to 15 mV | 2.059 mV | nominal | extracted dtr_core | met | 4 |
 | load_regulation_hot | at most 10 mV | 5.867 mV | temp=85 | extracted dtr_core | met | 4 |
 | load_regulation_fs_hot | at most 10 mV | 5.867 mV | temp=85 | extracted dtr_core | met | 4 |
-| load_step_undershoot_hot | at most 150 mV | 135.9 mV | temp=85 | extracted dtr_core | met | 4 |
-| load_step_undershoot_low_supply | at most 150 mV | 91.43 mV | vdd=3.135 | extracted dtr_core | met | 4 |
-| activity_mean_hot | -15 to 15 mV | -4.784 mV | temp=85 | extracted dtr_core | met | 4 |
-| trim_residual_hot | at most 0.25 LSB | 0.02106 LSB | temp=85 | extracted dtr_core | met | 4 |
-| loop_gain | reported | 42.8 to 44.77 dB | iload=10m to iload=1m | extracted dtr_core | reported | 4 |
-| power_down_cut | at most 2 uA | 1.051 uA | nominal | extracted dtr_core | met | 4 |
+| load_step_undershoot_hot | at most 150 mV | 85.06 mV | temp=85 | extracted dtr_core | met | 4 |
+| load_step_undershoot_low_supply | at most 150 mV | 54.27 mV | vdd=3.135 | extracted dtr_core | met | 4 |
+| activity_mean_hot | -15 to 15 mV | 0.384 mV | temp=85 | extracted dtr_core | met | 4 |
+| trim_residual_hot | at most 0.25 LSB | 0.0228 LSB | temp=85 | extracted dtr_core | met | 4 |
+| loop_gain | reported | 42.83 to 44.77 dB | iload=10m to iload=1m | extracted dtr_core | reported | 4 |
+| power_down_cut | at most 2 uA | 1.054 uA | nominal | extracted dtr_core | met | 4 |
 | shifter_up_rise | at most 5 ns | 1.568 ns | nominal | schematic | met | 4 |
 | shifter_up_fall | at most 5 ns | 1.524 ns | nominal | schematic | met | 4 |
 | shifter_forced | at most 0.1 V | 2.253e-05 V | nominal | schematic | met | 4 |
@@ -258,23 +287,35 @@ Each table names the run of every figure by its number above. A row with several
 | railgood_rail | 1.2 to 1.6 V | 1.4 V | nominal | schematic | met | 4 |
 | railgood_holds | at least 1 | 1 | nominal | schematic | met | 4 |
 | railgood_dropout | at least 1 | 1 | nominal | schematic | met | 4 |
-| railgood_boost | at least 2 uA | 4.06 uA | nominal | schematic | met | 4 |
+| railgood_boost | at least 2 uA | 8.107 uA | nominal | schematic | met | 4 |
 | logic_strobes | exactly 6 | 6 | nominal | schematic | met | 4 |
 | logic_code | exactly 37 | 37 | nominal | schematic | met | 4 |
 | logic_unknowns | at most 0 | 0 | nominal | schematic | met | 4 |
-| phase_margin_codes | at least 55 deg | 57.63 deg | code=63 iload=10m | extracted dtr_core | met | 4 |
-| load_step_undershoot_codes | at most 150 mV | 114.2 mV | code=0 | extracted dtr_core | met | 4 |
-| load_step_overshoot_codes | at most 150 mV | 53.01 mV | code=63 | extracted dtr_core | met | 4 |
-| load_step_recovery_codes | at most 5 us | 0.2475 us | code=0 | extracted dtr_core | met | 4 |
-| load_step_undershoot_codes_hot | at most 150 mV | 167.1 mV | code=0 temp=85 | extracted dtr_core | not met | 4 |
-| load_step_undershoot_codes_low_supply | at most 150 mV | 114.2 mV | code=0 vdd=3.135 | extracted dtr_core | met | 4 |
-| activity_codes | -15 to 15 mV | 28.16 mV | code=63 | extracted dtr_core | not met | 4 |
+| phase_margin_codes | at least 55 deg | 64.54 deg | code=0 iload=10m | extracted dtr_core | met | 4 |
+| load_step_undershoot_codes | at most 150 mV | 55.23 mV | code=0 | extracted dtr_core | met | 4 |
+| load_step_overshoot_codes | at most 150 mV | 45.07 mV | code=63 | extracted dtr_core | met | 4 |
+| load_step_recovery_codes | at most 5 us | 0.2325 us | code=0 | extracted dtr_core | met | 4 |
+| load_step_undershoot_codes_hot | at most 150 mV | 86.92 mV | code=0 temp=85 | extracted dtr_core | met | 4 |
+| load_step_undershoot_codes_low_supply | at most 150 mV | 55.23 mV | code=0 vdd=3.135 | extracted dtr_core | met | 4 |
+| activity_codes | -15 to 15 mV | -10.6 mV | code=0 | extracted dtr_core | met | 4 |
 | mirror_reach | reported | 96.52 mV | nominal | extracted dtr_core | reported | 4 |
+| load_step_undershoot_light | at most 150 mV | 75.61 mV | code=63 ilow=0.1m | extracted dtr_core | met | 4 |
+| load_step_overshoot_light | at most 150 mV | 99.76 mV | code=63 ilow=0.1m | extracted dtr_core | met | 4 |
+| load_step_recovery_light | at most 5 us | 5.353 us | code=0 ilow=0.1m | extracted dtr_core | not met | 4 |
+| load_step_undershoot_light_hot | at most 150 mV | 129.7 mV | code=0 ilow=0.1m temp=85 | extracted dtr_core | met | 4 |
+| load_step_undershoot_light_low_supply | at most 150 mV | 75.61 mV | code=63 ilow=0.1m vdd=3.135 | extracted dtr_core | met | 4 |
+| boost_threshold | 20 to 100 mV | 42.43 mV | nominal | schematic | met | 4 |
+| boost_drain_threshold | 20 to 100 mV | 51.19 mV | nominal | schematic | met | 4 |
+| blip_settle | at most 15 mV | 3.618 mV | count=20 ilow=0.05m | extracted dtr_core | met | 4 |
+| blip_low | reported | -312.8 to -134.9 mV | count=20 ilow=0.05m to count=1 ilow=0.5m | extracted dtr_core | reported | 4 |
+| blip_high | reported | 144.4 to 157.1 mV | count=1 ilow=0.5m to count=1 ilow=0.05m | extracted dtr_core | reported | 4 |
+| activity_codes_light | -15 to 15 mV | -23.78 mV | code=0 iload=0.1m | extracted dtr_core | not met | 4 |
+| activity_mean_light | -15 to 15 mV | -8.202 mV | iload=0.1m | extracted dtr_core | met | 4 |
 | trimmed_loads | -15 to 15 mV | -0.739 mV | iload=10m | extracted dtr_core | met | 4 |
-| wake_time_loads | at most 30 us | 27 us | iload=0.1m | extracted dtr_core | met | 4 |
-| trim_residual_loads | reported | 0.001058 to 0.001076 LSB | iload=0.1m to iload=10m | extracted dtr_core | reported | 4 |
-| pulse_low | reported | -151.7 mV | nominal | extracted dtr_core | reported | 4 |
-| pulse_high | reported | 88.17 mV | nominal | extracted dtr_core | reported | 4 |
+| wake_time_loads | at most 30 us | 25.5 us | iload=0.1m | extracted dtr_core | met | 4 |
+| trim_residual_loads | reported | 0.0009844 to 0.004658 LSB | iload=10m to iload=0.1m | extracted dtr_core | reported | 4 |
+| pulse_low | reported | -143.1 mV | nominal | extracted dtr_core | reported | 4 |
+| pulse_high | reported | 126.6 mV | nominal | extracted dtr_core | reported | 4 |
 
 ### ff_3v6_85c_rchigh
 
@@ -282,57 +323,69 @@ Each table names the run of every figure by its number above. A row with several
 |---|---|---|---|---|---|---|
 | trimmed_typical | -15 to 15 mV | -1.081 mV | nominal | extracted dtr_core | met | 5 |
 | trimmed_corners | -15 to 15 mV | -1.081 mV | nominal | extracted dtr_core | met | 5 |
-| wake_time | at most 30 us | 26.25 us | nominal | extracted dtr_core | met | 5 |
+| wake_time | at most 30 us | 25.25 us | nominal | extracted dtr_core | met | 5 |
 | trim_range_up | at least 31 mV | 50.05 mV | nominal | extracted dtr_core | met | 5 |
 | trim_range_down | at least 31 mV | 51.52 mV | nominal | extracted dtr_core | met | 5 |
 | trim_step | reported | 1.612 mV | nominal | extracted dtr_core | reported | 5 |
 | load_regulation | at most 10 mV | 7.704 mV | nominal | extracted dtr_core | met | 5 |
-| phase_margin | at least 55 deg | 61.56 deg | iload=0.1m | extracted dtr_core | met | 5 |
-| load_step_undershoot | at most 150 mV | 127.7 mV | nominal | extracted dtr_core | met | 5 |
-| load_step_overshoot | at most 150 mV | 38.52 mV | nominal | extracted dtr_core | met | 5 |
-| load_step_recovery | at most 5 us | 0.2225 us | nominal | extracted dtr_core | met | 5 |
-| supply_rejection | at least 30 dB (stretch) | 46.35 dB | nominal | extracted dtr_core | met | 5 |
-| replica_startup | at most 30 us | 5.298 us | iload=0.1m | extracted dtr_core | met | 5 |
-| quiescent | at most 60 uA | 14.16 uA | nominal | extracted dtr_core | met | 5 |
-| power_down | at most 2 uA | 1.141 uA | nominal | extracted dtr_core | met | 5 |
+| phase_margin | at least 55 deg | 67.69 deg | iload=0.1m | extracted dtr_core | met | 5 |
+| load_step_undershoot | at most 150 mV | 81.83 mV | nominal | extracted dtr_core | met | 5 |
+| load_step_overshoot | at most 150 mV | 41.66 mV | nominal | extracted dtr_core | met | 5 |
+| load_step_recovery | at most 5 us | 0.2575 us | nominal | extracted dtr_core | met | 5 |
+| supply_rejection | at least 30 dB (stretch) | 46.33 dB | nominal | extracted dtr_core | met | 5 |
+| replica_startup | at most 30 us | 4.691 us | iload=0.1m | extracted dtr_core | met | 5 |
+| quiescent | at most 60 uA | 32.9 uA | nominal | extracted dtr_core | met | 5 |
+| power_down | at most 2 uA | 1.144 uA | nominal | extracted dtr_core | met | 5 |
 | amp_reach | at most 150 mV | 68.01 mV | nominal | extracted dtr_core | met | 5 |
 | driver_headroom | at least 0 mV | 783.8 mV | nominal | schematic | met | 5 |
 | trim_strobes | exactly 6 | 6 | nominal | extracted dtr_core | met | 5 |
-| trim_residual | at most 0.25 LSB | 0.0435 LSB | nominal | extracted dtr_core | met | 5 |
+| trim_residual | at most 0.25 LSB | 0.03082 LSB | nominal | extracted dtr_core | met | 5 |
 | comparator_mean | -1 to 1 mV | 0.07069 mV | nominal | schematic | met | 5 |
-| activity_mean | -15 to 15 mV | -12.08 mV | nominal | extracted dtr_core | met | 5 |
+| activity_mean | -15 to 15 mV | -0.012 mV | nominal | extracted dtr_core | met | 5 |
 | load_regulation_hot | at most 10 mV | 7.704 mV | temp=85 | extracted dtr_core | met | 5 |
 | load_regulation_fs_hot | at most 10 mV | 7.704 mV | temp=85 | extracted dtr_core | met | 5 |
-| load_step_undershoot_hot | at most 150 mV | 127.7 mV | temp=85 | extracted dtr_core | met | 5 |
-| load_step_undershoot_low_supply | at most 150 mV | 135.1 mV | vdd=3.135 | extracted dtr_core | met | 5 |
-| activity_mean_hot | -15 to 15 mV | -12.08 mV | temp=85 | extracted dtr_core | met | 5 |
-| trim_residual_hot | at most 0.25 LSB | 0.0435 LSB | temp=85 | extracted dtr_core | met | 5 |
-| loop_gain | reported | 42.73 to 47.02 dB | iload=0.1m to iload=10m | extracted dtr_core | reported | 5 |
-| power_down_cut | at most 2 uA | 1.182 uA | nominal | extracted dtr_core | met | 5 |
+| load_step_undershoot_hot | at most 150 mV | 81.83 mV | temp=85 | extracted dtr_core | met | 5 |
+| load_step_undershoot_low_supply | at most 150 mV | 79.73 mV | vdd=3.135 | extracted dtr_core | met | 5 |
+| activity_mean_hot | -15 to 15 mV | -0.012 mV | temp=85 | extracted dtr_core | met | 5 |
+| trim_residual_hot | at most 0.25 LSB | 0.03082 LSB | temp=85 | extracted dtr_core | met | 5 |
+| loop_gain | reported | 42.74 to 47.02 dB | iload=0.1m to iload=10m | extracted dtr_core | reported | 5 |
+| power_down_cut | at most 2 uA | 1.189 uA | nominal | extracted dtr_core | met | 5 |
 | shifter_up_rise | at most 5 ns | 1.296 ns | nominal | schematic | met | 5 |
 | shifter_up_fall | at most 5 ns | 1.148 ns | nominal | schematic | met | 5 |
 | shifter_forced | at most 0.1 V | 6.631e-05 V | nominal | schematic | met | 5 |
-| railgood_gate | 100 to 220 mV | 163.4 mV | nominal | schematic | met | 5 |
+| railgood_gate | 100 to 220 mV | 161.1 mV | nominal | schematic | met | 5 |
 | railgood_rail | 1.2 to 1.6 V | 1.344 V | nominal | schematic | met | 5 |
 | railgood_holds | at least 1 | 1 | nominal | schematic | met | 5 |
 | railgood_dropout | at least 1 | 1 | nominal | schematic | met | 5 |
-| railgood_boost | at least 2 uA | 4.167 uA | nominal | schematic | met | 5 |
+| railgood_boost | at least 2 uA | 8.319 uA | nominal | schematic | met | 5 |
 | logic_strobes | exactly 6 | 6 | nominal | schematic | met | 5 |
 | logic_code | exactly 37 | 37 | nominal | schematic | met | 5 |
 | logic_unknowns | at most 0 | 0 | nominal | schematic | met | 5 |
-| phase_margin_codes | at least 55 deg | 64.81 deg | code=0 iload=0.1m | extracted dtr_core | met | 5 |
-| load_step_undershoot_codes | at most 150 mV | 156.4 mV | code=0 | extracted dtr_core | not met | 5 |
-| load_step_overshoot_codes | at most 150 mV | 45.55 mV | code=63 | extracted dtr_core | met | 5 |
-| load_step_recovery_codes | at most 5 us | 0.2775 us | code=0 | extracted dtr_core | met | 5 |
-| load_step_undershoot_codes_hot | at most 150 mV | 156.4 mV | code=0 temp=85 | extracted dtr_core | not met | 5 |
-| load_step_undershoot_codes_low_supply | at most 150 mV | 163.9 mV | code=0 vdd=3.135 | extracted dtr_core | not met | 5 |
-| activity_codes | -15 to 15 mV | -22.03 mV | code=0 | extracted dtr_core | not met | 5 |
+| phase_margin_codes | at least 55 deg | 70.86 deg | code=0 iload=0.1m | extracted dtr_core | met | 5 |
+| load_step_undershoot_codes | at most 150 mV | 84.02 mV | code=0 | extracted dtr_core | met | 5 |
+| load_step_overshoot_codes | at most 150 mV | 49.53 mV | code=63 | extracted dtr_core | met | 5 |
+| load_step_recovery_codes | at most 5 us | 0.7975 us | code=63 | extracted dtr_core | met | 5 |
+| load_step_undershoot_codes_hot | at most 150 mV | 84.02 mV | code=0 temp=85 | extracted dtr_core | met | 5 |
+| load_step_undershoot_codes_low_supply | at most 150 mV | 82.04 mV | code=0 vdd=3.135 | extracted dtr_core | met | 5 |
+| activity_codes | -15 to 15 mV | -8.157 mV | code=0 | extracted dtr_core | met | 5 |
 | mirror_reach | reported | 616.7 mV | nominal | extracted dtr_core | reported | 5 |
+| load_step_undershoot_light | at most 150 mV | 128.2 mV | code=0 ilow=0.1m | extracted dtr_core | met | 5 |
+| load_step_overshoot_light | at most 150 mV | 95.28 mV | code=63 ilow=0.1m | extracted dtr_core | met | 5 |
+| load_step_recovery_light | at most 5 us | 7.441 us | code=0 ilow=0.1m | extracted dtr_core | not met | 5 |
+| load_step_undershoot_light_hot | at most 150 mV | 128.2 mV | code=0 ilow=0.1m temp=85 | extracted dtr_core | met | 5 |
+| load_step_undershoot_light_low_supply | at most 150 mV | 125.9 mV | code=0 ilow=0.1m vdd=3.135 | extracted dtr_core | met | 5 |
+| boost_threshold | 20 to 100 mV | 65.48 mV | nominal | schematic | met | 5 |
+| boost_drain_threshold | 20 to 100 mV | 80.08 mV | nominal | schematic | met | 5 |
+| blip_settle | at most 15 mV | 9.082 mV | count=20 ilow=0.05m | extracted dtr_core | met | 5 |
+| blip_low | reported | -383 to -196.8 mV | count=20 ilow=0.05m to count=1 ilow=0.5m | extracted dtr_core | reported | 5 |
+| blip_high | reported | 141.7 to 149.6 mV | count=1 ilow=0.05m to count=20 ilow=0.5m | extracted dtr_core | reported | 5 |
+| activity_codes_light | -15 to 15 mV | -38.6 mV | code=0 iload=0.1m | extracted dtr_core | not met | 5 |
+| activity_mean_light | -15 to 15 mV | -27.44 mV | iload=0.1m | extracted dtr_core | not met | 5 |
 | trimmed_loads | -15 to 15 mV | -0.667 mV | iload=0.1m | extracted dtr_core | met | 5 |
-| wake_time_loads | at most 30 us | 26.25 us | iload=0.1m | extracted dtr_core | met | 5 |
-| trim_residual_loads | reported | 0.01081 to 2.577 LSB | iload=10m to iload=0.1m | extracted dtr_core | reported | 5 |
-| pulse_low | reported | -229.3 mV | nominal | extracted dtr_core | reported | 5 |
-| pulse_high | reported | 81.44 mV | nominal | extracted dtr_core | reported | 5 |
+| wake_time_loads | at most 30 us | 25 us | iload=0.1m | extracted dtr_core | met | 5 |
+| trim_residual_loads | reported | 0.01106 to 0.9862 LSB | iload=10m to iload=0.1m | extracted dtr_core | reported | 5 |
+| pulse_low | reported | -193.3 mV | nominal | extracted dtr_core | reported | 5 |
+| pulse_high | reported | 149 mV | nominal | extracted dtr_core | reported | 5 |
 
 ### sf_3v6_m40c
 
@@ -340,33 +393,33 @@ Each table names the run of every figure by its number above. A row with several
 |---|---|---|---|---|---|---|
 | trimmed_typical | -15 to 15 mV | -0.463 mV | nominal | extracted dtr_core | met | 6 |
 | trimmed_corners | -15 to 15 mV | -0.463 mV | nominal | extracted dtr_core | met | 6 |
-| wake_time | at most 30 us | 26.5 us | nominal | extracted dtr_core | met | 6 |
+| wake_time | at most 30 us | 25.25 us | nominal | extracted dtr_core | met | 6 |
 | trim_range_up | at least 31 mV | 33.32 mV | nominal | extracted dtr_core | met | 6 |
 | trim_range_down | at least 31 mV | 34.63 mV | nominal | extracted dtr_core | met | 6 |
 | trim_step | reported | 1.079 mV | nominal | extracted dtr_core | reported | 6 |
 | load_regulation | at most 10 mV | 2.775 mV | nominal | extracted dtr_core | met | 6 |
-| phase_margin | at least 55 deg | 62.56 deg | iload=0.1m | extracted dtr_core | met | 6 |
-| load_step_undershoot | at most 150 mV | 82 mV | nominal | extracted dtr_core | met | 6 |
-| load_step_overshoot | at most 150 mV | 22.85 mV | nominal | extracted dtr_core | met | 6 |
+| phase_margin | at least 55 deg | 68.47 deg | iload=0.1m | extracted dtr_core | met | 6 |
+| load_step_undershoot | at most 150 mV | 54.25 mV | nominal | extracted dtr_core | met | 6 |
+| load_step_overshoot | at most 150 mV | 24.75 mV | nominal | extracted dtr_core | met | 6 |
 | load_step_recovery | at most 5 us | 0.1775 us | nominal | extracted dtr_core | met | 6 |
-| supply_rejection | at least 30 dB (stretch) | 47.58 dB | nominal | extracted dtr_core | met | 6 |
-| replica_startup | at most 30 us | 5.679 us | iload=0.1m | extracted dtr_core | met | 6 |
-| quiescent | at most 60 uA | 13.05 uA | nominal | extracted dtr_core | met | 6 |
-| power_down | at most 2 uA | 1.003 uA | nominal | extracted dtr_core | met | 6 |
+| supply_rejection | at least 30 dB (stretch) | 47.56 dB | nominal | extracted dtr_core | met | 6 |
+| replica_startup | at most 30 us | 4.932 us | iload=0.1m | extracted dtr_core | met | 6 |
+| quiescent | at most 60 uA | 31.4 uA | nominal | extracted dtr_core | met | 6 |
+| power_down | at most 2 uA | 1.004 uA | nominal | extracted dtr_core | met | 6 |
 | amp_reach | at most 150 mV | 16.28 mV | nominal | extracted dtr_core | met | 6 |
 | driver_headroom | at least 0 mV | 744.3 mV | nominal | schematic | met | 6 |
 | trim_strobes | exactly 6 | 6 | nominal | extracted dtr_core | met | 6 |
-| trim_residual | at most 0.25 LSB | 0.03332 LSB | nominal | extracted dtr_core | met | 6 |
+| trim_residual | at most 0.25 LSB | 0.009497 LSB | nominal | extracted dtr_core | met | 6 |
 | comparator_mean | -1 to 1 mV | 0.05756 mV | nominal | schematic | met | 6 |
-| activity_mean | -15 to 15 mV | -3.582 mV | nominal | extracted dtr_core | met | 6 |
-| load_regulation_hot | at most 10 mV | 7.441 mV | temp=85 | extracted dtr_core | met | 6 |
-| load_regulation_fs_hot | at most 10 mV | 7.441 mV | temp=85 | extracted dtr_core | met | 6 |
-| load_step_undershoot_hot | at most 150 mV | 130.9 mV | temp=85 | extracted dtr_core | met | 6 |
-| load_step_undershoot_low_supply | at most 150 mV | 96.49 mV | vdd=3.135 | extracted dtr_core | met | 6 |
-| activity_mean_hot | -15 to 15 mV | -8.402 mV | temp=85 | extracted dtr_core | met | 6 |
-| trim_residual_hot | at most 0.25 LSB | 0.05113 LSB | temp=85 | extracted dtr_core | met | 6 |
-| loop_gain | reported | 44.79 to 49.82 dB | iload=0.1m to iload=10m | extracted dtr_core | reported | 6 |
-| power_down_cut | at most 2 uA | 1.054 uA | nominal | extracted dtr_core | met | 6 |
+| activity_mean | -15 to 15 mV | 0.005 mV | nominal | extracted dtr_core | met | 6 |
+| load_regulation_hot | at most 10 mV | 7.443 mV | temp=85 | extracted dtr_core | met | 6 |
+| load_regulation_fs_hot | at most 10 mV | 7.443 mV | temp=85 | extracted dtr_core | met | 6 |
+| load_step_undershoot_hot | at most 150 mV | 83.28 mV | temp=85 | extracted dtr_core | met | 6 |
+| load_step_undershoot_low_supply | at most 150 mV | 52.24 mV | vdd=3.135 | extracted dtr_core | met | 6 |
+| activity_mean_hot | -15 to 15 mV | 0.631 mV | temp=85 | extracted dtr_core | met | 6 |
+| trim_residual_hot | at most 0.25 LSB | 0.04223 LSB | temp=85 | extracted dtr_core | met | 6 |
+| loop_gain | reported | 44.78 to 49.82 dB | iload=0.1m to iload=10m | extracted dtr_core | reported | 6 |
+| power_down_cut | at most 2 uA | 1.057 uA | nominal | extracted dtr_core | met | 6 |
 | shifter_up_rise | at most 5 ns | 1.419 ns | nominal | schematic | met | 6 |
 | shifter_up_fall | at most 5 ns | 1.441 ns | nominal | schematic | met | 6 |
 | shifter_forced | at most 0.1 V | 3.111e-05 V | nominal | schematic | met | 6 |
@@ -374,23 +427,35 @@ Each table names the run of every figure by its number above. A row with several
 | railgood_rail | 1.2 to 1.6 V | 1.32 V | nominal | schematic | met | 6 |
 | railgood_holds | at least 1 | 1 | nominal | schematic | met | 6 |
 | railgood_dropout | at least 1 | 1 | nominal | schematic | met | 6 |
-| railgood_boost | at least 2 uA | 4.113 uA | nominal | schematic | met | 6 |
+| railgood_boost | at least 2 uA | 8.214 uA | nominal | schematic | met | 6 |
 | logic_strobes | exactly 6 | 6 | nominal | schematic | met | 6 |
 | logic_code | exactly 37 | 37 | nominal | schematic | met | 6 |
 | logic_unknowns | at most 0 | 0 | nominal | schematic | met | 6 |
-| phase_margin_codes | at least 55 deg | 66.65 deg | code=0 iload=0.1m | extracted dtr_core | met | 6 |
-| load_step_undershoot_codes | at most 150 mV | 101.7 mV | code=0 | extracted dtr_core | met | 6 |
-| load_step_overshoot_codes | at most 150 mV | 27.41 mV | code=63 | extracted dtr_core | met | 6 |
-| load_step_recovery_codes | at most 5 us | 0.2325 us | code=0 | extracted dtr_core | met | 6 |
-| load_step_undershoot_codes_hot | at most 150 mV | 160 mV | code=0 temp=85 | extracted dtr_core | not met | 6 |
-| load_step_undershoot_codes_low_supply | at most 150 mV | 117.1 mV | code=0 vdd=3.135 | extracted dtr_core | met | 6 |
-| activity_codes | -15 to 15 mV | 17.34 mV | code=63 | extracted dtr_core | not met | 6 |
+| phase_margin_codes | at least 55 deg | 72.6 deg | code=0 iload=0.1m | extracted dtr_core | met | 6 |
+| load_step_undershoot_codes | at most 150 mV | 54.48 mV | code=63 | extracted dtr_core | met | 6 |
+| load_step_overshoot_codes | at most 150 mV | 29.56 mV | code=63 | extracted dtr_core | met | 6 |
+| load_step_recovery_codes | at most 5 us | 0.2175 us | code=63 | extracted dtr_core | met | 6 |
+| load_step_undershoot_codes_hot | at most 150 mV | 85.89 mV | code=0 temp=85 | extracted dtr_core | met | 6 |
+| load_step_undershoot_codes_low_supply | at most 150 mV | 53.15 mV | code=0 vdd=3.135 | extracted dtr_core | met | 6 |
+| activity_codes | -15 to 15 mV | -4.607 mV | code=0 | extracted dtr_core | met | 6 |
 | mirror_reach | reported | 683.5 mV | nominal | extracted dtr_core | reported | 6 |
+| load_step_undershoot_light | at most 150 mV | 80.1 mV | code=63 ilow=0.1m | extracted dtr_core | met | 6 |
+| load_step_overshoot_light | at most 150 mV | 61.88 mV | code=63 ilow=0.1m | extracted dtr_core | met | 6 |
+| load_step_recovery_light | at most 5 us | 0.9075 us | code=63 ilow=0.1m | extracted dtr_core | met | 6 |
+| load_step_undershoot_light_hot | at most 150 mV | 130.6 mV | code=0 ilow=0.1m temp=85 | extracted dtr_core | met | 6 |
+| load_step_undershoot_light_low_supply | at most 150 mV | 76.38 mV | code=63 ilow=0.1m vdd=3.135 | extracted dtr_core | met | 6 |
+| boost_threshold | 20 to 100 mV | 42.37 mV | nominal | schematic | met | 6 |
+| boost_drain_threshold | 20 to 100 mV | 61.9 mV | nominal | schematic | met | 6 |
+| blip_settle | at most 15 mV | 7.758 mV | count=20 ilow=0.05m | extracted dtr_core | met | 6 |
+| blip_low | reported | -277.6 to -132.7 mV | count=20 ilow=0.05m to count=1 ilow=0.5m | extracted dtr_core | reported | 6 |
+| blip_high | reported | 123.6 to 126.1 mV | count=1 ilow=0.05m to count=1 ilow=0.1m | extracted dtr_core | reported | 6 |
+| activity_codes_light | -15 to 15 mV | -16.54 mV | code=0 iload=0.1m | extracted dtr_core | not met | 6 |
+| activity_mean_light | -15 to 15 mV | -5.832 mV | iload=0.1m | extracted dtr_core | met | 6 |
 | trimmed_loads | -15 to 15 mV | -0.77 mV | iload=0.1m | extracted dtr_core | met | 6 |
-| wake_time_loads | at most 30 us | 26.75 us | iload=0.1m | extracted dtr_core | met | 6 |
-| trim_residual_loads | reported | 0.008629 to 0.9554 LSB | iload=10m to iload=0.1m | extracted dtr_core | reported | 6 |
-| pulse_low | reported | -153.1 mV | nominal | extracted dtr_core | reported | 6 |
-| pulse_high | reported | 80.22 mV | nominal | extracted dtr_core | reported | 6 |
+| wake_time_loads | at most 30 us | 25.25 us | iload=0.1m | extracted dtr_core | met | 6 |
+| trim_residual_loads | reported | 0.007334 to 0.008414 LSB | iload=0.1m to iload=10m | extracted dtr_core | reported | 6 |
+| pulse_low | reported | -142.9 mV | nominal | extracted dtr_core | reported | 6 |
+| pulse_high | reported | 128.1 mV | nominal | extracted dtr_core | reported | 6 |
 
 ### fs_3v135_m40c
 
@@ -398,33 +463,33 @@ Each table names the run of every figure by its number above. A row with several
 |---|---|---|---|---|---|---|
 | trimmed_typical | -15 to 15 mV | -0.06 mV | nominal | extracted dtr_core | met | 7 |
 | trimmed_corners | -15 to 15 mV | -0.06 mV | nominal | extracted dtr_core | met | 7 |
-| wake_time | at most 30 us | 27.75 us | nominal | extracted dtr_core | met | 7 |
+| wake_time | at most 30 us | 26.25 us | nominal | extracted dtr_core | met | 7 |
 | trim_range_up | at least 31 mV | 33.05 mV | nominal | extracted dtr_core | met | 7 |
-| trim_range_down | at least 31 mV | 34.98 mV | nominal | extracted dtr_core | met | 7 |
+| trim_range_down | at least 31 mV | 35 mV | nominal | extracted dtr_core | met | 7 |
 | trim_step | reported | 1.08 mV | nominal | extracted dtr_core | reported | 7 |
 | load_regulation | at most 10 mV | 2.156 mV | nominal | extracted dtr_core | met | 7 |
-| phase_margin | at least 55 deg | 63.86 deg | iload=0.1m | extracted dtr_core | met | 7 |
-| load_step_undershoot | at most 150 mV | 87.27 mV | nominal | extracted dtr_core | met | 7 |
-| load_step_overshoot | at most 150 mV | 26.46 mV | nominal | extracted dtr_core | met | 7 |
-| load_step_recovery | at most 5 us | 0.1925 us | nominal | extracted dtr_core | met | 7 |
-| supply_rejection | at least 30 dB (stretch) | 41.77 dB | nominal | extracted dtr_core | met | 7 |
-| replica_startup | at most 30 us | 6.049 us | iload=0.1m | extracted dtr_core | met | 7 |
-| quiescent | at most 60 uA | 12.98 uA | nominal | extracted dtr_core | met | 7 |
+| phase_margin | at least 55 deg | 69.04 deg | iload=0.1m | extracted dtr_core | met | 7 |
+| load_step_undershoot | at most 150 mV | 51.6 mV | nominal | extracted dtr_core | met | 7 |
+| load_step_overshoot | at most 150 mV | 28.49 mV | nominal | extracted dtr_core | met | 7 |
+| load_step_recovery | at most 5 us | 0.1775 us | nominal | extracted dtr_core | met | 7 |
+| supply_rejection | at least 30 dB (stretch) | 41.76 dB | nominal | extracted dtr_core | met | 7 |
+| replica_startup | at most 30 us | 5.228 us | iload=0.1m | extracted dtr_core | met | 7 |
+| quiescent | at most 60 uA | 31.05 uA | nominal | extracted dtr_core | met | 7 |
 | power_down | at most 2 uA | 1.002 uA | nominal | extracted dtr_core | met | 7 |
 | amp_reach | at most 150 mV | 46.58 mV | nominal | extracted dtr_core | met | 7 |
 | driver_headroom | at least 0 mV | 66.27 mV | nominal | schematic | met | 7 |
 | trim_strobes | exactly 6 | 6 | nominal | extracted dtr_core | met | 7 |
-| trim_residual | at most 0.25 LSB | 0.06775 LSB | nominal | extracted dtr_core | met | 7 |
+| trim_residual | at most 0.25 LSB | 0.05353 LSB | nominal | extracted dtr_core | met | 7 |
 | comparator_mean | -1 to 1 mV | 0.03518 mV | nominal | schematic | met | 7 |
-| activity_mean | -15 to 15 mV | -2.266 mV | nominal | extracted dtr_core | met | 7 |
+| activity_mean | -15 to 15 mV | 2.082 mV | nominal | extracted dtr_core | met | 7 |
 | load_regulation_hot | at most 10 mV | 7.009 mV | temp=85 | extracted dtr_core | met | 7 |
 | load_regulation_fs_hot | at most 10 mV | 7.009 mV | temp=85 | extracted dtr_core | met | 7 |
-| load_step_undershoot_hot | at most 150 mV | 133.1 mV | temp=85 | extracted dtr_core | met | 7 |
-| load_step_undershoot_low_supply | at most 150 mV | 87.27 mV | vdd=3.135 | extracted dtr_core | met | 7 |
-| activity_mean_hot | -15 to 15 mV | -7.371 mV | temp=85 | extracted dtr_core | met | 7 |
-| trim_residual_hot | at most 0.25 LSB | 0.05397 LSB | temp=85 | extracted dtr_core | met | 7 |
-| loop_gain | reported | 31.85 to 44.4 dB | iload=10m to iload=1m | extracted dtr_core | reported | 7 |
-| power_down_cut | at most 2 uA | 1.052 uA | nominal | extracted dtr_core | met | 7 |
+| load_step_undershoot_hot | at most 150 mV | 81.58 mV | temp=85 | extracted dtr_core | met | 7 |
+| load_step_undershoot_low_supply | at most 150 mV | 51.6 mV | vdd=3.135 | extracted dtr_core | met | 7 |
+| activity_mean_hot | -15 to 15 mV | 1.058 mV | temp=85 | extracted dtr_core | met | 7 |
+| trim_residual_hot | at most 0.25 LSB | 0.04902 LSB | temp=85 | extracted dtr_core | met | 7 |
+| loop_gain | reported | 31.94 to 44.41 dB | iload=10m to iload=1m | extracted dtr_core | reported | 7 |
+| power_down_cut | at most 2 uA | 1.055 uA | nominal | extracted dtr_core | met | 7 |
 | shifter_up_rise | at most 5 ns | 1.462 ns | nominal | schematic | met | 7 |
 | shifter_up_fall | at most 5 ns | 1.324 ns | nominal | schematic | met | 7 |
 | shifter_forced | at most 0.1 V | 4.467e-05 V | nominal | schematic | met | 7 |
@@ -432,27 +497,39 @@ Each table names the run of every figure by its number above. A row with several
 | railgood_rail | 1.2 to 1.6 V | 1.416 V | nominal | schematic | met | 7 |
 | railgood_holds | at least 1 | 1 | nominal | schematic | met | 7 |
 | railgood_dropout | at least 1 | 1 | nominal | schematic | met | 7 |
-| railgood_boost | at least 2 uA | 4.087 uA | nominal | schematic | met | 7 |
+| railgood_boost | at least 2 uA | 8.161 uA | nominal | schematic | met | 7 |
 | logic_strobes | exactly 6 | 6 | nominal | schematic | met | 7 |
 | logic_code | exactly 37 | 37 | nominal | schematic | met | 7 |
 | logic_unknowns | at most 0 | 0 | nominal | schematic | met | 7 |
-| phase_margin_codes | at least 55 deg | 67.8 deg | code=0 iload=0.1m | extracted dtr_core | met | 7 |
-| load_step_undershoot_codes | at most 150 mV | 109.5 mV | code=0 | extracted dtr_core | met | 7 |
-| load_step_overshoot_codes | at most 150 mV | 33.62 mV | code=63 | extracted dtr_core | met | 7 |
-| load_step_recovery_codes | at most 5 us | 0.2525 us | code=0 | extracted dtr_core | met | 7 |
-| load_step_undershoot_codes_hot | at most 150 mV | 163.6 mV | code=0 temp=85 | extracted dtr_core | not met | 7 |
-| load_step_undershoot_codes_low_supply | at most 150 mV | 109.5 mV | code=0 vdd=3.135 | extracted dtr_core | met | 7 |
-| activity_codes | -15 to 15 mV | 17.49 mV | code=63 | extracted dtr_core | not met | 7 |
+| phase_margin_codes | at least 55 deg | 73.54 deg | code=0 iload=0.1m | extracted dtr_core | met | 7 |
+| load_step_undershoot_codes | at most 150 mV | 52.57 mV | code=0 | extracted dtr_core | met | 7 |
+| load_step_overshoot_codes | at most 150 mV | 33.88 mV | code=63 | extracted dtr_core | met | 7 |
+| load_step_recovery_codes | at most 5 us | 0.1975 us | code=0 | extracted dtr_core | met | 7 |
+| load_step_undershoot_codes_hot | at most 150 mV | 83.2 mV | code=0 temp=85 | extracted dtr_core | met | 7 |
+| load_step_undershoot_codes_low_supply | at most 150 mV | 52.57 mV | code=0 vdd=3.135 | extracted dtr_core | met | 7 |
+| activity_codes | -15 to 15 mV | -8.68 mV | code=0 | extracted dtr_core | met | 7 |
 | mirror_reach | reported | 8.401 mV | nominal | extracted dtr_core | reported | 7 |
-| trimmed_loads | -15 to 15 mV | -0.774 mV | iload=0.1m | extracted dtr_core | met | 7 |
-| wake_time_loads | at most 30 us | 28 us | iload=0.1m | extracted dtr_core | met | 7 |
-| trim_residual_loads | reported | 0.03251 to 0.07068 LSB | iload=0.1m to iload=10m | extracted dtr_core | reported | 7 |
-| pulse_low | reported | -154.3 mV | nominal | extracted dtr_core | reported | 7 |
-| pulse_high | reported | 78.11 mV | nominal | extracted dtr_core | reported | 7 |
+| load_step_undershoot_light | at most 150 mV | 72.18 mV | code=63 ilow=0.1m | extracted dtr_core | met | 7 |
+| load_step_overshoot_light | at most 150 mV | 69 mV | code=63 ilow=0.1m | extracted dtr_core | met | 7 |
+| load_step_recovery_light | at most 5 us | 0.9025 us | code=63 ilow=0.1m | extracted dtr_core | met | 7 |
+| load_step_undershoot_light_hot | at most 150 mV | 122.3 mV | code=0 ilow=0.1m temp=85 | extracted dtr_core | met | 7 |
+| load_step_undershoot_light_low_supply | at most 150 mV | 72.18 mV | code=63 ilow=0.1m vdd=3.135 | extracted dtr_core | met | 7 |
+| boost_threshold | 20 to 100 mV | 43.25 mV | nominal | schematic | met | 7 |
+| boost_drain_threshold | 20 to 100 mV | 55.78 mV | nominal | schematic | met | 7 |
+| blip_settle | at most 15 mV | 3.945 mV | count=20 ilow=0.05m | extracted dtr_core | met | 7 |
+| blip_low | reported | -272.4 to -125.5 mV | count=20 ilow=0.05m to count=1 ilow=0.5m | extracted dtr_core | reported | 7 |
+| blip_high | reported | 128.9 to 133.8 mV | count=1 ilow=0.05m to count=1 ilow=0.5m | extracted dtr_core | reported | 7 |
+| activity_codes_light | -15 to 15 mV | -20.4 mV | code=0 iload=0.1m | extracted dtr_core | not met | 7 |
+| activity_mean_light | -15 to 15 mV | -6.868 mV | iload=0.1m | extracted dtr_core | met | 7 |
+| trimmed_loads | -15 to 15 mV | -0.775 mV | iload=0.1m | extracted dtr_core | met | 7 |
+| wake_time_loads | at most 30 us | 26 us | iload=0.1m | extracted dtr_core | met | 7 |
+| trim_residual_loads | reported | 0.1232 to 0.1761 LSB | iload=10m to iload=0.1m | extracted dtr_core | reported | 7 |
+| pulse_low | reported | -142.2 mV | nominal | extracted dtr_core | reported | 7 |
+| pulse_high | reported | 124.2 mV | nominal | extracted dtr_core | reported | 7 |
 
 ## Left out
 
-Every run holds the benches activity, wake, quiescent, powercut, powerdown, shifters, railgood, trimlogic, startup, comparator, loadstep, loadreg, stability, trimdac, psrr, amp, driver, pulses.
+Every run holds the benches activity, wake, quiescent, powercut, powerdown, shifters, railgood, trimlogic, startup, comparator, loadstep, loadreg, stability, trimdac, psrr, amp, driver, pulses, boost, blip.
 
 - The model bench is left out, because it fits the model at the sign-off corners, where the model's figures are stated; the transistor benches that it fits to run at every crossing point.
 - The logic bench is left out, because it runs once with no analog corner: the logic in Icarus, and around the model at its default parameters.
@@ -460,4 +537,4 @@ Every run holds the benches activity, wake, quiescent, powercut, powerdown, shif
 - The pair bench is left out, because it reads device parameters by name, which only the schematic has, and reports the pair's operating point for the README at the sign-off corners.
 - The cmpnoise bench is left out, because the comparator's noise estimate was added after the crossings run of 25 December 2026 and has not been run at these points.
 - The powerup bench is left out, because its supply ramp is simulated for 150 us against 34 us for the wake bench, and at tt it took 235 s of wall time against 95 s for wake (`signoff sim signoff/diptrimrail.toml powerup --corner tt --samples 0 -j 1`, then the same for wake, 25 December 2026, with the 60-finger driver). Its one row is stated at tt alone. The search after a supply ramp with enable high is therefore not covered at these points.
-- The rows trimmed_mismatch, trimmed_stretch, untrimmed, comparator_offset are judged over mismatch samples, which these runs do not draw.
+- The rows trimmed_mismatch, trimmed_stretch, untrimmed, comparator_offset, load_step_recovery_light_mismatch, boost_threshold_mismatch, boost_drain_threshold_mismatch are judged over mismatch samples, which these runs do not draw.

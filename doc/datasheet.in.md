@@ -42,6 +42,7 @@ The figures were simulated at the corners below. The first three are the specifi
 | load regulation, 0.1 to 10 mA | {{figure load_regulation}} |
 | phase margin, 0.1 to 10 mA | {{figure phase_margin}} |
 | undershoot for a 1 to 10 mA step in 100 ns | {{figure load_step_undershoot}} |
+| undershoot for a 0.1 to 10 mA step in 100 ns, after a wake at 0.1 mA | {{figure load_step_undershoot_light}} |
 | quiescent current at 0.1 mA | {{figure quiescent}} |
 | power-down current | {{figure power_down}} |
 | supply rejection at 100 kHz and 5 mA | {{figure supply_rejection}} |
@@ -73,7 +74,7 @@ The last three come from the model bench at tt. Each shows the transistors (loop
 
 ## Model
 
-model/dtr_model.va is a Verilog-A model of the converter, compiled by OpenVAF and written as the circuit's own equations: the pair's tanh into the gate capacitance with the mirror's loss of headroom near vdd, the adaptive tail fed from the driver's Vgs through the sense filter, the trim as steered shares of the tail with a PTAT LSB and the 64 measured code errors, an EKV driver, the sink as K over the driver's current up to its measured maximum, and capacitive feedthrough from vdd. The model bench (model/model_bench.py) fits it at each corner to runs of the core, driver and sink in the same sign-off run, then runs it on the same conditions. The model is good for load regulation (row model_agreement), for trim linearity and for averages under load activity (row model_burst). Its phase margin reads 4.9 to 39.0 degrees high, most at 10 mA, and its load-step undershoot is 4.1 to 11.7 mV smaller than the transistors' (figures pm_error_deg and undershoot_error_mv of the model bench at the five corners, in the sign-off run of 25 December 2026 on commit a496258), so the model is not used for stability or for the load step.
+model/dtr_model.va is a Verilog-A model of the converter, compiled by OpenVAF and written as the circuit's own equations: the pair's tanh into the gate capacitance with the mirror's loss of headroom near vdd, the adaptive tail fed from the driver's Vgs through the sense filter, the trim as steered shares of the tail with the 64 measured code errors, so that the LSB follows the tail, an EKV driver, the sink as K over the driver's current up to its measured maximum, the gate boost's two comparators, kick, drain and return, and capacitive feedthrough from vdd. The model bench (model/model_bench.py) fits it at each corner to runs of the core, driver, sink and boost in the same sign-off run, then runs it on the same conditions. The model holds the static load curves within 1.32 mV of the transistors (row model_agreement) and the shift of the rail's mean under clock-rate pulses within 4.5 mV (row model_burst), and its trim DNL is 0.13 to 0.16 LSB. Its load-step undershoot is within -0.3 to +6.8 mV of the transistors' from 1 mA and within -8.8 to -1.4 mV from 0.1 mA. The overshoot on the return to 0.1 mA reads up to 17.5 mV low at -40 C, and the phase margin reads 8.1 to 42.9 degrees high because the model has no mirror pole (model bench at the five corners, 25 December 2026), so the model is not used for stability.
 
 ## Results
 

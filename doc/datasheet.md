@@ -45,14 +45,15 @@ The figures were simulated at the corners below. The first three are the specifi
 
 | figure | worst value |
 |---|---|
-| trimmed output minus vref, 1 mA, every corner with mismatch | -2.657 mV (tt sample 3, extracted core, sign-off run of 25 December 2026) |
-| wake-up time, trim search included | 28 us (slow, extracted core, sign-off run of 25 December 2026) |
-| load regulation, 0.1 to 10 mA | 7.716 mV (fast, extracted core, sign-off run of 25 December 2026) |
-| phase margin, 0.1 to 10 mA | 57.78 deg (ss_3v135_m40c_rclow iload=10m, extracted core, sign-off run of 25 December 2026) |
-| undershoot for a 1 to 10 mA step in 100 ns | 123.2 mV (fast, extracted core, sign-off run of 25 December 2026) |
-| quiescent current at 0.1 mA | 13.51 uA (tt, extracted core, sign-off run of 25 December 2026) |
-| power-down current | 1.141 uA (fast, extracted core, sign-off run of 25 December 2026) |
-| supply rejection at 100 kHz and 5 mA | 41.77 dB (fs_3v135_m40c, extracted core, sign-off run of 25 December 2026) |
+| trimmed output minus vref, 1 mA, every corner with mismatch | -2.684 mV (fast sample 5, extracted core, sign-off run of 25 December 2026) |
+| wake-up time, trim search included | 26.5 us (slow, extracted core, sign-off run of 25 December 2026) |
+| load regulation, 0.1 to 10 mA | 7.72 mV (fast, extracted core, sign-off run of 25 December 2026) |
+| phase margin, 0.1 to 10 mA | 61.78 deg (ss_3v135_m40c_rclow iload=10m, extracted core, sign-off run of 25 December 2026) |
+| undershoot for a 1 to 10 mA step in 100 ns | 83.02 mV (fast, extracted core, sign-off run of 25 December 2026) |
+| undershoot for a 0.1 to 10 mA step in 100 ns, after a wake at 0.1 mA | 122.6 mV (fast code=0 ilow=0.1m, extracted core, sign-off run of 25 December 2026) |
+| quiescent current at 0.1 mA | 32.06 uA (tt, extracted core, sign-off run of 25 December 2026) |
+| power-down current | 1.144 uA (fast, extracted core, sign-off run of 25 December 2026) |
+| supply rejection at 100 kHz and 5 mA | 41.76 dB (fs_3v135_m40c, extracted core, sign-off run of 25 December 2026) |
 | comparator offset sigma | 1.101 mV (fast, sigma of 30 samples, schematic, sign-off run of 25 December 2026) |
 
 ## Curves
@@ -81,7 +82,7 @@ The last three come from the model bench at tt. Each shows the transistors (loop
 
 ## Model
 
-model/dtr_model.va is a Verilog-A model of the converter, compiled by OpenVAF and written as the circuit's own equations: the pair's tanh into the gate capacitance with the mirror's loss of headroom near vdd, the adaptive tail fed from the driver's Vgs through the sense filter, the trim as steered shares of the tail with a PTAT LSB and the 64 measured code errors, an EKV driver, the sink as K over the driver's current up to its measured maximum, and capacitive feedthrough from vdd. The model bench (model/model_bench.py) fits it at each corner to runs of the core, driver and sink in the same sign-off run, then runs it on the same conditions. The model is good for load regulation (row model_agreement), for trim linearity and for averages under load activity (row model_burst). Its phase margin reads 4.9 to 39.0 degrees high, most at 10 mA, and its load-step undershoot is 4.1 to 11.7 mV smaller than the transistors' (figures pm_error_deg and undershoot_error_mv of the model bench at the five corners, in the sign-off run of 25 December 2026 on commit a496258), so the model is not used for stability or for the load step.
+model/dtr_model.va is a Verilog-A model of the converter, compiled by OpenVAF and written as the circuit's own equations: the pair's tanh into the gate capacitance with the mirror's loss of headroom near vdd, the adaptive tail fed from the driver's Vgs through the sense filter, the trim as steered shares of the tail with the 64 measured code errors, so that the LSB follows the tail, an EKV driver, the sink as K over the driver's current up to its measured maximum, the gate boost's two comparators, kick, drain and return, and capacitive feedthrough from vdd. The model bench (model/model_bench.py) fits it at each corner to runs of the core, driver, sink and boost in the same sign-off run, then runs it on the same conditions. The model holds the static load curves within 1.32 mV of the transistors (row model_agreement) and the shift of the rail's mean under clock-rate pulses within 4.5 mV (row model_burst), and its trim DNL is 0.13 to 0.16 LSB. Its load-step undershoot is within -0.3 to +6.8 mV of the transistors' from 1 mA and within -8.8 to -1.4 mV from 0.1 mA. The overshoot on the return to 0.1 mA reads up to 17.5 mV low at -40 C, and the phase margin reads 8.1 to 42.9 degrees high because the model has no mirror pole (model bench at the five corners, 25 December 2026), so the model is not used for stability.
 
 ## Results
 
@@ -95,7 +96,7 @@ Each row gives its worst figure over every corner, condition and mismatch sample
 - routed layout of the logic: the stock flow's result for dtr_trim, timed at its own slow and fast corners.
 - no bench: the configuration has no bench for the row yet.
 
-A row without a value in the run is marked "not run", which is never a pass. Rows on the pending list are marked pending with their reason, and stretch rows gate nothing. Over the whole table: 54 met, 2 stretch rows met, 8 stretch rows reported, 3 pending.
+A row without a value in the run is marked "not run", which is never a pass. Rows on the pending list are marked pending with their reason, and stretch rows gate nothing. Over the whole table: 67 met, 2 stretch rows met, 12 stretch rows reported, 3 pending.
 
 ### Rows of the specification
 
@@ -103,28 +104,28 @@ A row without a value in the run is marked "not run", which is never a pass. Row
 |---|---|---|---|---|---|---|---|---|
 | trimmed_typical | output minus vref after the start-up trim, 1 mA load, comparator offset included | -15 to 15 mV | -1.202 mV | tt | -1.202 mV (1 value) | extracted core | sign-off run of 25 December 2026 | met |
 | trimmed_corners | output minus vref after the start-up trim, 1 mA load, every corner | -15 to 15 mV | -1.321 mV | fast | -1.321 to -0.06 mV (5 values) | extracted core | sign-off run of 25 December 2026 | met |
-| trimmed_mismatch | output minus vref after the start-up trim, 1 mA load, every corner with mismatch | -15 to 15 mV, 10 samples a corner | -2.657 mV | tt sample 3 | -2.657 to 1.425 mV (30 values) | extracted core | sign-off run of 25 December 2026 | met |
-| trimmed_stretch | stretch goal for the trimmed output | -8 to 8 mV, 10 samples a corner | -2.657 mV | tt sample 3 | -2.657 to 1.425 mV (30 values) | extracted core | sign-off run of 25 December 2026 | stretch, met |
-| untrimmed | output minus vref at the no-correction code before the search, reported | reported, 10 samples a corner | -5.226 to 3.388 mV | slow sample 8 to fast sample 5 | -5.226 to 3.388 mV (30 values) | extracted core | sign-off run of 25 December 2026 | stretch, reported |
-| wake_time | from enable to the end of the trim search and to within 15 mV of the final output | at most 30 us | 28 us | slow | 25.25 to 28 us (5 values) | extracted core | sign-off run of 25 December 2026 | met |
-| trim_range_up | output rise from the no-correction code to the highest code, 1 mA load | at least 31 mV | 32.95 mV | slow | 32.95 to 50.05 mV (5 values) | extracted core | sign-off run of 25 December 2026 | met |
-| trim_range_down | output fall from the no-correction code to the lowest code, 1 mA load | at least 31 mV | 34.91 mV | ss_3v135_m40c_rclow | 34.91 to 51.52 mV (5 values) | extracted core | sign-off run of 25 December 2026 | met |
-| trim_step | mean output step for one code, reported | reported | 1.077 to 1.612 mV | ss_3v135_m40c_rclow to fast | 1.077 to 1.612 mV (5 values) | extracted core | sign-off run of 25 December 2026 | stretch, reported |
-| load_regulation | static output change from 0.1 to 10 mA, worst of the lowest, no-correction and highest codes | at most 10 mV | 7.716 mV | fast | 1.166 to 7.716 mV (5 values) | extracted core | sign-off run of 25 December 2026 | met |
-| phase_margin | loop phase margin with 200 pF of MIM load | at least 55 deg | 57.78 deg | ss_3v135_m40c_rclow iload=10m | 57.78 to 72.8 deg (15 values) | extracted core | sign-off run of 25 December 2026 | met |
-| load_step_undershoot | 1 to 10 mA in 100 ns | at most 150 mV | 123.2 mV | fast | 87.27 to 123.2 mV (5 values) | extracted core | sign-off run of 25 December 2026 | met |
-| load_step_overshoot | 10 to 1 mA in 100 ns | at most 150 mV | 37.4 mV | fast | 26.46 to 37.4 mV (5 values) | extracted core | sign-off run of 25 December 2026 | met |
-| load_step_recovery | back within 10 mV of the settled output after either edge | at most 5 us | 0.2325 us | slow | 0.1825 to 0.2325 us (5 values) | extracted core | sign-off run of 25 December 2026 | met |
-| supply_rejection | at 100 kHz and 5 mA | at least 30 dB | 41.77 dB | fs_3v135_m40c | 41.77 to 46.35 dB (5 values) | extracted core | sign-off run of 25 December 2026 | stretch, met |
-| replica_startup | from enable to within 15 mV of the final output, trim code held at no correction | at most 30 us | 6.625 us | slow iload=0.1m | 3.25 to 6.625 us (10 values) | extracted core | sign-off run of 25 December 2026 | met |
-| quiescent | supply current less the load current at 0.1 mA, after the trim search | at most 60 uA | 13.51 uA | tt | 13.51 uA (1 value) | extracted core | sign-off run of 25 December 2026 | met |
-| power_down | supply current with enable low | at most 2 uA | 1.141 uA | fast | 1.141 uA (1 value) | extracted core | sign-off run of 25 December 2026 | met |
+| trimmed_mismatch | output minus vref after the start-up trim, 1 mA load, every corner with mismatch | -15 to 15 mV, 10 samples a corner | -2.684 mV | fast sample 5 | -2.684 to 0.78 mV (30 values) | extracted core | sign-off run of 25 December 2026 | met |
+| trimmed_stretch | stretch goal for the trimmed output | -8 to 8 mV, 10 samples a corner | -2.684 mV | fast sample 5 | -2.684 to 0.78 mV (30 values) | extracted core | sign-off run of 25 December 2026 | stretch, met |
+| untrimmed | output minus vref at the no-correction code before the search, reported | reported, 10 samples a corner | -5.299 to 3.39 mV | slow sample 8 to fast sample 5 | -5.299 to 3.39 mV (30 values) | extracted core | sign-off run of 25 December 2026 | stretch, reported |
+| wake_time | from enable to the end of the trim search and to within 15 mV of the final output | at most 30 us | 26.5 us | slow | 24.5 to 26.5 us (5 values) | extracted core | sign-off run of 25 December 2026 | met |
+| trim_range_up | output rise from the no-correction code to the highest code, 1 mA load | at least 31 mV | 32.96 mV | ss_3v135_m40c_rclow | 32.96 to 50.05 mV (5 values) | extracted core | sign-off run of 25 December 2026 | met |
+| trim_range_down | output fall from the no-correction code to the lowest code, 1 mA load | at least 31 mV | 34.91 mV | slow | 34.91 to 51.52 mV (5 values) | extracted core | sign-off run of 25 December 2026 | met |
+| trim_step | mean output step for one code, reported | reported | 1.077 to 1.612 mV | slow to fast | 1.077 to 1.612 mV (5 values) | extracted core | sign-off run of 25 December 2026 | stretch, reported |
+| load_regulation | static output change from 0.1 to 10 mA, worst of the lowest, no-correction and highest codes | at most 10 mV | 7.72 mV | fast | 1.165 to 7.72 mV (5 values) | extracted core | sign-off run of 25 December 2026 | met |
+| phase_margin | loop phase margin with 200 pF of MIM load | at least 55 deg | 61.78 deg | ss_3v135_m40c_rclow iload=10m | 61.78 to 77.27 deg (15 values) | extracted core | sign-off run of 25 December 2026 | met |
+| load_step_undershoot | 1 to 10 mA in 100 ns | at most 150 mV | 83.02 mV | fast | 51.6 to 83.02 mV (5 values) | extracted core | sign-off run of 25 December 2026 | met |
+| load_step_overshoot | 10 to 1 mA in 100 ns | at most 150 mV | 40.12 mV | fast | 28.49 to 40.12 mV (5 values) | extracted core | sign-off run of 25 December 2026 | met |
+| load_step_recovery | back within 10 mV of the settled output after either edge | at most 5 us | 0.2525 us | fast | 0.1775 to 0.2525 us (5 values) | extracted core | sign-off run of 25 December 2026 | met |
+| supply_rejection | at 100 kHz and 5 mA | at least 30 dB | 41.76 dB | fs_3v135_m40c | 41.76 to 46.33 dB (5 values) | extracted core | sign-off run of 25 December 2026 | stretch, met |
+| replica_startup | from enable to within 15 mV of the final output, trim code held at no correction | at most 30 us | 5.692 us | slow iload=0.1m | 2.857 to 5.692 us (10 values) | extracted core | sign-off run of 25 December 2026 | met |
+| quiescent | supply current less the load current at 0.1 mA, after the trim search | at most 60 uA | 32.06 uA | tt | 32.06 uA (1 value) | extracted core | sign-off run of 25 December 2026 | met |
+| power_down | supply current with enable low | at most 2 uA | 1.144 uA | fast | 1.144 uA (1 value) | extracted core | sign-off run of 25 December 2026 | met |
 | amp_reach | supply minus the highest output of the error amplifier, loaded by the driver | at most 150 mV | 68.01 mV | fast | 18.22 to 68.01 mV (5 values) | extracted core | sign-off run of 25 December 2026 | met |
 | driver_headroom | output above 1.8 V at 10 mA with the driver gate 150 mV below the supply | at least 0 mV | 66.27 mV | fs_3v135_m40c | 66.27 to 783.8 mV (5 values) | schematic | sign-off run of 25 December 2026 | met |
 | comparator_offset | input offset sigma at a 1.8 V common mode | at most 2.5 mV, 30 samples a corner, sigma | 1.101 mV | fast, sigma of 30 samples | 0.8701 to 1.101 mV (3 values) | schematic | sign-off run of 25 December 2026 | met |
-| model_agreement | largest difference between the model and the transistors over the 0.1 to 10 mA load curve | at most 3 mV | 1.214 mV | fast | 0.2584 to 1.214 mV (5 values) | model against extracted core | sign-off run of 25 December 2026 | met |
-| model_activity | largest output deviation over a long load-activity record, on the model, reported | reported | -247.7 to -159.9 mV | fast to fs_3v135_m40c | -247.7 to -159.9 mV (5 values) | model | sign-off run of 25 December 2026 | stretch, reported |
-| model_trim_dnl | worst differential nonlinearity of the 64 trim codes, on the model, reported | reported | 0.13 to 0.1616 LSB | fast to slow | 0.13 to 0.1616 LSB (5 values) | model | sign-off run of 25 December 2026 | stretch, reported |
+| model_agreement | largest difference between the model and the transistors over the 0.1 to 10 mA load curve | at most 3 mV | 1.317 mV | fast | 0.126 to 1.317 mV (5 values) | model against extracted core | sign-off run of 25 December 2026 | met |
+| model_activity | largest output deviation over a long load-activity record, on the model, reported | reported | -146.8 to -106.4 mV | fast to fs_3v135_m40c | -146.8 to -106.4 mV (5 values) | model | sign-off run of 25 December 2026 | stretch, reported |
+| model_trim_dnl | worst differential nonlinearity of the 64 trim codes, on the model, reported | reported | 0.1294 to 0.1618 LSB | fast to slow | 0.1294 to 0.1618 LSB (5 values) | model | sign-off run of 25 December 2026 | stretch, reported |
 | logic_bench | failed checks of the trim search around the model | at most 0 | 0 | tt | 0 (1 value) | RTL, in Icarus and around the model | sign-off run of 25 December 2026 | met |
 | logic_reset | outputs unknown after reset in Icarus | at most 0 | 0 | tt | 0 (1 value) | RTL, in Icarus and around the model | sign-off run of 25 December 2026 | met |
 | flow_violations | routing and DRC violations after the stock flow | at most 0 | 0 | tt | 0 (1 value) | routed layout of the logic | sign-off run of 25 December 2026 | met |
@@ -136,18 +137,18 @@ A row without a value in the run is marked "not run", which is never a pass. Row
 | row | description | limit | worst figure | at | range | netlist | run | status |
 |---|---|---|---|---|---|---|---|---|
 | trim_strobes | cmp_clk pulses of one clock's width during a search | exactly 6 | 6 | tt | 6 (5 values) | extracted core | sign-off run of 25 December 2026 | met |
-| trim_residual | distance of the rail from its settled target at each strobe | at most 0.25 LSB | 0.06775 LSB | fs_3v135_m40c | 0.0191 to 0.06775 LSB (5 values) | extracted core | sign-off run of 25 December 2026 | met |
+| trim_residual | distance of the rail from its settled target at each strobe | at most 0.25 LSB | 0.05353 LSB | fs_3v135_m40c | 0.01841 to 0.05353 LSB (5 values) | extracted core | sign-off run of 25 December 2026 | met |
 | comparator_mean | systematic input offset with the bench's source impedances | -1 to 1 mV | 0.08465 mV | fast | 0.01975 to 0.08465 mV (5 values) | schematic | sign-off run of 25 December 2026 | met |
-| activity_mean | rail average minus vref over the last 32 clock periods of 1 to 10 mA load pulses at the clock rate, which start after ready, after a wake at 1 mA | -15 to 15 mV | -6.759 mV | tt | -6.759 to 1.316 mV (5 values) | extracted core | sign-off run of 25 December 2026 | met |
+| activity_mean | rail average minus vref over the last 32 clock periods of 1 to 10 mA load pulses at the clock rate, which start after ready, after a wake at 1 mA | -15 to 15 mV | -3.135 mV | fast | -3.135 to 2.082 mV (5 values) | extracted core | sign-off run of 25 December 2026 | met |
 | load_regulation_hot | static output change from 0.1 to 10 mA at ss, 3.135 V and 85 C, worst of the lowest, no-correction and highest codes | at most 10 mV | 5.856 mV | slow temp=85 | 5.856 mV (1 value) | extracted core | sign-off run of 25 December 2026 | met |
 | load_regulation_fs_hot | static output change from 0.1 to 10 mA at fs, 3.135 V and 85 C, worst of the lowest, no-correction and highest codes | at most 10 mV | 7.009 mV | fs_3v135_m40c temp=85 | 7.009 mV (1 value) | extracted core | sign-off run of 25 December 2026 | met |
-| load_step_undershoot_hot | 1 to 10 mA undershoot at ss, 3.135 V and 85 C | at most 150 mV | 141.7 mV | slow temp=85 | 141.7 mV (1 value) | extracted core | sign-off run of 25 December 2026 | met |
-| load_step_undershoot_low_supply | 1 to 10 mA undershoot at ff, 3.135 V and 85 C | at most 150 mV | 130.1 mV | fast vdd=3.135 | 130.1 mV (1 value) | extracted core | sign-off run of 25 December 2026 | met |
-| activity_mean_hot | rail average minus vref under clock-rate load pulses at ss, 3.135 V and 85 C | -15 to 15 mV | -11.04 mV | slow temp=85 | -11.04 mV (1 value) | extracted core | sign-off run of 25 December 2026 | met |
-| trim_residual_hot | distance of the rail from its settled target at each strobe, at ss, 3.135 V and 85 C | at most 0.25 LSB | 0.06183 LSB | slow temp=85 | 0.06183 LSB (1 value) | extracted core | sign-off run of 25 December 2026 | met |
-| loop_gain | loop gain at 100 Hz with 200 pF of MIM load, reported; it fell to 23 dB at fs, 3.135 V, -40 C and 10 mA before the driver was widened | reported | 31.85 to 47.02 dB | fs_3v135_m40c iload=10m to fast iload=10m | 31.85 to 47.02 dB (15 values) | extracted core | sign-off run of 25 December 2026 | stretch, reported |
+| load_step_undershoot_hot | 1 to 10 mA undershoot at ss, 3.135 V and 85 C | at most 150 mV | 84.45 mV | slow temp=85 | 84.45 mV (1 value) | extracted core | sign-off run of 25 December 2026 | met |
+| load_step_undershoot_low_supply | 1 to 10 mA undershoot at ff, 3.135 V and 85 C | at most 150 mV | 82.44 mV | fast vdd=3.135 | 82.44 mV (1 value) | extracted core | sign-off run of 25 December 2026 | met |
+| activity_mean_hot | rail average minus vref under clock-rate load pulses at ss, 3.135 V and 85 C | -15 to 15 mV | 0.86 mV | slow temp=85 | 0.86 mV (1 value) | extracted core | sign-off run of 25 December 2026 | met |
+| trim_residual_hot | distance of the rail from its settled target at each strobe, at ss, 3.135 V and 85 C | at most 0.25 LSB | 0.04226 LSB | slow temp=85 | 0.04226 LSB (1 value) | extracted core | sign-off run of 25 December 2026 | met |
+| loop_gain | loop gain at 100 Hz with 200 pF of MIM load, reported; it fell to 23 dB at fs, 3.135 V, -40 C and 10 mA before the driver was widened | reported | 31.94 to 47.02 dB | fs_3v135_m40c iload=10m to fast iload=10m | 31.94 to 47.02 dB (15 values) | extracted core | sign-off run of 25 December 2026 | stretch, reported |
 | powerup_trim | output minus vref after a supply ramp with enable already high, 1 mA | -15 to 15 mV | -1.203 mV | tt | -1.203 mV (1 value) | extracted core | sign-off run of 25 December 2026 | met |
-| power_down_cut | supply current after enable falls during a search at 10 mA | at most 2 uA | 1.179 uA | fast | 1.179 uA (1 value) | extracted core | sign-off run of 25 December 2026 | met |
+| power_down_cut | supply current after enable falls during a search at 10 mA | at most 2 uA | 1.186 uA | fast | 1.186 uA (1 value) | extracted core | sign-off run of 25 December 2026 | met |
 | shifter_up_rise | up-shifter delay, input to output, rising | at most 5 ns | 1.594 ns | slow | 0.8731 to 1.594 ns (5 values) | schematic | sign-off run of 25 December 2026 | met |
 | shifter_up_fall | up-shifter delay, input to output, falling | at most 5 ns | 1.531 ns | slow | 0.7773 to 1.531 ns (5 values) | schematic | sign-off run of 25 December 2026 | met |
 | shifter_forced | highest up-shifter output while enable is low, from power-up with the rail at 0 V | at most 0.1 V | 6.934e-05 V | fast | 2.159e-05 to 6.934e-05 V (5 values) | schematic | sign-off run of 25 December 2026 | met |
@@ -155,23 +156,40 @@ A row without a value in the run is marked "not run", which is never a pass. Row
 | railgood_rail | rail level at which rst_n is released | 1.2 to 1.6 V | 1.345 V | fast | 1.345 to 1.416 V (5 values) | schematic | sign-off run of 25 December 2026 | met |
 | railgood_holds | rst_n stays high once released when the gate returns to 20 mV below the supply | at least 1 | 1 | tt | 1 (5 values) | schematic | sign-off run of 25 December 2026 | met |
 | railgood_dropout | rst_n stays low while the gate is in dropout during a supply ramp | at least 1 | 1 | tt | 1 (5 values) | schematic | sign-off run of 25 December 2026 | met |
-| railgood_boost | tail boost while rst_n is low | at least 2 uA | 4.06 uA | slow | 4.06 to 4.167 uA (5 values) | schematic | sign-off run of 25 December 2026 | met |
+| railgood_boost | tail boost while rst_n is low | at least 2 uA | 8.107 uA | slow | 8.107 to 8.319 uA (5 values) | schematic | sign-off run of 25 December 2026 | met |
 | logic_strobes | strobes of one clock in the co-simulated logic with a fixed comparator answer | exactly 6 | 6 | tt | 6 (5 values) | schematic | sign-off run of 25 December 2026 | met |
 | logic_code | final code when the comparator answers high above code 37 | exactly 37 | 37 | tt | 37 (5 values) | schematic | sign-off run of 25 December 2026 | met |
 | logic_unknowns | logic outputs ever unknown in the co-simulation after reset | at most 0 | 0 | tt | 0 (5 values) | schematic | sign-off run of 25 December 2026 | met |
-| model_burst | model's shift of the mean rail under 9 mA pulses at the clock rate, less the transistors' shift under the same pulses | -5 to 5 mV | -4.34 mV | ss_3v135_m40c_rclow | -4.34 to -0.941 mV (5 values) | model against extracted core | sign-off run of 25 December 2026 | met |
-| model_trim_steps | worst differential nonlinearity of the 64 trim codes on the fitted model, so that every step lies between a half and one and a half LSB | -0.5 to 0.5 LSB | 0.1616 LSB | slow | 0.13 to 0.1616 LSB (5 values) | model | sign-off run of 25 December 2026 | met |
-| phase_margin_codes | loop phase margin with 200 pF of MIM load, at the lowest and highest trim codes | at least 55 deg | 57.63 deg | ss_3v135_m40c_rclow code=63 iload=10m | 57.63 to 76.4 deg (30 values) | extracted core | sign-off run of 25 December 2026 | met |
-| load_step_undershoot_codes | 1 to 10 mA in 100 ns, at the lowest and highest trim codes | at most 150 mV | 149.9 mV | fast code=0 | 81.59 to 149.9 mV (10 values) | extracted core | sign-off run of 25 December 2026 | met |
-| load_step_overshoot_codes | 10 to 1 mA in 100 ns, at the lowest and highest trim codes | at most 150 mV | 58.62 mV | slow code=63 | 27.73 to 58.62 mV (10 values) | extracted core | sign-off run of 25 December 2026 | met |
-| load_step_recovery_codes | back within 10 mV of the settled output after either edge, at the lowest and highest trim codes | at most 5 us | 0.3075 us | slow code=0 | 0.1825 to 0.3075 us (10 values) | extracted core | sign-off run of 25 December 2026 | met |
-| load_step_undershoot_codes_hot | 1 to 10 mA undershoot at ss, 3.135 V and 85 C, at the lowest and highest trim codes | at most 150 mV | 171.8 mV | slow code=0 temp=85 | 132 to 171.8 mV (2 values) | extracted core | sign-off run of 25 December 2026 | pending: unmet after three recorded attempts (design failure notes): 171.8 mV at ss, 3.135 V, 85 C and code 0 (crossings run, extracted core). At code 0 the gate's pull-up is the tail less 0.39 of it; the same gate pull-up as for activity_codes is the planned fix. |
-| load_step_undershoot_codes_low_supply | 1 to 10 mA undershoot at ff, 3.135 V and 85 C, at the lowest and highest trim codes | at most 150 mV | 158.8 mV | fast code=0 vdd=3.135 | 122.7 to 158.8 mV (2 values) | extracted core | sign-off run of 25 December 2026 | pending: unmet after three recorded attempts (design failure notes): 158.8 mV at ff, 3.135 V, 85 C and code 0 (crossings run, extracted core), for the same cause as load_step_undershoot_codes_hot. |
-| activity_codes | shift of the rail's average under 1 to 10 mA load pulses at the clock rate, with the trim code held | -15 to 15 mV | 28.16 mV | ss_3v135_m40c_rclow code=63 | -23.04 to 28.16 mV (10 values) | extracted core | sign-off run of 25 December 2026 | pending: unmet after three recorded attempts (design failure notes): -23.0 mV at fast and code 0, +28.2 mV at ss, 3.135 V, -40 C with passives low and code 63 (extracted core). The code's net trim current, up to 0.39 of the tail, is taken from the gate's slew in one direction and added in the other, so the rail's average under clock-rate pulses moves with the code; tail gain and sense filter trade one end against the other. A gate pull-up that does not come from the tail is the planned fix. |
+| model_burst | model's shift of the mean rail under 9 mA pulses at the clock rate, less the transistors' shift under the same pulses | -5 to 5 mV | 4.544 mV | ss_3v135_m40c_rclow | -1.906 to 4.544 mV (5 values) | model against extracted core | sign-off run of 25 December 2026 | met |
+| model_trim_steps | worst differential nonlinearity of the 64 trim codes on the fitted model, so that every step lies between a half and one and a half LSB | -0.5 to 0.5 LSB | 0.1618 LSB | slow | 0.1294 to 0.1618 LSB (5 values) | model | sign-off run of 25 December 2026 | met |
+| model_light_undershoot | model's undershoot less the transistors' for the 0.1 to 10 mA step in 100 ns at code 32, gate boost included, reported | reported | -8.794 to -1.421 mV | fast to ss_3v135_m40c_rclow | -8.794 to -1.421 mV (5 values) | model against extracted core | sign-off run of 25 December 2026 | stretch, reported |
+| model_light_overshoot | model's overshoot less the transistors' on the return from 10 to 0.1 mA at code 32, gate boost included, reported | reported | -17.52 to -0.009 mV | ss_3v135_m40c_rclow to fs_3v135_m40c | -17.52 to -0.009 mV (5 values) | model against extracted core | sign-off run of 25 December 2026 | stretch, reported |
+| phase_margin_codes | loop phase margin with 200 pF of MIM load, at the lowest and highest trim codes | at least 55 deg | 64.54 deg | ss_3v135_m40c_rclow code=0 iload=10m | 64.54 to 80.82 deg (30 values) | extracted core | sign-off run of 25 December 2026 | met |
+| load_step_undershoot_codes | 1 to 10 mA in 100 ns, at the lowest and highest trim codes | at most 150 mV | 85.01 mV | fast code=0 | 51.03 to 85.01 mV (10 values) | extracted core | sign-off run of 25 December 2026 | met |
+| load_step_overshoot_codes | 10 to 1 mA in 100 ns, at the lowest and highest trim codes | at most 150 mV | 49.34 mV | slow code=63 | 30.96 to 49.34 mV (10 values) | extracted core | sign-off run of 25 December 2026 | met |
+| load_step_recovery_codes | back within 10 mV of the settled output after either edge, at the lowest and highest trim codes | at most 5 us | 0.6025 us | fast code=63 | 0.1975 to 0.6025 us (10 values) | extracted core | sign-off run of 25 December 2026 | met |
+| load_step_undershoot_codes_hot | 1 to 10 mA undershoot at ss, 3.135 V and 85 C, at the lowest and highest trim codes | at most 150 mV | 86.4 mV | slow code=0 temp=85 | 82.19 to 86.4 mV (2 values) | extracted core | sign-off run of 25 December 2026 | met |
+| load_step_undershoot_codes_low_supply | 1 to 10 mA undershoot at ff, 3.135 V and 85 C, at the lowest and highest trim codes | at most 150 mV | 84.44 mV | fast code=0 vdd=3.135 | 80.88 to 84.44 mV (2 values) | extracted core | sign-off run of 25 December 2026 | met |
+| activity_codes | shift of the rail's average under 1 to 10 mA load pulses at the clock rate, with the trim code held | -15 to 15 mV | -14.19 mV | fast code=0 | -14.19 to 8.349 mV (10 values) | extracted core | sign-off run of 25 December 2026 | met |
 | mirror_reach | Vsd of the amplifier mirror's output at 10 mA less the Vdsat of a probe finger at the mirror's bias, worst of codes 0, 32 and 63, reported | reported | 8.401 to 616.4 mV | fs_3v135_m40c to fast | 8.401 to 616.4 mV (5 values) | extracted core | sign-off run of 25 December 2026 | stretch, reported |
-| trimmed_loads | output minus vref after the start-up trim, at the lightest and heaviest loads | -15 to 15 mV | -0.897 mV | tt iload=10m | -0.897 to -0.022 mV (10 values) | extracted core | sign-off run of 25 December 2026 | met |
-| wake_time_loads | from enable to the end of the trim search and to within 15 mV of the final output, at the lightest and heaviest loads | at most 30 us | 28.25 us | slow iload=0.1m | 24.75 to 28.25 us (10 values) | extracted core | sign-off run of 25 December 2026 | met |
-| trim_residual_loads | distance of the rail from its settled target at each strobe, at the lightest and heaviest loads, reported | reported | 0.001057 to 1.215 LSB | ss_3v135_m40c_rclow iload=0.1m to slow iload=0.1m | 0.001057 to 1.215 LSB (10 values) | extracted core | sign-off run of 25 December 2026 | stretch, reported |
+| load_step_undershoot_light | 0.1 to 10 mA in 100 ns, at the lowest, middle and highest trim codes | at most 150 mV | 122.6 mV | fast code=0 ilow=0.1m | 68.44 to 122.6 mV (15 values) | extracted core | sign-off run of 25 December 2026 | met |
+| load_step_overshoot_light | 10 to 0.1 mA in 100 ns, at the lowest, middle and highest trim codes | at most 150 mV | 104.2 mV | slow code=63 ilow=0.1m | 56.89 to 104.2 mV (15 values) | extracted core | sign-off run of 25 December 2026 | met |
+| load_step_recovery_light | back within 10 mV of the settled output after either edge of the step from 0.1 mA, at the lowest, middle and highest trim codes | at most 5 us | 6.192 us | fast code=0 ilow=0.1m | 0.8075 to 6.192 us (15 values) | extracted core | sign-off run of 25 December 2026 | pending: unmet after three recorded attempts (design failure notes): 6.19 us at fast and 5.35 us at ss, 3.135 V, -40 C with passives low, both at code 0 (loadstep from 0.1 mA, extracted core); the crossings run finds 7.44 us at ff, 3.6 V, 85 C with passives high, code 0. The sag after the release fires the kick, and the plate then empties through the slow return over some 10 us with the rail about 10 mV low; a faster return sets off cycles of firings after bursts. |
+| load_step_undershoot_light_hot | 0.1 to 10 mA undershoot at ss, 3.135 V and 85 C, at the lowest, middle and highest trim codes | at most 150 mV | 132 mV | slow code=0 ilow=0.1m temp=85 | 131.1 to 132 mV (3 values) | extracted core | sign-off run of 25 December 2026 | met |
+| load_step_undershoot_light_low_supply | 0.1 to 10 mA undershoot at ff, 3.135 V and 85 C, at the lowest, middle and highest trim codes | at most 150 mV | 122 mV | fast code=0 ilow=0.1m vdd=3.135 | 121.5 to 122 mV (3 values) | extracted core | sign-off run of 25 December 2026 | met |
+| load_step_recovery_light_mismatch | back within 10 mV of the settled output after either edge of the step from 0.1 mA, with mismatch, so that the gate boost's threshold takes its spread | at most 5 us, 10 samples a corner | 1.347 us | fast ilow=0.1m sample 6 | 0.9125 to 1.347 us (30 values) | extracted core | sign-off run of 25 December 2026 | met |
+| boost_threshold | depth below vref at which the gate boost fires, above the rail's static error after trim and well inside the step limit | 20 to 100 mV | 42.43 mV | slow | 42.43 to 65.48 mV (5 values) | schematic | sign-off run of 25 December 2026 | met |
+| boost_threshold_mismatch | depth below vref at which the gate boost fires, with mismatch | 20 to 100 mV, 30 samples a corner | 32.71 mV | slow sample 15 | 32.71 to 78.71 mV (90 values) | schematic | sign-off run of 25 December 2026 | met |
+| boost_drain_threshold | height above vref at which the gate boost's drain empties the kick plate, above the rail's static error after trim | 20 to 100 mV | 80.08 mV | fast | 51.19 to 80.08 mV (5 values) | schematic | sign-off run of 25 December 2026 | met |
+| boost_drain_threshold_mismatch | height above vref at which the gate boost's drain empties the kick plate, with mismatch | 20 to 100 mV, 30 samples a corner | 91.55 mV | fast sample 24 | 38.54 to 91.55 mV (90 values) | schematic | sign-off run of 25 December 2026 | met |
+| blip_settle | largest distance of the rail from its level before the burst, from 15 us to 60 us after one or twenty 50 ns pulses to 10 mA at the clock rate from 5 us, with 10 ns edges, from 0.05, 0.1 and 0.5 mA, so that the kick's return sets off no cycle of firings | at most 15 mV | 8.514 mV | fast count=20 ilow=0.05m | 0 to 8.514 mV (30 values) | extracted core | sign-off run of 25 December 2026 | met |
+| blip_low | lowest point of the rail from the first of one or twenty 50 ns pulses to 10 mA with 10 ns edges until 20 us after, from 0.05, 0.1 and 0.5 mA, reported | reported | -405.1 to -125.5 mV | fast count=20 ilow=0.05m to fs_3v135_m40c count=1 ilow=0.5m | -405.1 to -125.5 mV (30 values) | extracted core | sign-off run of 25 December 2026 | stretch, reported |
+| blip_high | highest point of the rail from the first of one or twenty 50 ns pulses to 10 mA with 10 ns edges until 20 us after, from 0.05, 0.1 and 0.5 mA, reported | reported | 122 to 167.5 mV | slow count=1 ilow=0.5m to fast count=1 ilow=0.1m | 122 to 167.5 mV (30 values) | extracted core | sign-off run of 25 December 2026 | stretch, reported |
+| activity_codes_light | shift of the rail's average under 0.1 to 10 mA load pulses at the clock rate, with the trim code held at its lowest, middle and highest | -15 to 15 mV | -45.15 mV | fast code=0 iload=0.1m | -45.15 to 6.351 mV (15 values) | extracted core | sign-off run of 25 December 2026 | pending: unmet after three recorded attempts (design failure notes): -45.2 mV at fast and code 0, -45.2 to +6.4 mV over the five corners and codes 0, 32 and 63 (pulses from 0.1 mA, extracted core); the crossings run finds -16.5 to -50.0 mV at code 0 at all seven points, worst at ff, 3.135 V, 85 C. Each 9.9 mA pulse dips the rail by 250 to 400 mV, so the pair is driven past its linear range for much of every period and the loop integrates less than the dip's area. |
+| activity_mean_light | rail average minus vref over the last 32 clock periods of 0.1 to 10 mA load pulses at the clock rate, which start after ready, after a wake at 0.1 mA | -15 to 15 mV | -23.19 mV | fast iload=0.1m | -23.19 to -6.868 mV (5 values) | extracted core | sign-off run of 25 December 2026 | pending: unmet after three recorded attempts (design failure notes): -23.2 mV at fast, -23.2 to -6.9 mV over the five corners (activity after a wake at 0.1 mA, extracted core); the crossings run finds -25.8 to -34.1 mV at ss, 3.135 V, 85 C, ff, 3.135 V, 85 C and ff, 3.6 V, 85 C with passives high. Same cause as activity_codes_light. |
+| trimmed_loads | output minus vref after the start-up trim, at the lightest and heaviest loads | -15 to 15 mV | -0.897 mV | tt iload=10m | -0.897 to -0.023 mV (10 values) | extracted core | sign-off run of 25 December 2026 | met |
+| wake_time_loads | from enable to the end of the trim search and to within 15 mV of the final output, at the lightest and heaviest loads | at most 30 us | 26.25 us | slow iload=0.1m | 24.25 to 26.25 us (10 values) | extracted core | sign-off run of 25 December 2026 | met |
+| trim_residual_loads | distance of the rail from its settled target at each strobe, at the lightest and heaviest loads, reported | reported | 0.0009844 to 0.45 LSB | ss_3v135_m40c_rclow iload=10m to tt iload=0.1m | 0.0009844 to 0.45 LSB (10 values) | extracted core | sign-off run of 25 December 2026 | stretch, reported |
 | comparator_noise | comparator input noise, rms at the latch inputs from 1 kHz to 1 GHz over the preamplifier's gain, latch idle, an estimate from .noise, reported | reported | 37.03 to 55.01 uV | slow to fast | 37.03 to 55.01 uV (5 values) | schematic | sign-off run of 25 December 2026 | stretch, reported |
 
 ## Comparator noise

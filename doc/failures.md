@@ -113,14 +113,16 @@ Each note gives the case that failed, its cause and the fix. Figures are from th
   - sense filter of 0.25 pF: -21.5/+14.5, -25.7/+15.9 and -18.5/+24.2 mV;
   - tail gain Iload/60 (5 to 10): -21.8/+14.6, -25.8/+17.2 and -18.6/+21.2 mV.
 - A larger tail shortens the slew at code 0 but lengthens the overshoot at code 63, and the filter moves both together, so no tuning of the tail meets both ends. The row activity_codes stays in signoff/pending. The fix is a pull-up on the gate that does not come from the tail, so that the trim current is a small part of the slew.
+- With the gate boost the shift is -11.2 to +18.3 mV over the five corners at codes 0 and 63 from 1 mA, so code 0 is inside the limit and code 63 still misses at fast (sign-off run of 25 December 2026 with the boost, extracted core). The kick is spent after the first pulse of a train, so it adds to the slew of the first pulse only. The row stays in signoff/pending.
 
-## Undershoot at code 0: 149.9 mV at fast, 171.8 mV at ss, 3.135 V, 85 C (loadstep), open
+## Undershoot at code 0: 149.9 mV at fast, 171.8 mV at ss, 3.135 V, 85 C (loadstep)
 - At code 0 the gate's pull-up during the step is the tail less 0.39 of it, so the 1 to 10 mA undershoot at fast is 149.93 mV against 123.2 mV at code 32 (extracted core, `signoff sim signoff/diptrimrail.toml loadstep --corner fast`). The row load_step_undershoot_codes is met there with 0.07 mV to spare. The crossings run after the steered DAC found code 0 missed at three points: 171.8 mV at ss, 3.135 V, 85 C, 158.8 mV at ff, 3.135 V, 85 C and 156.4 mV at ff, 3.6 V, 85 C with passives high (`make crossings`, 25 December 2026, extracted core). The first two are now the rows load_step_undershoot_codes_hot and load_step_undershoot_codes_low_supply. The third needs a corner of its own, which would add a sixth corner to every row of CI; it is the same case and stays recorded in doc/crossings.md.
 - Three changes were tried at code 0 (schematic, where the base gives 147.3 mV at fast, 170.4 mV at ss, 3.135 V, 85 C and 157.1 mV at ff, 3.135 V, 85 C):
   - tail gain Iload/43 (sense mirror 5 to 14): 136.4, 161.0 and 145.7 mV, but load regulation rose to 9.0 mV at fast and 8.5 mV at fs, 3.135 V, 85 C;
   - a 96-finger driver with a 16 um sense finger: 147.6 mV at fast;
   - a sense filter of 0.25 pF: 146.2, 169.5 and 155.3 mV.
 - None was kept, and the two rows stay in signoff/pending. The fix is the same gate pull-up as in the previous note, which does not come from the tail.
+- The gate boost closed both rows: 86.7 mV at ss, 3.135 V, 85 C and 84.3 mV at ff, 3.135 V, 85 C at code 0 (sign-off run of 25 December 2026 with the first boost, extracted core). They left signoff/pending.
 
 ## Residual not measured at fs, 3.135 V, -40 C and 10 mA (wake)
 - scripts/wake_measure.py reads the rail three times, 4 clocks apart, before each strobe and extrapolates a geometric settle. At fs, 3.135 V, -40 C and 10 mA the rail rose by 0.1 mV and fell back over the 2 us before the first trial while the tail settled, so the second move was 3.8 times the first and the script printed no residual.
@@ -130,3 +132,46 @@ Each note gives the case that failed, its cause and the fix. Figures are from th
 - With the steered DAC the model bench's DC load sweeps at slow printed an overflow of the sense filter's xhigh_po body during gmin stepping at a point where continuation failed, which voids the run (`signoff sim signoff/diptrimrail.toml model --corner slow`, extracted core). Under the hs compatibility mode that signoff sets for the kit, about 250 points of the bench's sweeps restart from zero; the same deck run without that mode restarts about 10.
 - Tried: source stepping alone (11 points lost in both sweep directions at slow, and the load-curve fit at tt moved from 0.33 to 0.77 mV), a 1 Tohm shunt on every node (slow cleared, 21 points lost at tt), more iterations a point and finer steps (no fewer restarts).
 - Fixed by taking the load curves from a transient: an exponential ramp of the load from 0.1 to 10 mA over 400 us and back, read at the sweep's points, with the two halves averaged to cancel the loop's lag. At slow and tt the averaged curve lies within 0.05 mV of the DC sweep's converged points, and each curve takes about 2 s. The vdd sweep stays a DC sweep run both ways.
+
+## Gate boosts that pumped the rail under clock-rate pulses (loadstep and pulses, from 0.1 and 1 mA)
+- Before the boost, the step from 0.1 to 10 mA dipped the rail 258 to 412 mV at the five corners and at 85 C. Each circuit below was run on loadstep from 0.1 and 1 mA and on pulses from 0.1 and 1 mA, at the five sign-off corners and codes 0, 32 and 63 (scratch copies of the sign-off decks, extracted core, 25 December 2026).
+- A comparator against an AC-coupled copy of vref, rectified into the tail's diode (ntail): the tail's boost reached the gate through the mirror's own lag, the loop went into limit cycles after the release, recovery took 20 us and the pulse shift was -107 to +47 mV.
+- A one-sided pull-up of 40 to 300 uA from vdd onto the gate, switched by a comparator against vref or against a filtered vout: the steps were met, but under pulses the rail ratcheted up by +115 to +1173 mV. Once the rail rises, the sense device's drain (vdd less one Vsg) sits near vout and it loses its Vds, so the tail falls to its floor and the amplifier cannot pull back the charge that each pulse adds.
+- A 10 pF reservoir from vdd, recharged at 5 uA and dumped onto the gate by the comparator: steps up to 157 mV, pulse shift +44 to +639 mV, for the same reason.
+- The reservoir with a 4 uA pull-down switched on overshoot: code 32 within 3 mV, but codes 0 and 63 up to +46 mV from 0.1 mA and +6 to +39 mV from 1 mA. It is a balance of two currents that moves with code and corner, so it was not kept.
+- Kept: a kick through a capacitor, which returns every charge it gives (README, gate boost). Within it, a threshold ratio of 2 fired at balance (undershoot 260 mV), ratios of 4 and 5 fired late at 85 C (170 to 182 mV at ss, 3.135 V), and a 4 uA return chattered at slow and code 0 (recovery 20 us). Ratio 5:2 with a 10 uA return met the step rows from 0.1 mA at every corner; its return was changed afterwards (cycles of firings, below).
+
+## Trim search upset by the gate boost at 0.1 mA (wake, slow at 85 C and ss, -40 C)
+- With the boost armed by en, a trial code that put the rail more than the boost's threshold below vref fired the kick, and the 10 uA return pulled the gate back down against a tail of about 3 uA. The rail cycled between about 1.74 and 1.80 V from 8 to 13 us at tt and 0.1 mA, trim_residual_hot read 10.6 LSB at slow and 85 C, and the residual could not be read at ss, 3.135 V, -40 C with passives low (sign-off run of 25 December 2026, extracted core).
+- The boost is now armed by ready through an up-shifter of its own, and held off with its kick plate at 0 V through start-up and the search. trim_residual_hot is 0.040 LSB and trim_residual 0.028 LSB at ss, -40 C (`signoff sim signoff/diptrimrail.toml wake --corner slow,ss_3v135_m40c_rclow,fast --samples 0`, extracted core).
+
+## Wake-up slowed by the unarmed kick plate (wake, slow)
+- Held at 0 V until ready, the 1.5 pF kick plate loads the driver's gate through the start-up ramp, so the wake-up took 29.25 us at slow and 1 mA and 29.5 us at 0.1 mA, against 28.0 us with the boost taken out of dtr_top (`signoff sim signoff/diptrimrail.toml wake --corner slow --samples 0`, extracted core).
+- The tail boost of dtr_railgood until rst_n is raised from 4 to 8 uA. The wake-up is then 26.5 us at slow at 0.1, 1 and 10 mA and 25.5 us at tt (same command at slow and tt).
+
+## Cycles of firings after a burst at light load (blip, ss, 3.135 V, -40 C)
+- The design review of the boost found that a 10 uA return from ibias exceeds what the amplifier can source near the threshold at light load (about 0.42 of a 3 uA tail), so a firing could set off further firings. One pulse and the step from 0.1 mA did not show it (recovery at most 1.61 us over 30 samples each at tt, slow and fast). A burst did: after 20 pulses of 50 ns at the clock rate from 0.1 mA the kick fired again and again for some 20 us, with the rail between 1.748 and 1.823 V at ss, 3.135 V, -40 C with passives low, and at tt and slow at code 0 or 32 in a scratch copy of the loadstep deck (row blip_settle, 48.3 mV against 15 mV, `signoff sim signoff/diptrimrail.toml blip --corner ss_3v135_m40c_rclow,tt,fast` with the 10 uA return, extracted core).
+- Tried first (scratch copies of the sign-off decks, extracted core, 25 December 2026):
+  - a return of a 10th or 16th of the tail, mirrored from ntail straight onto k: the kick fired on the sag after the release and its charge left at a third of a uA while the rail sat 7 to 12 mV low, so recovery took 5.6 to 13 us;
+  - a drain above vref with a return of a 32nd of the tail from the same mirror: the plate stayed charged at light load from the bench's start, so a later step found no kick (339.6 mV at slow, 85 C and code 0);
+  - a wider pair (8/1 um units) and mirror (4/2 um) to cut the threshold's spread from 6.05 to 3.55 mV sigma at tt: the slower comparator and lower threshold let the sag after a release set off the cycle at tt (recovery not reached in 20 us);
+  - a kick limited to 50 or 100 uA from a PMOS mirror, with a return of a 10th or 16th of the tail: undershoot 148 to 156 mV at fast, or recovery 7 to 12 us;
+  - a return of a 32nd of the tail from five units on ntail straight onto k: no cycles, but the device's triode resistance at rest, about 28 kohm at 10 mA, put the plate's RC near the loop's crossing, and the phase margin fell to 60.2 degrees at ss, -40 C with passives low (9.4 % to spare).
+- Kept: a return of a 32nd of the tail through a PMOS mirror into a 20/1 um diode and an equal device on k, in weak inversion, so that at rest it holds the plate through a few kohm (phase margin 61.8 degrees there), with a second comparator that drains the plate once the rail is 51 to 80 mV above vref. Without the drain the slow return left the kick's charge on the gate after a short pulse and the rail rose by up to 355 mV after it; with it, at most 167 mV (blip, scratch runs). The return's figures after the change are in the README.
+
+## Rail average low under clock-rate pulses from 0.1 mA (pulses and activity), open
+- Under 9.9 mA pulses of 50 ns at each 4 MHz clock from 0.1 mA the rail's average sits -7.0 to -45.8 mV from its level before the pulses over the five corners and codes 0, 32 and 63 (pulses, sign-off run of 25 December 2026, extracted core), and -1.1 to -29.8 mV after a wake at 0.1 mA (activity), against 15 mV. Each pulse dips the rail by 250 to 363 mV, because between pulses the gate falls back toward its 0.1 mA level and the kick, once spent, needs about 0.44 us at 10 uA to return, longer than the 250 ns period. The pair is driven past its linear range for much of each pulse, so the loop integrates less than the dip's area and settles low.
+- Attempts, at tt and codes 0, 32 and 63 unless named (scratch copies of the sign-off decks, extracted core): the boosts of the two notes above (one-sided pull-ups: +44 to +1173 mV, a ratchet upward; reservoir with a limited pull-down: up to +46 mV at codes 0 and 63); the kept kick, -38.1, -28.9 and -9.8 mV; a return of a tenth of the tail, -45.0, -32.5 and -5.8 mV; a drain above vref with a slow return, -33.9, -16.4 and -1.0 mV but -47.1 mV at fast and code 0; a kick limited to 100 uA, -45.5 and -32.6 mV at codes 0 and 32.
+- The rows activity_codes_light and activity_mean_light stay in signoff/pending.
+
+## Recovery after the release to 0.1 mA at code 0 (loadstep, fast and ss, -40 C), open
+- With the slow return, the sag after the release from 10 to 0.1 mA at code 0 reaches the dip threshold at fast (-73 mV against 65.5 mV) and at ss, 3.135 V, -40 C with passives low, the kick fires, and the rail overshoots too little for the drain. The plate then empties through the return over some 10 us, with the rail 9.7 mV below its final level at fast, so recovery reads 6.19 us at fast and 5.35 us at ss, -40 C against 5 us (sign-off run of 25 December 2026 with the drain and the slow return, extracted core).
+- Attempts (scratch copies of the sign-off decks, extracted core): the 10 uA return met recovery (1.8 us) but set off cycles of firings after bursts (48.3 mV on blip_settle); returns of a 10th and a 16th of the tail straight from ntail took 5.6 to 13 us; a 64th of the tail halved the droop but took 5.62 us at ss, -40 C and code 0, with the phase margin down to 60.5 degrees.
+- The row load_step_recovery_light stays in signoff/pending. A return that stops while the rail is below vref by more than a few mV, or a drain threshold tied to the kick's own charge, are the next candidates.
+
+## Trim range up with 6.3 % to spare (trimdac, ss, 3.135 V, -40 C with passives low)
+- The range up is 32.96 mV against at least 31 mV at ss, 3.135 V, -40 C with passives low, and 32.96 mV at slow (sign-off run of 25 December 2026 with the gate boost, extracted core). The LSB is proportional to absolute temperature, 1.08 mV at -40 C, so the 31 codes above the no-correction code reach about 33 mV there. The range does not depend on the gate boost.
+- Widening it needs a larger share of the tail per code, which changes the drawn DAC cells of dtr_core. No attempt was made in this change; the row is met, and the margin is listed in the README.
+
+## Rail average at code 0 under clock-rate pulses with 3.9 % to spare (pulses, crossings)
+- With the gate boost, activity_codes is met at every sign-off corner (-14.19 mV at fast, code 0) and at every crossing point, where the worst is -14.41 mV at ff, 3.135 V, 85 C and code 0 (crossings run of 25 December 2026 with the gate boost, extracted core). The cause of the shift is the one in the note on the rail average moving with the code. No further attempt was made in this change.
