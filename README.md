@@ -44,7 +44,7 @@ bash .ci/run                                               # the tests and the w
 
 `make wake` draws and extracts dtr_core, compiles dtr_trim for Icarus and the model for OpenVAF, and runs the nominal wake bench at tt alone, with no mismatch samples; it prints the trimmed error (error_mv) and the search figures. `make unit` runs the unit tests of the scripts and the model's fitting code alone, in a few seconds. `bash .ci/run` installs what it uses and runs `make test`: the unit tests, signoff/pending, and `signoff run` on every configuration in signoff/.
 
-On a clean clone with HOME unset, `bash .ci/run` took 12 min 36 s of wall time on this 8-core machine, on commit 03deea4 (25 December 2026; 12 min 42 s on cf83ae1), with the same values to the last digit as the sign-off run on a496258 behind the results below. signoff/dtr_core.toml ended in SIGNOFF PASS, and signoff/diptrimrail.toml in SIGNOFF OPEN with 54 of 57 rows met, all four planted faults caught, and the three rows of signoff/pending unmet.
+On a clean clone with an empty HOME, `bash .ci/run` took 15 min 44 s of wall time on this 8-core machine, on commit 12034e8 (25 December 2026), with the same values to the last digit as the sign-off run behind the results below. signoff/dtr_core.toml ended in SIGNOFF PASS, and signoff/diptrimrail.toml in SIGNOFF OPEN with 67 of 70 rows met, all four planted faults caught, and the three rows of signoff/pending unmet. `make wake` took 1 min 20 s on the same clone.
 
 Other targets: `make mismatch` runs the wake and comparator benches with the configuration's mismatch samples at every corner. `make layout` draws dtr_core into build/layout/, and `make extracted` extracts it and merges its parallel transistors for the benches. `make pair` prints the input pair's operating point at the five corners from the schematic. `make crossings` runs every bench once at the crossing points and rewrites doc/crossings.md; it is not part of CI. `make plots` redraws the plots. `make model` compiles the Verilog-A model and `make flow` runs the stock flow on dtr_trim. `make datasheet` runs the wake, loadstep, activity, psrr, model and stability benches at tt into build/datasheet, redraws the curves, and writes doc/datasheet.md from the last whole sign-off run's values (build/signoff/diptrimrail/spec/values.csv), which it names by date.
 
