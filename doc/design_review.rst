@@ -488,7 +488,7 @@ Third reading
      - The kick over-delivers, the drain empties the plate while the load is still high, and the two could chase each other through a step.
      - high
      - None needed at the points run: the reviewer took the gate at 6 pF, where it has 7.5 pF of plates behind the lead resistor and the driver's own capacitance.
-     - Step rows from 0.1 mA: undershoot 68.4 to 132.0 mV, overshoot 56.9 to 104.2 mV. The number of firings in a step is not counted.
+     - Step rows from 0.1 mA: undershoot 68.4 to 132.0 mV, overshoot 56.9 to 104.2 mV. Read from the waveforms of the same run, the kick lifts the rail by up to 78.9 mV above its level while the load is still rising (fast, sample 3 of the mismatch row), and the sag after the release reaches 77.6 mV (fast, sample 7); no row holds either. The number of firings in a step is not counted.
    * - J2
      - At 10 mA a part at its limits (rail 15 mV low from trim, 10 mV from regulation) could sit near the dip threshold, and ripple could fire the kick.
      - high

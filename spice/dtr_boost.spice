@@ -20,6 +20,8 @@ xtail tail ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 m=4 mult=4 ad=1.16
 * threshold is about 40 to 65 mV over the corners, well above the rail's static error
 xinv tail vout dv vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 m=5 mult=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xinr tail vref pb vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 2/1 um mirror: small, so pb turns over fast. A 4/2 um mirror cut the threshold's spread but
+* slowed the kick enough to let the sag after a release fire it.
 xmd dv dv vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmo pb dv vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -53,6 +55,7 @@ xpbd pbias pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd
 xptail ptail pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpinv dd vout ptail vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 m=5 mult=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpinr up vref ptail vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 2/1 um mirror, as in the dip comparator
 xnmd dd dd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnmo up dd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
