@@ -10,12 +10,8 @@ vensrc ens 0 {vdd}
 * ARMING
 * As ready arms it in a part, once the loop has settled, so the boost starts with an empty plate
 varm arm 0 pwl(0 0 1u 0 1.01u {vdd})
-* TRIMMED OFFSET
-* A part trimmed to this code has the amplifier offset that the code cancels, (code - 31.5) steps
-* of 1.39 mV at 27 C, proportional to absolute temperature (the rail's shift per code in the
-* loadstep bench at tt from 0.1 mA, extracted core, without this source). The bench adds it, so
-* the rail sits at vref as in a trimmed part and the gate boost's threshold lies where it lies there.
-bfb fb vout v={(code-31.5)*1.39e-3*(temper+273.15)/300.15}
+.include benches/inc/trimmed.sp
+vfb fb trimmed 0
 
 * LOAD STEP
 iload vout vss pwl(0 {ilow} 5u {ilow} 5.1u 10m 20u 10m 20.1u {ilow})

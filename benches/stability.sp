@@ -21,12 +21,7 @@ iload vout vss {iload}
 * Voltage injected in series with the amplifier's feedback gate, a high impedance against the rail
 vinj fb trimmed dc 0 ac 1
 
-* TRIMMED OFFSET
-* A part trimmed to this code has the amplifier offset that the code cancels, (code - 31.5) steps
-* of 1.39 mV at 27 C, proportional to absolute temperature (the rail's shift per code in the
-* loadstep bench at tt from 0.1 mA, extracted core, without this source). The bench adds it, so
-* the rail sits at vref as in a trimmed part and the gate boost's threshold lies where it lies there.
-btrim trimmed vout v={(code-31.5)*1.39e-3*(temper+273.15)/300.15}
+.include benches/inc/trimmed.sp
 
 .control
 set num_threads=1

@@ -21,8 +21,8 @@ BURST_PULSE = f"1m 10m {BURST_START_US}u 2n 2n 50n {BURST_PERIOD_US}u"
 LIGHT_STEP = "0 1e-4 5e-6 1e-4 5.1e-6 1e-2 2e-5 1e-2 2.01e-5 1e-4"
 
 # TRIMMED OFFSET
-# The loop benches that hold a code add the offset that the code cancels, at this LSB at 27 C,
-# proportional to absolute temperature (loadstep.sp, pulses.sp, stability.sp).
+# The loop benches that hold a code add the offset that the code cancels through
+# benches/inc/trimmed.sp, at this LSB at 27 C, proportional to absolute temperature.
 BENCH_LSB = 1.39e-3
 HELD_CODE = 32
 
@@ -52,10 +52,6 @@ def alter_code(code, vdd):
 def trimmed_offset(temp_c, code=HELD_CODE):
     """The held-code benches' offset between the feedback input and vout, in volts."""
     return (code - 31.5) * BENCH_LSB * (temp_c + 273.15) / 300.15
-
-
-def trimmed_source(name, plus, minus):
-    return f"{name} {plus} {minus} v={{(code-31.5)*{BENCH_LSB:.6g}*(temper+273.15)/300.15}}"
 
 
 def transistor_head(title, header, netlist, root, arming=None):
@@ -168,7 +164,7 @@ wrdata loop_{index}.txt mag_db phase_deg""")
     head = transistor_head("dtr model bench: loop gain on transistors", header, netlist, root, arming="{vdd}")
     return head + f"""iload vout vss 1m
 vinj fb trimmed dc 0 ac 1
-{trimmed_source("btrim", "trimmed", "vout")}
+.include {root}/benches/inc/trimmed.sp
 
 * START
 * Source stepping alone, as in stability.sp: gmin stepping overflowed the body of the sense
@@ -208,7 +204,8 @@ end
 
 def transient_transistors(header, netlist, root):
     head = transistor_head("dtr model bench: load step and burst on transistors", header, netlist, root)
-    return head + f"""{trimmed_source("bfb", "fb", "vout")}
+    return head + f""".include {root}/benches/inc/trimmed.sp
+vfb fb trimmed 0
 iload vout vss {STEP}
 iburst vout vss 0
 

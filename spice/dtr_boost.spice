@@ -33,10 +33,11 @@ xkick k pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.5
 xck k gate sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 
 * RETURN
-* A 32nd of the tail: 0.1 uA at 0.1 mA, 6 uA at 10 mA. It must stay well under what the pair can
-* source near the threshold, or after a burst the return drags the rail back to the threshold
-* and the kick fires again and again. The plate then empties over about 40 us at 0.1 mA and
-* 0.7 us at 10 mA, with the rail a few mV low meanwhile.
+* A 32nd of the tail by ratio, 0.1 uA at 0.1 mA and 6 uA at 10 mA; with xret's drain high it
+* measures 0.036 to 0.056 of the tail in the model bench's run of this block. It must stay well
+* under what the pair can source near the threshold, or after a burst the return drags the rail
+* back to the threshold and the kick fires again and again. The plate then empties over some
+* 40 us at 0.1 mA and under 1 us at 10 mA, with the rail a few mV low meanwhile.
 * Five tail units copy it, and a PMOS mirror turns it into a wide diode, so that xret is in
 * weak inversion: at rest it holds the plate at 0 V through a few kohm at 10 mA, which keeps
 * the plate's RC well below the loop's crossing.

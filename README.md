@@ -78,18 +78,18 @@ In the same run the mirror's output carries 92.2 uA of the 132.1 uA tail at tt a
 
 The sense copy's gate is not tied to the driver's gate. It is fed through 1 Mohm of high-resistance poly (500 squares of 0.35 um xhigh_po) and held to vout by 0.5 pF of MIM, so the sense device sees the driver's gate-to-source voltage low-passed with a 0.5 us time constant, two periods of the 4 MHz clock. The tail therefore follows the driver's Vgs averaged over a few clock periods, not each pulse. Since the sense current is convex in Vgs, under 1 to 10 mA pulses the tail stands at the level of a load below the average load. With the gate tied directly, as first built, each release of a clock-rate load pulse took the tail away just when the amplifier had to pull the gate down, so the gate rose faster than it fell and the rail's average under 1 to 10 mA pulses sat 73 to 99 mV above vref (benches/activity.sp, schematic, tt, slow and fast). With the filter and the present tail gain the average sits between 6.8 mV below and 1.3 mV above vref at the five sign-off corners and 11.0 mV below at ss, 3.135 V, 85 C (activity rows, sign-off run of 25 December 2026 on commit a496258, extracted core). The rest of that error comes from the gate's slew during the dip of each pulse, when the input pair is driven past its linear range.
 
-What it costs: after a step up in load the tail's boost arrives over about 0.5 us, and during the start-up ramp the sense gate lags, so the tail stays small and the rail ramps slowly. The search therefore holds code 32 for 12 clocks before its first trial, and dtr_railgood adds 8 uA to the tail until rst_n; the wake-up takes 26.5 us at slow at 0.1, 1 and 10 mA, against 30 us. At DC the filter carries no current, so the tail, the trim step and the trimmed output are as before. The search runs at a held load.
+What it costs: after a step up in load the tail's boost arrives over about 0.5 us, and during the start-up ramp the sense gate lags, so the tail stays small and the rail ramps slowly. The search therefore holds code 32 for 12 clocks before its first trial, and dtr_railgood adds 8 uA to the tail until rst_n; the wake-up takes at most 26.5 us at slow over 0.1, 1 and 10 mA, against 30 us (sign-off run of 25 December 2026 with the gate boost, extracted core). At DC the filter carries no current, so the tail, the trim step and the trimmed output are as before. The search runs at a held load.
 
 ## Gate boost
 
 A step from 0.1 to 10 mA in 100 ns needs the driver's gate to rise by the driver's Vgs from 0.1 to 10 mA, 150 to 300 mV, within the first 20 to 30 ns of the edge; after that the 200 pF alone has carried the load for too long. At 0.1 mA the tail is about 3 uA and the sense filter holds it there for 0.5 us, so through the amplifier the gate first falls with the rail and then slews at about 0.5 V/us: the dip reached 258 to 412 mV at the five corners and at 85 C (loadstep from 0.1 mA, extracted core, scratch runs of 25 December 2026 without a boost). dtr_boost gives the gate a kick of charge of its own, from vdd, that does not pass through the mirror and carries no current into the gate at balance.
 
-It is a capacitor on the gate whose bottom plate, node k, is pulled up while the rail dips, pulled down while the rail overshoots, and otherwise brought back to 0 V slowly:
+Figures in this section are from the sign-off run of 25 December 2026 with the gate boost (Results below, extracted core) unless they name another run. It is a capacitor on the gate whose bottom plate, node k, is pulled up while the rail dips, pulled down while the rail overshoots, and otherwise brought back to 0 V slowly:
 
 - **Dip comparator.** An NMOS pair of 4/1 um units with its tail of 8 uA (four 4/4 um units mirrored from the 1 uA bias diode): 5 units on vout and 2 on vref, with a 2/1 um PMOS mirror whose diode is on the vout side. Its output pb sits at vdd until the vref side carries more than the vout side. In weak inversion that would be n UT ln 2.5 below vref, but the units sit in moderate inversion, so the trip point is 42.4 mV at slow and at ss, -40 C to 65.5 mV at fast, and 32.7 to 78.7 mV over 30 mismatch samples at each of the five corners (boost bench, rows boost_threshold and boost_threshold_mismatch), well above the rail's static error after trim.
 - **Kick.** A 4/0.5 um PMOS from vdd, gated by pb, pulls k from 0 V to vdd in about 20 ns. A 27 x 27 um MIM capacitor, about 1.5 pF, joins k to the driver's gate, so the gate receives about 1.5 pF x 3 V = 4.4 pC at once, the charge of the budget's 40 uA for 100 ns.
 - **Overshoot comparator and drain.** The same pair mirrored onto PMOS (5 units on vout, 2 on vref, 8 uA from a 1:4 copy of 2 uA), with an NMOS mirror, drives a 2/0.5 um NMOS that empties k in tens of ns once the rail is 51 mV (slow) to 80 mV (fast) above vref, 38.5 to 91.6 mV with mismatch (rows boost_drain_threshold and boost_drain_threshold_mismatch). After a short pulse the kick's charge is still on the gate when the load has gone; the drain takes it back as soon as it lifts the rail.
-- **Return.** Between the two, k is brought back to 0 V by a sink of a 32nd of the tail, copied from five tail units through a PMOS mirror into a 20/1 um diode and an equal 20/1 um device on k: 0.1 uA at 0.1 mA, 0.7 uA at 1 mA and 6 uA at 10 mA. It stays well under what the pair can source near the dip threshold, so it cannot drag the rail back down to the threshold; the plate empties over about 40 us at 0.1 mA and 0.7 us at 10 mA, with the rail a few mV low meanwhile. In weak inversion the device holds k at 0 V at rest through a few kohm at 10 mA, which keeps the plate's RC corner well below the loop's crossing.
+- **Return.** Between the two, k is brought back to 0 V by a sink of a 32nd of the tail, copied from five tail units through a PMOS mirror into a 20/1 um diode and an equal 20/1 um device on k: 0.1 uA at 0.1 mA, 0.7 uA at 1 mA and 6 uA at 10 mA by ratio, and 0.036 to 0.056 of the tail as measured with the device's drain high (model bench). It stays well under what the pair can source near the dip threshold, so it cannot drag the rail back down to the threshold; the plate empties over about 40 us at 0.1 mA and 0.7 us at 10 mA, with the rail a few mV low meanwhile. In weak inversion the device holds k at 0 V at rest through a few kohm at 10 mA, which keeps the plate's RC corner well below the loop's crossing.
 - **Arming.** The boost is armed by ready, through an up-shifter of its own in dtr_top. Until then, and whenever en is low, a 1/0.5 um PMOS holds pb at vdd, a 1/0.5 um NMOS holds the drain off and a 2/0.5 um NMOS holds k at 0 V, so the boost never fires during the start-up ramp or under a trial code of the search, and it is armed empty. In power-down ibias is shorted by the replica's kill switch and the tail has no current, so the comparators and the return carry nothing.
 
 Because the capacitor passes no DC, whatever the kick gives the gate it takes back, so clock-rate load pulses cannot pump charge into the gate and ratchet the rail up, as every boost with a DC current path did in the trials (doc/failures.md). The references are vref, not a filtered copy of vout, so the boost does not fire on the rail's own settling. In a trimmed part the rail sits at vref at every code; the loop benches that hold a code therefore add the offset that the code cancels, (code - 31.5) LSB at the LSB that the trim DAC bench measures, so that their rail sits at vref as in a trimmed part and the two thresholds lie where they lie there. The loop benches arm the boost 1 us into the run, once their loop has settled, and the stability bench arms it at its operating point.
@@ -135,7 +135,7 @@ model/dtr_model.va is a Verilog-A model of the converter, compiled by OpenVAF (`
 
 The model bench (model/model_bench.py, bench "model") runs at each corner. It simulates the core's extraction with the schematic driver and sink through signoff's header and netlist: the load curve at codes 0, 32 and 63 (from a slow exponential ramp of the load up and back down, whose two halves are averaged, since a DC sweep of this loop loses continuation and restarts from zero at many points), all 64 codes at 1 mA, a vdd sweep, the loop gain at 0.1, 1 and 10 mA, a load step, and 9 mA pulses at the clock rate. It also runs the 0.1 to 10 mA step, dtr_boost alone on a held gate, and an AC measurement of the gate's capacitance. It fits the driver and sink to a gate sweep of the two blocks alone, the amplifier to the load curves and the vdd sweep, the trim to the 64 codes, the boost to its own run, the gate capacitance to its measurement, and the tail gain to the loop's crossing frequencies. The slope factor of the pair, the standing tail, the sense filter's time constant, the lead resistor and the driver's bootstrapped and drain capacitances keep their design values. Then it runs the model on the same conditions and on a 400 us record of microcontroller load activity (tests/cases/mcu_activity.csv, written by tests/cases/make_mcu_activity.py beside it: sleep, wake, polling, two compute bursts and a DMA transfer, one line a clock period).
 
-The model holds the static curves within 1.32 mV and the rail's mean under clock-rate pulses within 4.5 mV, and its trim DNL is 0.13 to 0.16 LSB. Its load-step undershoot is within -0.3 to +6.8 mV of the transistors' from 1 mA and within -8.8 to -1.4 mV from 0.1 mA. The overshoot on the return to 0.1 mA reads up to 17.5 mV low at -40 C, where the model's sink answers at once and dtr_sink's gate is slewed by 1 uA, and the phase margin reads 8.1 to 42.9 degrees high, most at 10 mA, because the model has no mirror pole (figures of the model bench at the five corners, `signoff sim signoff/diptrimrail.toml model --corner C` on 25 December 2026, extracted core). The fitted return, kreturn, comes out at 0.036 to 0.056 rather than the drawn 1/32, because the model's tail gain is itself fitted low to the loop's crossings. The model is not used for stability.
+The model holds the static curves within 1.32 mV and the rail's mean under clock-rate pulses within 4.5 mV, and its trim DNL is 0.13 to 0.16 LSB. Its load-step undershoot is within -0.3 to +6.8 mV of the transistors' from 1 mA and within -8.8 to -1.4 mV from 0.1 mA. The overshoot on the return to 0.1 mA reads up to 17.5 mV low at -40 C, where the model's sink answers at once and dtr_sink's gate is slewed by 1 uA, and the phase margin reads 8.1 to 42.9 degrees high, most at 10 mA, because the model has no mirror pole (figures of the model bench at the five corners, `signoff sim signoff/diptrimrail.toml model --corner C` on 25 December 2026, extracted core). The fitted return, kreturn, comes out at 0.036 to 0.056 of the tail rather than the drawn ratio of 1/32, because that is what dtr_boost's return carries in the model bench's run of the block alone, with its device's drain well above its diode's. The model is not used for stability.
 
 ## Logic benches and flow
 
