@@ -44,7 +44,7 @@ bash .ci/run                                               # the tests and the w
 
 `make wake` draws and extracts dtr_core, compiles dtr_trim for Icarus and the model for OpenVAF, and runs the nominal wake bench at tt alone, with no mismatch samples; it prints the trimmed error (error_mv) and the search figures. `make unit` runs the unit tests of the scripts and the model's fitting code alone, in a few seconds. `bash .ci/run` installs what it uses and runs `make test`: the unit tests, signoff/pending, and `signoff run` on every configuration in signoff/.
 
-On a clean clone with an empty HOME, `bash .ci/run` took 15 min 44 s of wall time on this 8-core machine, on commit 12034e8 (25 December 2026), with the same values to the last digit as the sign-off run behind the results below. signoff/dtr_core.toml ended in SIGNOFF PASS, and signoff/diptrimrail.toml in SIGNOFF OPEN with 67 of 70 rows met, all four planted faults caught, and the three rows of signoff/pending unmet. `make wake` took 1 min 20 s on the same clone.
+On a clean clone with an empty HOME, `bash .ci/run` took 15 min 18 s of wall time on this 8-core machine, on commit 3d38c5e (25 December 2026; 15 min 44 s on 12034e8). signoff/dtr_core.toml ended in SIGNOFF PASS, and signoff/diptrimrail.toml in SIGNOFF OPEN with 67 of 70 rows met, all four planted faults caught, and the three rows of signoff/pending unmet. On 12034e8 its values matched the sign-off run behind the results below to the last digit. On 3d38c5e, where the held-code benches take their trimmed offset from one include through a 0 V source, 39 of 814 values moved, by at most 0.2 mV (activity_codes at ss, -40 C with passives low and code 0, -10.60 to -10.80 mV), and no worst figure quoted here changed at the digits shown. `make wake` took 1 min 20 s on the same clone.
 
 Other targets: `make mismatch` runs the wake and comparator benches with the configuration's mismatch samples at every corner. `make layout` draws dtr_core into build/layout/, and `make extracted` extracts it and merges its parallel transistors for the benches. `make pair` prints the input pair's operating point at the five corners from the schematic. `make crossings` runs every bench once at the crossing points and rewrites doc/crossings.md; it is not part of CI. `make plots` redraws the plots. `make model` compiles the Verilog-A model and `make flow` runs the stock flow on dtr_trim. `make datasheet` runs the wake, loadstep, activity, psrr, model and stability benches at tt into build/datasheet, redraws the curves, and writes doc/datasheet.md from the last whole sign-off run's values (build/signoff/diptrimrail/spec/values.csv), which it names by date.
 
@@ -109,7 +109,7 @@ dtr_boost sits between vdd, vss, the gate, vout, vref, ibias, ntail and arm; it 
 
 ## Gate compensation
 
-The driver's gate is loaded by 7.5 pF of MIM, which sets the loop's dominant pole at the amplifier's output. The plates hang from the gate through about 600 ohm of p+ poly (a 1.41 um high_po drawn 1 um long, 599 ohm at tt, where the end contacts set most of the value), which puts a zero near 35 MHz and lifts the phase at the loop's crossing when the output pole moves in at 10 mA. The zero moves with the passives' corner. Without it the phase margin at 10 mA fell to 54.8 degrees at the fast corner and to 51.7 degrees at ss, -40 C with passives low (stability bench, schematic, 60-finger driver). With it the lowest margin is 57.6 degrees, at ss, -40 C with passives low, 10 mA and code 63 (phase_margin_codes, sign-off run of 25 December 2026 on commit a496258, extracted core). At DC the resistor carries no current, so the gate's operating point is unchanged.
+The driver's gate is loaded by 7.5 pF of MIM, which sets the loop's dominant pole at the amplifier's output. The plates hang from the gate through about 600 ohm of p+ poly (a 1.41 um high_po drawn 1 um long, 599 ohm at tt, where the end contacts set most of the value), which puts a zero near 35 MHz and lifts the phase at the loop's crossing when the output pole moves in at 10 mA. The zero moves with the passives' corner. Without it the phase margin at 10 mA fell to 54.8 degrees at the fast corner and to 51.7 degrees at ss, -40 C with passives low (stability bench, schematic, 60-finger driver). With it the lowest margin is 57.6 degrees, at ss, -40 C with passives low, 10 mA and code 63 (phase_margin_codes, sign-off run of 25 December 2026 on commit a496258, extracted core). With the gate boost's plate also on the gate, at rest through the return's few kohm, the lowest is 61.8 degrees, at the same corner at code 32 and 10 mA (phase_margin, sign-off run of 25 December 2026 with the gate boost, extracted core). At DC the resistor carries no current, so the gate's operating point is unchanged.
 
 ## Layout
 
