@@ -542,3 +542,8 @@ Cases of this landing
      - blocker
      - dtr_boost: a comparator 33 to 79 mV below vref kicks 4.4 pC from vdd into the gate through a 1.5 pF plate, a second comparator drains the plate when the rail is high, and a return of a 32nd of the tail empties it otherwise; armed from ready (README, gate boost). The tail's share stays at Iload/50, because a smaller share raised the overshoot from 0.1 mA.
      - Rows load_step_undershoot_light (68.4 to 122.6 mV), load_step_overshoot_light (56.9 to 104.2 mV), load_step_undershoot_light_hot (132.0 mV) and load_step_undershoot_light_low_supply (122.0 mV), met at the five corners and codes 0, 32 and 63. Row load_step_recovery_light: 0.81 to 6.19 us, unmet at code 0 at fast and at ss, -40 C (G6). From 1 mA the undershoot fell from 123.2 to 83.0 mV at fast, the rows load_step_undershoot_codes_hot (86.4 mV) and load_step_undershoot_codes_low_supply (84.4 mV) left signoff/pending, and so did activity_codes (-14.2 to +8.3 mV). The average under clock-rate pulses from 0.1 mA is not met (G7).
+   * - R17
+     - Power-down current was given with no condition; it holds once the rail has discharged.
+     - minor
+     - Datasheet and README state it, and the far larger draw while vout is charged.
+     - No run; powerdown starts with the rail at 0 V.

@@ -29,7 +29,7 @@ The technique that sets it apart is the trim DAC. Its cells are mirrored from th
 | vout | output | 1.8 V | regulated rail; also supplies dtr_trim and the low side of the shifters |
 | vref | input | 1.8 V | reference, gates only |
 | ibias | input | 1 uA | bias current into a diode-connected NMOS |
-| en | input | 3.3 V | high to run, low for power-down |
+| en | input | 3.3 V | high to run, low for power-down (vout is left floating) |
 | clk | input | 3.3 V | 4 MHz |
 | ready | output | vout | high once the trim search has ended |
 
@@ -171,10 +171,12 @@ The figures below come from the sign-off run of `signoff run signoff/diptrimrail
 | supply rejection at 100 kHz, 5 mA (stretch) | at least 30 dB | 41.8 dB | psrr, fs at 3.135 V and -40 C |
 | replica start-up, code held | at most 30 us | 5.69 us | startup, slow, 0.1 mA |
 | quiescent current at 0.1 mA | at most 60 uA | 32.1 uA | quiescent, tt |
-| power-down current | at most 2 uA | 1.14 uA | powerdown, fast (1 uA of it is the bench's bias current) |
+| power-down current | at most 2 uA | 1.14 uA | powerdown, fast, en low and the rail at 0 V from the start (1 uA of it is the bench's bias current) |
 | amplifier reach | at most 150 mV | 68.0 mV | amp, fast |
 | driver headroom | at least 0 mV | 66.3 mV | driver, fs at 3.135 V and -40 C |
 | comparator offset sigma | at most 2.5 mV | 1.10 mV | comparator, fast, 30 samples |
+
+The power-down current holds once the rail has discharged. In power-down vout is not pulled down and discharges through its load; while it is still charged, the amplifier's input pair conducts from vdd into the node that holds the driver off, so the supply draws far more than that figure, for longer the lighter the load.
 
 Rows of our own, from the design reviews and the crossings:
 
@@ -238,7 +240,7 @@ Margins of the specification's rows. Each figure is the worst over the five sign
 | recovery | at most 5 us | 7.44 us, unmet | loadstep, ff at 3.6 V, 85 C with passives high, code 0 | none |
 | wake-up to within 15 mV of final | at most 30 us | 26.5 us | wake, slow | 11.7 % |
 | quiescent current at 0.1 mA, typical | at most 60 uA | 32.1 uA (32.9 uA at ff, 3.6 V, 85 C with passives high) | quiescent, tt | 46.6 % |
-| power-down current at fast, 85 C | at most 2 uA | 1.14 uA | powerdown, fast | 42.8 % |
+| power-down current at fast, 85 C | at most 2 uA | 1.14 uA | powerdown, fast, en low and the rail at 0 V from the start | 42.8 % |
 | stretch: trimmed output | within 8 mV | -2.68 mV | wake, fast sample 5 | 66.5 % |
 | stretch: supply rejection at 100 kHz and 5 mA | at least 30 dB | 41.8 dB | psrr, fs at 3.135 V and -40 C | 39.2 % |
 | model against the transistors' load curve | at most 3 mV | 1.32 mV | model, fast | 56.1 % |

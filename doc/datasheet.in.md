@@ -13,7 +13,7 @@ At every wake-up, logic running on the new rail trims the amplifier's offset wit
 | vout | output | 1.8 V | regulated rail, which also supplies the trim logic and the low side of the shifters |
 | vref | input | 1.8 V | reference, drives gates only |
 | ibias | input | 1 uA | bias current into a diode-connected NMOS |
-| en | input | 3.3 V | high to run, low for power-down |
+| en | input | 3.3 V | high to run, low for power-down (vout is left floating) |
 | clk | input | 3.3 V | 4 MHz |
 | ready | output | vout | high once the trim search has ended |
 
@@ -44,9 +44,11 @@ The figures were simulated at the corners below. The first three are the specifi
 | undershoot for a 1 to 10 mA step in 100 ns | {{figure load_step_undershoot}} |
 | undershoot for a 0.1 to 10 mA step in 100 ns, after a wake at 0.1 mA | {{figure load_step_undershoot_light}} |
 | quiescent current at 0.1 mA | {{figure quiescent}} |
-| power-down current | {{figure power_down}} |
+| power-down current, rail discharged | {{figure power_down}} |
 | supply rejection at 100 kHz and 5 mA | {{figure supply_rejection}} |
 | comparator offset sigma | {{figure comparator_offset}} |
+
+In power-down vout is not pulled down and discharges through its load. While it is still charged, the amplifier's input pair conducts from vdd into the node that holds the driver off, so the supply current stays far above the power-down figure, for longer the lighter the load.
 
 ## Curves
 

@@ -15,7 +15,7 @@ At every wake-up, logic running on the new rail trims the amplifier's offset wit
 | vout | output | 1.8 V | regulated rail, which also supplies the trim logic and the low side of the shifters |
 | vref | input | 1.8 V | reference, drives gates only |
 | ibias | input | 1 uA | bias current into a diode-connected NMOS |
-| en | input | 3.3 V | high to run, low for power-down |
+| en | input | 3.3 V | high to run, low for power-down (vout is left floating) |
 | clk | input | 3.3 V | 4 MHz |
 | ready | output | vout | high once the trim search has ended |
 
@@ -52,9 +52,11 @@ The figures were simulated at the corners below. The first three are the specifi
 | undershoot for a 1 to 10 mA step in 100 ns | 83.02 mV (fast, extracted core, sign-off run of 25 December 2026) |
 | undershoot for a 0.1 to 10 mA step in 100 ns, after a wake at 0.1 mA | 122.6 mV (fast code=0 ilow=0.1m, extracted core, sign-off run of 25 December 2026) |
 | quiescent current at 0.1 mA | 32.06 uA (tt, extracted core, sign-off run of 25 December 2026) |
-| power-down current | 1.144 uA (fast, extracted core, sign-off run of 25 December 2026) |
+| power-down current, rail discharged | 1.144 uA (fast, extracted core, sign-off run of 25 December 2026) |
 | supply rejection at 100 kHz and 5 mA | 41.76 dB (fs_3v135_m40c, extracted core, sign-off run of 25 December 2026) |
 | comparator offset sigma | 1.101 mV (fast, sigma of 30 samples, schematic, sign-off run of 25 December 2026) |
+
+In power-down vout is not pulled down and discharges through its load. While it is still charged, the amplifier's input pair conducts from vdd into the node that holds the driver off, so the supply current stays far above the power-down figure, for longer the lighter the load.
 
 ## Curves
 
